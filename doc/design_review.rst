@@ -1,0 +1,96 @@
+Design review
+=============
+
+This table carries on the review of the plan in "Design review of the architecture". Each row is a case that broke the first plan or a later reading of it, with what we changed and the test or run that shows the change holds. Where that test belongs to a step that is not built yet, the row names the step, and signoff/pending holds a ``gotsa:review`` row for it until the test exists.
+
+Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. For those three the arithmetic was redone here, and none of the parts they concern is built yet, so the rule each one sets is written into doc/design.rst under "Rules for parts not built yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - Loop at Cdet 0.2 pF, tt. With the third stage outside the Miller loop, its gain and its pole at ``out`` sat inside the loop, and no practical Cm gave 55°.
+     - high
+     - The first two stages form one transconductor into ``v2`` (M2 is M1's diode load and M3 mirrors it), and Cm with Rm runs from ``out`` to ``v2`` around M7, so the amplifier is a two-stage Miller OTA.
+     - Loop bench at 0.2 and 2 pF at every corner, loop.py against the probe at one point, an open-loop .ac printing the three poles. Steps 3 and 4, not built.
+   * - R1a
+     - Saturation at ss_hot. With M2 as a diode load the drain of M1 sits near 1.3 V at 3.0 V, so a device can leave saturation at the low supply.
+     - medium
+     - The sizer reads VDS − Vdsat of every device from the gm/ID tables at every corner.
+     - An .op at ss_hot printing every margin. Steps 1 and 3, not built.
+   * - R1b
+     - Noise of M2 and M3. Both sit in the signal path and add about 22% to the thermal term.
+     - medium
+     - M2 runs at a large overdrive with k ≈ 0.2, and the ENC model carries their term.
+     - The noise bench at tt against enc.py within 30%. Steps 2 and 4, not built.
+   * - R1c
+     - cm_quarter could not be caught. With the first currents the loop kept 85° with Cm at a quarter.
+     - medium
+     - The sizer takes the least stage-2 and stage-3 current and the least Cm that hold 62° at the worst corner and sample. If the fault is still not caught it stays listed, and the design is not weakened.
+     - signoff with the cm_quarter fault. Step 3 and csa_amp, not built.
+   * - R2
+     - ENC at ss_hot with a passive shaper. Its resistors put about 240 e- of noise on ``shout``.
+     - high
+     - An active CR with gain, then an RC. The shaper term is in the ENC model and in the budget.
+     - .noise of the shaper alone against kT/C, the noise bench at ss_hot, a unit test of the shaper term. Step 2 and the shaper, not built.
+   * - R3
+     - Detector leakage away from 27 °C. ngspice's default EG and XTI turn 100 pA into 177 nA at 85 °C and 0.2 fA at −40 °C.
+     - high
+     - The bench diode has EG = 0 and XTI = 0, every bench prints its current, and a goal holds it at 100 pA ±5%.
+     - The noise bench at ss_hot and ff_cold printing the diode current, and .noise of the diode against the shot term. Step 2 and the benches, not built.
+   * - R4
+     - Rf at tt. The M1 replica also carried Mr's current, so ``vref`` sat 23 to 29 mV above ``in`` and Rf moved by a factor of 2 to 3.
+     - high
+     - The replica is sized for its total current, Mr runs at 50 nA, nothing else returns to ``vref``, and the sizer holds v(in) − v(vref) within 2 mV.
+     - An .op at every corner and in 30 samples printing v(in) − v(vref) and Rf. csa_bias, not built. csa_feedback brings out Mr's source (``vref``) and drain (``rdrain``) as ports for it.
+   * - R5
+     - The rf_length_cut fault. With τf near τ the parallel noise is filtered, and a patch to a shared L would leave Rf alone.
+     - high
+     - The patch cuts the L of the Mf instance only and regenerates netlist and layout. The model carries τf, and the trim search lists its measures in may_fail. L of Mf is 5 µm, so a tenfold cut stays inside the model's range.
+     - signoff with this fault alone, and the noise bench on the faulted copy. Step 2 and the noise bench, not built.
+   * - R6
+     - Recovery after 200 fC and large leakage. Mf returns at most Isat, about 0.5 nA, so recovery takes about 0.4 ms and leakage above Isat rails ``out``.
+     - medium
+     - The plan uses the constant-current return, sets Rf from Isat ≥ 4 × leakage at ff_cold and drops the pole-zero network.
+     - A 500 µs transient at 10 fC and 200 fC, a leakage sweep from 0.1 to 5 nA at ff_cold, and the Rf window of the optimiser. Step 2 and the charge bench, not built.
+   * - R6b
+     - Power-up. ``out`` starts high while Mf waits for its gate, and the PTAT core has a zero-current state.
+     - medium
+     - A locked row holds settling within 2 ms, and the bias gets a start-up circuit.
+     - The startup bench at every corner with no initial conditions. csa_bias, not built. See also S2 and S3.
+   * - R7
+     - CI time on 2 cores. About 150 bench runs and the layout checks of every cell did not fit 60 minutes.
+     - medium
+     - Each bench run targets 15 s, and ``make check`` prints the time of each phase.
+     - ``.ci/run`` prints the time of every phase and of the whole run. The bench phases are not there yet.
+   * - R8
+     - Area. The shaper capacitors, the rppd resistors and a 0.5 µA replica alone were over 6000 µm².
+     - medium
+     - Mr runs at 50 nA. The budget is about 9000 µm², so the stretch area row stays unmet and listed.
+     - The sizer's area per device against the extracted area. Step 3 and the assembled channel, not built. signoff already gives the drawn area of csa_input and csa_feedback.
+   * - S1
+     - Swing of the first shaper section. A 200 fC hit steps ``out`` by 1 V, and with C1/C2 = 4 the OTA output steps by C1/C2 times that, about 4 V, before R2 discharges C2. The section inverts, so from a baseline of 0.55 V the output clips after about 27 fC. The 1% nonlinearity row is out of reach, and only the swing of ``out`` was budgeted.
+     - high
+     - Not built yet. The rule for the shaper: the OTA output must hold C1/C2 times the largest step at ``out`` inside its rails at ss_hot, so the gain comes down to about 2 with a baseline near vdd, trim switches that conduct at that level, and larger C2 and C3 to keep the shaper's noise in budget. Its swing and output current at 200 fC are budgeted.
+     - A transient of the shaper alone at ss_hot with a 1 V step, and the linearity bench. The shaper, not built.
+   * - S2
+     - A start-up bench that passes a dead channel. If the PTAT core stays at zero current, ``out`` rests at a wrong level and the bench, which measures settling to its own final value, reports a short time and passes. The other benches start from an operating point that can find the conducting state.
+     - high
+     - Not built yet. The rule for the startup bench: settling is measured against the ``out`` level of the conducting operating point at the same corner, and the bench fails unless the final supply current matches that point too.
+     - The startup bench, and a case with the start-up device removed that must fail it. csa_bias and the startup bench, not built.
+   * - S3
+     - Start-up time under mismatch. ``out`` falls at (Isat − leakage)/Cf after power-up. At ff_cold that is 300 pA into 180 fF over about 3 V, or 1.8 ms. Lower Isat from replica offset (about 20% less for 5 mV at −40 °C) and the opposite passives push it to 2.5 to 2.9 ms, and no planned run samples start-up.
+     - medium
+     - Not built yet. The rule for the sizer: Isat is sized from the start-up charge at −40 °C with mismatch and the opposite passives, about 700 pA at ff_cold. startup.sp runs in ``make mc`` and in the crossings.
+     - The startup bench in ``make mc`` and the crossings. csa_bias, the sizer and ``make mc``, not built.
+
+Checks that run now
+-------------------
+
+The two cells drawn so far are held by signoff's DRC, LVS and extraction in every CI run. The guard ring around M1 and rule LU.b are checked by ``gotsa rules``, whose tests place a tie just inside and just outside 20 µm and open a 0.5 µm gap in a ring. The planted fault ``guard_ring_deleted`` leaves the ring out of the generator, and signoff reports it caught by ``gotsa rules``.

@@ -1,0 +1,5 @@
+import sys
+
+from gotsa.cli import main
+
+sys.exit(main())

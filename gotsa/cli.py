@@ -1,0 +1,51 @@
+"""The gotsa command."""
+
+import argparse
+import sys
+
+from gotsa.kit import KitError
+
+CELLS = ("csa_input", "csa_feedback")
+
+
+def layout(args):
+    from gotsa.layout.feedback import csa_feedback
+    from gotsa.layout.input import csa_input
+
+    generators = {"csa_input": csa_input, "csa_feedback": csa_feedback}
+    for name in args.cell or CELLS:
+        path = generators[name](kit_name=args.kit).write(f"{args.out}/{name}.gds")
+        print(f"layout: wrote {path}")
+    return 0
+
+
+def rules(args):
+    from gotsa import rules as own_rules
+
+    return own_rules.main(args.rest)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gotsa")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    drawn = commands.add_parser("layout", help="write the GDS of the cells")
+    drawn.add_argument("--cell", action="append", choices=CELLS)
+    drawn.add_argument("--out", default="build/gds")
+    drawn.add_argument("--kit", default="ihp-sg13g2")
+    drawn.set_defaults(run=layout)
+
+    checked = commands.add_parser("rules", help="own layout checks: guard ring and LU.b", add_help=False)
+    checked.add_argument("rest", nargs=argparse.REMAINDER)
+    checked.set_defaults(run=rules)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except KitError as error:
+        print(f"gotsa {args.command}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

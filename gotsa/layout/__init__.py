@@ -1,0 +1,61 @@
+"""Layout generators on the kit's SG13_dev PCells."""
+
+from pathlib import Path
+
+from gotsa import kit
+
+DBU = 0.001
+
+
+def um(value):
+    """Micrometres to database units."""
+    return int(round(value / DBU))
+
+
+class Drawing:
+    """One layout with its top cell, drawn in micrometres."""
+
+    def __init__(self, name, kit_name=kit.KIT):
+        import klayout.db as db
+
+        self.db = db
+        self.library = kit.pcell_library(kit_name)
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+
+    def pcell(self, name, params, x=0.0, y=0.0):
+        """Place a kit PCell with its origin at (x, y) and return its cell."""
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise kit.KitError(f"SG13_dev has no PCell {name}")
+        self.top.insert(self.db.CellInstArray(cell.cell_index(), self.db.Trans(um(x), um(y))))
+        return cell
+
+    def bbox(self, cell, layer_name, x=0.0, y=0.0):
+        """Boxes of one layer of a placed cell, in micrometres, moved to (x, y)."""
+        region = self.db.Region(cell.begin_shapes_rec(kit.layer(self.layout, layer_name)))
+        return [
+            tuple(v * DBU for v in (b.left + um(x), b.bottom + um(y), b.right + um(x), b.top + um(y)))
+            for b in (polygon.bbox() for polygon in region.each())
+        ]
+
+    def box(self, layer_name, x1, y1, x2, y2):
+        box = self.db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+        self.top.shapes(kit.layer(self.layout, layer_name)).insert(box)
+
+    def label(self, metal, text, x, y):
+        """A port label on a metal's text layer, in the top cell."""
+        self.top.shapes(kit.layer(self.layout, metal + ".text")).insert(self.db.Text(text, um(x), um(y)))
+
+    def via_stack(self, bottom, top, x, y, columns=1, rows=1):
+        """The kit's via stack from one metal to another, centred at (x, y)."""
+        params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
+        return self.pcell("via_stack", params, x, y)
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path

@@ -1,0 +1,91 @@
+"""csa_input: M1 inside its guard ring."""
+
+from gotsa.layout import Drawing
+from gotsa.sizes import InputSizes
+
+RING_WIDTH = 0.78
+RING_GAP = 1.0
+VIA_PITCH = 0.41
+VIA = 0.19
+
+
+def via_column(drawing, x, y1, y2):
+    """Via1 down a source or drain strip, with Metal1 widened to hold it."""
+    count = int((y2 - y1 - VIA) / VIA_PITCH) + 1
+    drawing.box("Metal1", x - 0.145, y1 - 0.05, x + 0.145, y1 + (count - 1) * VIA_PITCH + VIA + 0.05)
+    for n in range(count):
+        y = y1 + n * VIA_PITCH
+        drawing.box("Via1", x - VIA / 2, y, x + VIA / 2, y + VIA)
+
+
+def guard_ring(drawing, left, bottom, right, top, width=RING_WIDTH):
+    """A closed substrate-tie ring of four ptap1 bars with Metal1 over all of it."""
+    length_x = right - left
+    length_y = top - bottom - 2 * width
+    bars = [
+        ({"w": f"{length_x:.3f}u", "l": f"{width:.3f}u"}, left, bottom),
+        ({"w": f"{length_x:.3f}u", "l": f"{width:.3f}u"}, left, top - width),
+        ({"w": f"{width:.3f}u", "l": f"{length_y:.3f}u"}, left, bottom + width),
+        ({"w": f"{width:.3f}u", "l": f"{length_y:.3f}u"}, right - width, bottom + width),
+    ]
+    for params, x, y in bars:
+        drawing.pcell("ptap1", params, x, y)
+
+    drawing.box("Metal1", left, bottom, right, bottom + width)
+    drawing.box("Metal1", left, top - width, right, top)
+    drawing.box("Metal1", left, bottom, left + width, top)
+    drawing.box("Metal1", right - width, bottom, right, top)
+
+
+def csa_input(sizes=InputSizes(), kit_name=None):
+    drawing = Drawing("csa_input", **({"kit_name": kit_name} if kit_name else {}))
+    device = drawing.pcell(
+        "nmosHV",
+        {"w": f"{sizes.width:g}u", "l": f"{sizes.length:g}u", "ng": str(sizes.fingers)},
+    )
+    active = drawing.bbox(device, "Activ")
+    active_left = min(b[0] for b in active)
+    active_right = max(b[2] for b in active)
+    finger = max(b[3] for b in active)
+    strips = sorted(drawing.bbox(device, "Metal1"), key=lambda b: b[0])
+    gates = sorted(drawing.bbox(device, "GatPoly"), key=lambda b: b[0])
+
+    # Drains on the upper half, sources on the lower half
+    low, high = 0.3, finger - 0.3
+    middle = finger / 2
+    for n, strip in enumerate(strips):
+        x = (strip[0] + strip[2]) / 2
+        if n % 2:
+            via_column(drawing, x, middle + 0.45, high)
+        else:
+            via_column(drawing, x, low, middle - 0.45)
+    strip_left = strips[0][0] - 0.1
+    strip_right = strips[-1][2] + 0.1
+    drawing.box("Metal2", strip_left, middle + 0.35, strip_right, high + 0.1)
+
+    # Gate strap beyond the fingers' ends
+    gate_top = max(b[3] for b in gates)
+    bar_bottom, bar_top = gate_top, gate_top + 0.44
+    drawing.box("GatPoly", gates[0][0], bar_bottom, gates[-1][2], bar_top)
+    for gate in gates:
+        x = (gate[0] + gate[2]) / 2
+        drawing.box("Cont", x - 0.08, bar_bottom + 0.14, x + 0.08, bar_bottom + 0.30)
+    drawing.box("Metal1", gates[0][0], bar_bottom + 0.09, gates[-1][2], bar_bottom + 0.35)
+    oxide = drawing.bbox(device, "ThickGateOx")[0]
+    drawing.box("ThickGateOx", oxide[0], oxide[1], oxide[2], bar_top + 0.35)
+
+    # Guard ring, with the source bus carried out to it
+    left = min(oxide[0], active_left) - RING_GAP - RING_WIDTH
+    right = max(oxide[2], active_right) + RING_GAP + RING_WIDTH
+    bottom = oxide[1] - RING_GAP - RING_WIDTH
+    top = bar_top + 0.35 + RING_GAP + RING_WIDTH
+    guard_ring(drawing, left, bottom, right, top)
+    drawing.box("Metal2", left, low - 0.1, right, middle - 0.35)
+    for x in (left + RING_WIDTH / 2, right - RING_WIDTH / 2):
+        via_column(drawing, x, low, middle - 0.45)
+
+    # Ports
+    drawing.label("Metal1", "in", (gates[0][0] + gates[-1][2]) / 2, bar_bottom + 0.22)
+    drawing.label("Metal2", "d1", (strip_left + strip_right) / 2, (middle + high) / 2)
+    drawing.label("Metal1", "vss", left + RING_WIDTH / 2, (bottom + top) / 2)
+    return drawing

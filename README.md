@@ -1,0 +1,35 @@
+# GOTSA
+
+GOTSA sizes, draws and checks a low-noise charge-sensitive channel on IHP SG13G2: a three-stage charge-sensitive amplifier and a CR-RC shaper for an X-ray strip readout, built only from the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cap_cmim capacitors at 3.3 V and under 150 µW. The Python package `gotsa` writes one SPICE netlist per cell, draws every cell with klayout.db on the kit's SG13_dev PCells, runs its own layout checks, and hands the result to `signoff`.
+
+So far two cells are built: `csa_input` (the input device M1 in its guard ring) and `csa_feedback` (Cf as a unit array in a ring of dummies, the feedback device Mf and its replica Mr). Everything that is not built or not met yet is listed in signoff/pending.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | writes the netlists in cells/ and the layouts in build/gds/ |
+| `make check` | runs every test, builds everything, runs `gotsa rules` and `signoff run signoff/csa.toml`, and prints the time of each phase |
+| `gotsa layout` | writes build/gds/CELL.gds for each cell (`--cell` for one) |
+| `gotsa rules` | our own layout checks: the guard ring around M1 and latch-up rule LU.b |
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with numpy, scipy, sympy, pandas, pytest, klayout and psutil | the package and its tests; `.ci/run` installs them into .venv |
+| the IHP SG13G2 kit under `$PDK_ROOT` | PCells, models and the DRC and LVS decks |
+| ngspice 45, Magic, netgen and KLayout | simulation and the checks that `signoff` runs |
+| `signoff` | the sign-off, required |
+
+Only a last line of SIGNOFF PASS from `signoff run signoff/csa.toml` means the channel is signed off. SIGNOFF OPEN means every failing item is on the pending list.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| gotsa/ | the package |
+| cells/ | one SPICE netlist per cell, written by cells/generate.py |
+| signoff/ | csa.toml, the locked limits and the pending list |
+| tests/ | pytest; tests/cases for inputs we write, tests/fixtures for files from elsewhere, tests/faults for deliberate-bug patches |
+| doc/ | design.rst and design_review.rst |

@@ -1,6 +1,11 @@
 # GOTSA: the default channel's cells, checks and sign-off
 
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+
+# signoff runs the gotsa command of a fault's copy from PATH
+ifneq ($(wildcard .venv/bin/gotsa),)
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+endif
 GOTSA = $(PYTHON) -m gotsa
 CELLS = csa_input csa_feedback
 NETLISTS = $(CELLS:%=cells/%.spice)

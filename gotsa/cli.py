@@ -19,12 +19,6 @@ def layout(args):
     return 0
 
 
-def rules(args):
-    from gotsa import rules as own_rules
-
-    return own_rules.main(args.rest)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gotsa")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -35,9 +29,14 @@ def main(argv=None):
     drawn.add_argument("--kit", default="ihp-sg13g2")
     drawn.set_defaults(run=layout)
 
-    checked = commands.add_parser("rules", help="own layout checks: guard ring and LU.b", add_help=False)
-    checked.add_argument("rest", nargs=argparse.REMAINDER)
-    checked.set_defaults(run=rules)
+    commands.add_parser("rules", help="own layout checks: guard ring and LU.b", add_help=False)
+
+    # gotsa rules keeps its own options
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["rules"]:
+        from gotsa import rules
+
+        return rules.main(argv[1:])
 
     args = parser.parse_args(argv)
     try:

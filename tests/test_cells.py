@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -111,3 +112,14 @@ def test_cf_unit_against_the_kit_model(tmp_path):
     found = re.search(r"^farad = (\S+)", done.stdout, re.M)
     assert found, done.stdout + done.stderr
     assert float(found.group(1)) == pytest.approx(mim_capacitance(side), rel=0.01)
+
+
+def test_rules_command_takes_its_options(tmp_path):
+    missing = tmp_path / "missing.gds"
+    done = subprocess.run(
+        [sys.executable, "-m", "gotsa", "rules", "--gds", str(missing), "--cell", "csa_input", "--ring"],
+        capture_output=True,
+        text=True,
+    )
+    assert done.returncode == 2
+    assert str(missing) in done.stderr

@@ -50,42 +50,44 @@ def csa_input(sizes=InputSizes(), kit_name=None):
     strips = sorted(drawing.bbox(device, "Metal1"), key=lambda b: b[0])
     gates = sorted(drawing.bbox(device, "GatPoly"), key=lambda b: b[0])
 
-    # Drains on the upper half, sources on the lower half
-    low, high = 0.3, finger - 0.3
-    middle = finger / 2
+    # Drain and source buses above the fingers, off the gates, to keep wiring out of Cgd
+    drain_low, drain_high = finger + 0.6, finger + 1.5
+    source_low, source_high = finger + 2.2, finger + 3.1
     for n, strip in enumerate(strips):
         x = (strip[0] + strip[2]) / 2
         if n % 2:
-            via_column(drawing, x, middle + 0.45, high)
+            drawing.box("Metal1", strip[0], strip[3], strip[2], drain_high)
+            via_column(drawing, x, drain_low, drain_high)
         else:
-            via_column(drawing, x, low, middle - 0.45)
+            drawing.box("Metal1", strip[0], strip[3], strip[2], source_high)
+            via_column(drawing, x, source_low, source_high)
     strip_left = strips[0][0] - 0.1
     strip_right = strips[-1][2] + 0.1
-    drawing.box("Metal2", strip_left, middle + 0.35, strip_right, high + 0.1)
+    drawing.box("Metal2", strip_left, drain_low - 0.1, strip_right, drain_high + 0.1)
 
-    # Gate strap beyond the fingers' ends
-    gate_top = max(b[3] for b in gates)
-    bar_bottom, bar_top = gate_top, gate_top + 0.44
+    # Gate strap below the fingers' ends
+    gate_bottom = min(b[1] for b in gates)
+    bar_bottom, bar_top = gate_bottom - 0.44, gate_bottom
     drawing.box("GatPoly", gates[0][0], bar_bottom, gates[-1][2], bar_top)
     for gate in gates:
         x = (gate[0] + gate[2]) / 2
-        drawing.box("Cont", x - 0.08, bar_bottom + 0.14, x + 0.08, bar_bottom + 0.30)
-    drawing.box("Metal1", gates[0][0], bar_bottom + 0.09, gates[-1][2], bar_bottom + 0.35)
+        drawing.box("Cont", x - 0.08, bar_top - 0.30, x + 0.08, bar_top - 0.14)
+    drawing.box("Metal1", gates[0][0], bar_top - 0.35, gates[-1][2], bar_top - 0.09)
     oxide = drawing.bbox(device, "ThickGateOx")[0]
-    drawing.box("ThickGateOx", oxide[0], oxide[1], oxide[2], bar_top + 0.35)
+    drawing.box("ThickGateOx", oxide[0], bar_bottom - 0.35, oxide[2], oxide[3])
 
     # Guard ring, with the source bus carried out to it
     left = min(oxide[0], active_left) - RING_GAP - RING_WIDTH
     right = max(oxide[2], active_right) + RING_GAP + RING_WIDTH
-    bottom = oxide[1] - RING_GAP - RING_WIDTH
-    top = bar_top + 0.35 + RING_GAP + RING_WIDTH
+    bottom = bar_bottom - 0.35 - RING_GAP - RING_WIDTH
+    top = max(oxide[3], source_high + 0.2) + RING_GAP + RING_WIDTH
     guard_ring(drawing, left, bottom, right, top)
-    drawing.box("Metal2", left, low - 0.1, right, middle - 0.35)
+    drawing.box("Metal2", left, source_low - 0.1, right, source_high + 0.1)
     for x in (left + RING_WIDTH / 2, right - RING_WIDTH / 2):
-        via_column(drawing, x, low, middle - 0.45)
+        via_column(drawing, x, source_low, source_high)
 
     # Ports
-    drawing.label("Metal1", "in", (gates[0][0] + gates[-1][2]) / 2, bar_bottom + 0.22)
-    drawing.label("Metal2", "d1", (strip_left + strip_right) / 2, (middle + high) / 2)
+    drawing.label("Metal1", "in", (gates[0][0] + gates[-1][2]) / 2, bar_top - 0.22)
+    drawing.label("Metal2", "d1", (strip_left + strip_right) / 2, (drain_low + drain_high) / 2)
     drawing.label("Metal1", "vss", left + RING_WIDTH / 2, (bottom + top) / 2)
     return drawing

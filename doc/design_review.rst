@@ -3,7 +3,7 @@ Design review
 
 This table carries on the review of the plan in "Design review of the architecture". Each row is a case that broke the first plan or a later reading of it, with what we changed and the test or run that shows the change holds. Where that test belongs to a step that is not built yet, the row names the step, and signoff/pending holds a ``gotsa:review`` row for it until the test exists.
 
-Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. For those three the arithmetic was redone here, and none of the parts they concern is built yet, so the rule each one sets is written into doc/design.rst under "Rules for parts not built yet".
+Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. We redid the arithmetic of all three, and for S1 we also ran the planned first shaper section with ideal elements. None of the parts they concern is built yet, so the rule each one sets is written into doc/design.rst under "Rules for parts not built yet".
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Swing of the first shaper section. A 200 fC hit steps ``out`` by 1 V, and with C1/C2 = 4 the OTA output steps by C1/C2 times that, about 4 V, before R2 discharges C2. The section inverts, so from a baseline of 0.55 V the output clips after about 27 fC. The 1% nonlinearity row is out of reach, and only the swing of ``out`` was budgeted.
      - high
      - Not built yet. The rule for the shaper: the OTA output must hold C1/C2 times the largest step at ``out`` inside its rails at ss_hot, so the gain comes down to about 2 with a baseline near vdd, trim switches that conduct at that level, and larger C2 and C3 to keep the shaper's noise in budget. Its swing and output current at 200 fC are budgeted.
-     - A transient of the shaper alone at ss_hot with a 1 V step, and the linearity bench. The shaper, not built.
+     - The planned section with an ideal OTA (tests/cases/review/s1_shaper_swing.sp, run by tests/test_review.py) steps its output by 4.0 V and ``shout`` by 1.47 V for a 1 V step at ``out``. A transient of the built shaper at ss_hot with a 1 V step, and the linearity bench, wait for the shaper.
    * - S2
      - A start-up bench that passes a dead channel. If the PTAT core stays at zero current, ``out`` rests at a wrong level and the bench, which measures settling to its own final value, reports a short time and passes. The other benches start from an operating point that can find the conducting state.
      - high

@@ -76,7 +76,7 @@ def test_unit_count_must_fill_the_rows():
         FeedbackSizes(cf_units=7, cf_rows=2).cf_columns
 
 
-def test_cf_unit_by_hand():
+def test_cf_unit_hand_calculation():
     # 1.5 fF/um2 over 4.03 um square plus 40 aF/um of edge
     assert FeedbackSizes().cf_side == pytest.approx(4.03)
     assert mim_capacitance(4.03) == pytest.approx(1.5e-15 * 4.03**2 + 40e-18 * 4 * 4.03, rel=1e-9)

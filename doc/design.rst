@@ -29,7 +29,9 @@ The guard ring is a closed ring of four ptap1 bars, 0.78 µm wide, 1 µm outside
 csa_feedback
 ------------
 
-Cf is 200 fF made of eight equal cap_cmim units of 4.03 µm square, about 25 fF each by the kit's area and fringe terms. They sit in two rows of four, inside a ring of 16 dummy units at the same pitch. Every unit's top plate (TopMetal1) is on ``fb`` and joined to the others by 1.64 µm straps. The active units share one Metal5 bottom plate on ``in``. Each dummy's bottom plate is tied to its own top plate by a TopVia1, so the dummies are shorted on ``fb`` and carry no capacitance between the nets. We put the bottom plates rather than the top ones on ``in``, so that the input node carries only the active core's bottom plate and not the dummies. ``in`` leaves the array on a Metal5 line between two bottom dummies, and ``fb`` through the bottom plate of the next dummy.
+Cf is 200 fF made of eight equal cap_cmim units of 4.03 µm square, about 25 fF each by the kit's area and fringe terms. They sit in two rows of four, inside a ring of 16 dummy units at the same pitch. Every unit's top plate (TopMetal1) is on ``fb``. The active units share one Metal5 bottom plate on ``in``. Each dummy's bottom plate is tied to its own top plate by a TopVia1, so the dummies are shorted on ``fb`` and carry no capacitance between the nets. We put the bottom plates rather than the top ones on ``in``, so that the input node carries only the active core's bottom plate and not the dummies.
+
+Any ``fb`` metal near the ``in`` plate adds to Cf, so the top plates are joined with as little TopMetal1 over that plate as we could manage. The dummies are strapped all round the ring, and each active unit is strapped only up or down its column to the nearest dummy, never sideways or between the two middle rows. ``in`` drops to Metal2 through a via stack between two active units and leaves under the gap between two bottom dummies. ``fb`` leaves through the bottom plate of the next dummy. In signoff's extraction of this layout (the pex item of ``signoff run signoff/csa.toml``), 8.9 fF of wiring lies between ``fb`` and ``in``, against 13.3 fF with straps over the whole array and ``in`` leaving on Metal5. About 2.3 fF of it is counted twice by the extraction (see below). Moving the dummies 1 µm further from the active units would take off another 1.7 fF for 7% more area, which we have not done.
 
 Mf is an sg13_hv_nmos of W = 0.3 µm and L = 5 µm, from ``fb`` (drain) to ``in`` (source). L is 5 µm rather than the least 4.5 µm, so that the planted tenfold cut of L lands on 0.5 µm, inside the model's range. Its replica Mr has the same L and W = 25.6 µm in four fingers, with its source on ``vref`` and its drain on ``rdrain``. The bias cell will join ``rdrain`` to ``gate`` and feed it with the PTAT current. In weak inversion Rf = UT/(I·(W/L)f/(W/L)r), so with 50 nA in Mr this ratio puts Rf near 50 MΩ. The gates of Mf and Mr share one poly strap and Metal1 bar, and a ptap1 tie runs under both devices.
 
@@ -57,6 +59,11 @@ Mf is an sg13_hv_nmos of W = 0.3 µm and L = 5 µm, from ``fb`` (drain) to ``in`
    * - ``vss``
      - Metal1 on the tie
      - bulk of Mf and Mr, substrate tie
+
+Extraction of the MIM units
+---------------------------
+
+signoff extracts with Magic in its ngspice() style, whose rule for the TopMetal1 edge over Metal5 puts 0.28 fF between the plates of a lone 4.03 µm cap_cmim unit, beside the device itself. The kit's model already carries a perimeter term of 40 aF/µm (0.64 fF for this unit), so we take the extra 0.28 fF to be the same fringe counted a second time. Over the eight units that is 2.3 fF, so every extracted run sees Cf about 1.1% high and the gain 1.1% low. The item stands in signoff/pending as a tool row. These figures come from extracting single units and variants of the array in a scratch copy of the project, and the same extraction of the committed layout gives the 8.9 fF above.
 
 Layout checks of our own
 ------------------------

@@ -5,10 +5,9 @@ from gotsa.layout.input import via_column
 from gotsa.sizes import FeedbackSizes
 
 MIM_SPACE = 2.2
+# TopVia1 of a dummy, centred this far outside its MIM, clear of the plate margin
+DUMMY_VIA = 1.32
 MIM_METAL5 = 0.6
-TOP_INSET = 0.11
-TOP_WIDTH = 1.64
-TOP_VIA = 0.42
 TIE_WIDTH = 0.78
 
 
@@ -30,42 +29,55 @@ def mim_array(drawing, sizes, x0, y0):
                 continue
 
             # Dummies are shorted to the top-plate net, so a TopVia1 joins each bottom plate to it
-            middle_x, middle_y = x + side / 2, y + side / 2
-            reach = MIM_METAL5 + 0.61 + TOP_VIA / 2
             if i == 0 or i == columns - 1:
                 sign = -1 if i == 0 else 1
                 edge = x if i == 0 else x + side
-                via_x, via_y = edge + sign * (reach - TOP_VIA / 2 - 0.1 + 0.21), middle_y
+                via_x, via_y = edge + sign * DUMMY_VIA, y + side / 2
                 drawing.box("Metal5", edge, via_y - 0.31, via_x + sign * 0.31, via_y + 0.31)
                 drawing.box("TopMetal1", edge - sign * 1.0, via_y - 0.82, via_x + sign * 0.82, via_y + 0.82)
             else:
                 sign = -1 if j == 0 else 1
                 edge = y if j == 0 else y + side
-                via_x, via_y = middle_x, edge + sign * (reach - TOP_VIA / 2 - 0.1 + 0.21)
+                via_x, via_y = x + side / 2, edge + sign * DUMMY_VIA
                 drawing.box("Metal5", via_x - 0.31, edge, via_x + 0.31, via_y + sign * 0.31)
                 drawing.box("TopMetal1", via_x - 0.82, edge - sign * 1.0, via_x + 0.82, via_y + sign * 0.82)
             drawing.box("TopVia1", via_x - 0.21, via_y - 0.21, via_x + 0.21, via_y + 0.21)
 
-    # Top plates joined by straps
-    for i in range(columns):
-        for j in range(rows):
-            x, y = corner(i, j)
-            if i < columns - 1:
-                drawing.box("TopMetal1", x + side / 2, y + side / 2 - 0.82, x + pitch + side / 2, y + side / 2 + 0.82)
-            if j < rows - 1:
-                drawing.box("TopMetal1", x + side / 2 - 0.82, y + side / 2, x + side / 2 + 0.82, y + pitch + side / 2)
+    def strap(i, j, across):
+        x, y = corner(i, j)
+        if across:
+            drawing.box("TopMetal1", x + side / 2, y + side / 2 - 0.82, x + pitch + side / 2, y + side / 2 + 0.82)
+        else:
+            drawing.box("TopMetal1", x + side / 2 - 0.82, y + side / 2, x + side / 2 + 0.82, y + pitch + side / 2)
+
+    # Dummy ring joined all round
+    for i in range(columns - 1):
+        strap(i, 0, True)
+        strap(i, rows - 1, True)
+    for j in range(rows - 1):
+        strap(0, j, False)
+        strap(columns - 1, j, False)
+
+    # Each active unit reaches the ring up or down its column. No strap runs between
+    # the middle rows or sideways over the in plate, where it would add to Cf.
+    middle = rows // 2 - 1 if rows > 3 else None
+    for i in range(1, columns - 1):
+        for j in range(rows - 1):
+            if j != middle:
+                strap(i, j, False)
 
     # Bottom plates of the active units, one Metal5 plate
     left, bottom = corner(1, 1)
     right, top = corner(columns - 2, rows - 2)
     drawing.box("Metal5", left - MIM_METAL5, bottom - MIM_METAL5, right + side + MIM_METAL5, top + side + MIM_METAL5)
 
-    # in leaves between two bottom dummies
+    # in drops to Metal2 between two active units and leaves under the gap between two bottom dummies
     gap = columns // 2 - 1
-    route_x = corner(gap, 0)[0] + side + MIM_SPACE / 2
+    route_x = corner(gap, 1)[0] + side + MIM_SPACE / 2
+    route_top = corner(gap, 1)[1] + side / 2
     route_bottom = y0 - 3.2
-    drawing.box("Metal5", route_x - 0.2, route_bottom, route_x + 0.2, bottom - MIM_METAL5 + 0.1)
-    drawing.via_stack("Metal2", "Metal5", route_x, route_bottom, 2, 2)
+    drawing.via_stack("Metal2", "Metal5", route_x, route_top, 2, 2)
+    drawing.box("Metal2", route_x - 0.35, route_bottom, route_x + 0.35, route_top)
 
     # fb leaves through the bottom plate of the next dummy
     dummy_x = corner(gap + 1, 0)[0] + side / 2

@@ -123,3 +123,11 @@ def test_rules_command_takes_its_options(tmp_path):
     )
     assert done.returncode == 2
     assert str(missing) in done.stderr
+
+
+@pytest.mark.parametrize("name, build, ring", [("csa_input", csa_input, True), ("csa_feedback", csa_feedback, False)])
+def test_drawn_cells_pass_own_rules(tmp_path, name, build, ring):
+    from gotsa.rules import check
+
+    path = build().write(tmp_path / f"{name}.gds")
+    assert check(path, name, ring) == []

@@ -131,3 +131,26 @@ def test_drawn_cells_pass_own_rules(tmp_path, name, build, ring):
 
     path = build().write(tmp_path / f"{name}.gds")
     assert check(path, name, ring) == []
+
+
+def test_rf_against_weak_inversion(tmp_path):
+    # Rf = UT/(0.81*Isat), with Isat the replica current scaled by the W/L ratio (same L)
+    root = kit.kit_root()
+    shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    shutil.copy(ROOT / "cells" / "csa_feedback.spice", tmp_path)
+    shutil.copy(ROOT / "tests" / "cases" / "feedback_rf.sp", tmp_path)
+    done = subprocess.run(
+        ["ngspice", "-b", "feedback_rf.sp"],
+        cwd=tmp_path,
+        capture_output=True,
+        text=True,
+        env={**os.environ, "PDK": "ihp-sg13g2"},
+        timeout=120,
+    )
+    found = re.search(r"^rf_ohm = (\S+)", done.stdout, re.M)
+    assert found, done.stdout + done.stderr
+
+    sizes = FeedbackSizes()
+    thermal_voltage = 1.380649e-23 * 300.15 / 1.602176634e-19
+    saturation = 50e-9 * sizes.mf_width / sizes.mr_width
+    assert float(found.group(1)) == pytest.approx(thermal_voltage / (0.81 * saturation), rel=0.15)

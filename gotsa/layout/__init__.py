@@ -25,13 +25,20 @@ class Drawing:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
 
-    def pcell(self, name, params, x=0.0, y=0.0):
-        """Place a kit PCell with its origin at (x, y) and return its cell."""
+    def variant(self, name, params):
+        """A kit PCell's variant, not placed yet."""
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise kit.KitError(f"SG13_dev has no PCell {name}")
+        return cell
+
+    def place(self, cell, x=0.0, y=0.0):
         self.top.insert(self.db.CellInstArray(cell.cell_index(), self.db.Trans(um(x), um(y))))
         return cell
+
+    def pcell(self, name, params, x=0.0, y=0.0):
+        """Place a kit PCell with its origin at (x, y) and return its cell."""
+        return self.place(self.variant(name, params), x, y)
 
     def bbox(self, cell, layer_name, x=0.0, y=0.0):
         """Boxes of one layer of a placed cell, in micrometres, moved to (x, y)."""

@@ -11,6 +11,12 @@ MIM_METAL5 = 0.6
 TIE_WIDTH = 0.78
 
 
+def in_exit(sizes):
+    """x of the in route, in the gap after the middle column of active units."""
+    gap = (sizes.cf_columns + 2) // 2 - 1
+    return gap * (sizes.cf_side + MIM_SPACE) + sizes.cf_side + MIM_SPACE / 2
+
+
 def mim_array(drawing, sizes, x0, y0):
     """Place the units and return the nets' exits: the in route's x, the fb stack's place."""
     side = sizes.cf_side
@@ -73,7 +79,7 @@ def mim_array(drawing, sizes, x0, y0):
 
     # in drops to Metal2 between two active units and leaves under the gap between two bottom dummies
     gap = columns // 2 - 1
-    route_x = corner(gap, 1)[0] + side + MIM_SPACE / 2
+    route_x = x0 + in_exit(sizes)
     route_top = corner(gap, 1)[1] + side / 2
     route_bottom = y0 - 3.2
     drawing.via_stack("Metal2", "Metal5", route_x, route_top, 2, 2)
@@ -106,17 +112,14 @@ def csa_feedback(sizes=FeedbackSizes(), kit_name=None):
     base = 0.0
     top = base + replica_height
     array_y = top + 0.62 + 4.7
-    side = sizes.cf_side
-    columns = sizes.cf_columns + 2
-    gap = columns // 2 - 1
-    route_x = gap * (side + MIM_SPACE) + side + MIM_SPACE / 2
 
+    # Mf with its source strip just left of the in route
     mf_params = {"w": f"{sizes.mf_width:g}u", "l": f"{sizes.mf_length:g}u", "ng": "1"}
-    probe = drawing.layout.create_cell("nmosHV", "SG13_dev", mf_params)
-    first_strip = min(b[0] for b in drawing.bbox(probe, "Metal1"))
-    mf_x = route_x - 0.6 - first_strip - 0.08
+    feedback = drawing.variant("nmosHV", mf_params)
+    first_strip = min(b[0] for b in drawing.bbox(feedback, "Metal1"))
+    mf_x = in_exit(sizes) - 0.6 - first_strip - 0.08
     mf_y = top - sizes.mf_width
-    feedback = drawing.pcell("nmosHV", mf_params, mf_x, mf_y)
+    drawing.place(feedback, mf_x, mf_y)
     mf_active = drawing.bbox(feedback, "Activ", mf_x, mf_y)
     mf_right = max(b[2] for b in mf_active)
 

@@ -1,5 +1,6 @@
 """csa_feedback: the Cf unit array in its dummy ring, Mf and its replica Mr."""
 
+from gotsa.kit import KIT
 from gotsa.layout import Drawing
 from gotsa.layout.input import via_column
 from gotsa.sizes import FeedbackSizes
@@ -104,8 +105,8 @@ def gate_strap(drawing, gates, y_top, pitch=0.5):
             drawing.box("Cont", x - 0.08, y_top + 0.14, x + 0.08, y_top + 0.30)
 
 
-def csa_feedback(sizes=FeedbackSizes(), kit_name=None):
-    drawing = Drawing("csa_feedback", **({"kit_name": kit_name} if kit_name else {}))
+def csa_feedback(sizes=FeedbackSizes(), kit_name=KIT):
+    drawing = Drawing("csa_feedback", kit_name)
     replica_height = sizes.mr_width / sizes.mr_fingers
 
     # Devices first, so the array can be placed above them

@@ -1,5 +1,6 @@
 """csa_input: M1 inside its guard ring."""
 
+from gotsa.kit import KIT
 from gotsa.layout import Drawing
 from gotsa.sizes import InputSizes
 
@@ -37,8 +38,8 @@ def guard_ring(drawing, left, bottom, right, top, width=RING_WIDTH):
     drawing.box("Metal1", right - width, bottom, right, top)
 
 
-def csa_input(sizes=InputSizes(), kit_name=None):
-    drawing = Drawing("csa_input", **({"kit_name": kit_name} if kit_name else {}))
+def csa_input(sizes=InputSizes(), kit_name=KIT):
+    drawing = Drawing("csa_input", kit_name)
     device = drawing.pcell(
         "nmosHV",
         {"w": f"{sizes.width:g}u", "l": f"{sizes.length:g}u", "ng": str(sizes.fingers)},

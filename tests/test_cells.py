@@ -1,7 +1,5 @@
 import importlib.util
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -83,35 +81,10 @@ def test_cf_unit_hand_calculation():
     assert 8 * mim_capacitance(4.03) == pytest.approx(200e-15, rel=0.005)
 
 
-DECK = """cap_cmim of one Cf unit in ac
-.lib cornerCAP.lib cap_typ
-X1 top 0 cap_cmim w={side}u l={side}u
-V1 top 0 dc 0 ac 1
-.control
-ac lin 1 1meg 1meg
-let farad = abs(i(V1)) / (2 * pi * 1e6)
-print farad
-.endc
-.end
-"""
-
-
-def test_cf_unit_against_the_kit_model(tmp_path):
-    root = kit.kit_root()
-    shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
-    side = FeedbackSizes().cf_side
-    (tmp_path / "unit.sp").write_text(DECK.format(side=side))
-    done = subprocess.run(
-        ["ngspice", "-b", "unit.sp"],
-        cwd=tmp_path,
-        capture_output=True,
-        text=True,
-        env={**os.environ, "PDK": "ihp-sg13g2"},
-        timeout=120,
-    )
-    found = re.search(r"^farad = (\S+)", done.stdout, re.M)
-    assert found, done.stdout + done.stderr
-    assert float(found.group(1)) == pytest.approx(mim_capacitance(side), rel=0.01)
+def test_cf_unit_against_the_kit_model(ngspice):
+    figures = ngspice(ROOT / "tests" / "cases" / "cf_unit.sp")
+    assert FeedbackSizes().cf_side == 4.03
+    assert figures["farad"] == pytest.approx(mim_capacitance(4.03), rel=0.01)
 
 
 def test_rules_command_takes_its_options(tmp_path):
@@ -133,24 +106,11 @@ def test_drawn_cells_pass_own_rules(tmp_path, name, build, ring):
     assert check(path, name, ring) == []
 
 
-def test_rf_against_weak_inversion(tmp_path):
-    # Rf = UT/(0.81*Isat), with Isat the replica current scaled by the W/L ratio (same L)
-    root = kit.kit_root()
-    shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
-    shutil.copy(ROOT / "cells" / "csa_feedback.spice", tmp_path)
-    shutil.copy(ROOT / "tests" / "cases" / "feedback_rf.sp", tmp_path)
-    done = subprocess.run(
-        ["ngspice", "-b", "feedback_rf.sp"],
-        cwd=tmp_path,
-        capture_output=True,
-        text=True,
-        env={**os.environ, "PDK": "ihp-sg13g2"},
-        timeout=120,
-    )
-    found = re.search(r"^rf_ohm = (\S+)", done.stdout, re.M)
-    assert found, done.stdout + done.stderr
+def test_rf_against_weak_inversion(ngspice):
+    figures = ngspice(ROOT / "tests" / "cases" / "feedback_rf.sp", ROOT / "cells" / "csa_feedback.spice")
 
+    # Rf = UT/(0.81*Isat), with Isat the replica current scaled by the W ratio at equal L
     sizes = FeedbackSizes()
     thermal_voltage = 1.380649e-23 * 300.15 / 1.602176634e-19
     saturation = 50e-9 * sizes.mf_width / sizes.mr_width
-    assert float(found.group(1)) == pytest.approx(thermal_voltage / (0.81 * saturation), rel=0.15)
+    assert figures["rf_ohm"] == pytest.approx(thermal_voltage / (0.81 * saturation), rel=0.15)

@@ -114,3 +114,8 @@ def test_rf_against_weak_inversion(ngspice):
     thermal_voltage = 1.380649e-23 * 300.15 / 1.602176634e-19
     saturation = 50e-9 * sizes.mf_width / sizes.mr_width
     assert figures["rf_ohm"] == pytest.approx(thermal_voltage / (0.81 * saturation), rel=0.15)
+
+
+def test_generator_refuses_an_unknown_cell(capsys):
+    assert generator().main(["csa_nothing"]) == 2
+    assert "csa_nothing" in capsys.readouterr().err

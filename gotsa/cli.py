@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from gotsa.kit import KitError
+from gotsa.kit import KIT, KitError
 
 CELLS = ("csa_input", "csa_feedback")
 
@@ -26,7 +26,7 @@ def main(argv=None):
     drawn = commands.add_parser("layout", help="write the GDS of the cells")
     drawn.add_argument("--cell", action="append", choices=CELLS)
     drawn.add_argument("--out", default="build/gds")
-    drawn.add_argument("--kit", default="ihp-sg13g2")
+    drawn.add_argument("--kit", default=KIT)
     drawn.set_defaults(run=layout)
 
     commands.add_parser("rules", help="own layout checks: guard ring and LU.b", add_help=False)

@@ -5,6 +5,8 @@ from pathlib import Path
 from gotsa import kit
 
 DBU = 0.001
+VIA_PITCH = 0.41
+VIA = 0.19
 
 
 def um(value):
@@ -66,3 +68,12 @@ class Drawing:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         return path
+
+
+def via_column(drawing, x, y1, y2):
+    """Via1 down a source or drain strip, with Metal1 widened to hold it."""
+    count = int((y2 - y1 - VIA) / VIA_PITCH) + 1
+    drawing.box("Metal1", x - 0.145, y1 - 0.05, x + 0.145, y1 + (count - 1) * VIA_PITCH + VIA + 0.05)
+    for n in range(count):
+        y = y1 + n * VIA_PITCH
+        drawing.box("Via1", x - VIA / 2, y, x + VIA / 2, y + VIA)

@@ -1,8 +1,7 @@
 """csa_feedback: the Cf unit array in its dummy ring, Mf and its replica Mr."""
 
 from gotsa.kit import KIT
-from gotsa.layout import Drawing
-from gotsa.layout.input import via_column
+from gotsa.layout import Drawing, via_column
 from gotsa.sizes import FeedbackSizes
 
 MIM_SPACE = 2.2

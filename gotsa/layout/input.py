@@ -1,22 +1,11 @@
 """csa_input: M1 inside its guard ring."""
 
 from gotsa.kit import KIT
-from gotsa.layout import Drawing
+from gotsa.layout import Drawing, via_column
 from gotsa.sizes import InputSizes
 
 RING_WIDTH = 0.78
 RING_GAP = 1.0
-VIA_PITCH = 0.41
-VIA = 0.19
-
-
-def via_column(drawing, x, y1, y2):
-    """Via1 down a source or drain strip, with Metal1 widened to hold it."""
-    count = int((y2 - y1 - VIA) / VIA_PITCH) + 1
-    drawing.box("Metal1", x - 0.145, y1 - 0.05, x + 0.145, y1 + (count - 1) * VIA_PITCH + VIA + 0.05)
-    for n in range(count):
-        y = y1 + n * VIA_PITCH
-        drawing.box("Via1", x - VIA / 2, y, x + VIA / 2, y + VIA)
 
 
 def guard_ring(drawing, left, bottom, right, top, width=RING_WIDTH):

@@ -3,7 +3,7 @@ Design review
 
 This table carries on the review of the plan in "Design review of the architecture". Each row is a case that broke the first plan or a later reading of it, with what we changed and the test or run that shows the change holds. Where that test belongs to a step that is not built yet, the row names the step, and signoff/pending holds a ``gotsa:review`` row for it until the test exists.
 
-Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. We redid the arithmetic of all three, and for S1 we also ran the planned first shaper section with ideal elements. None of the parts they concern is built yet, so the rule each one sets is written into doc/design.rst under "Rules for parts not built yet".
+Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. We redid the arithmetic of all three, and for S1 we also ran the planned first shaper section with ideal elements. None of the parts they concern is built yet, so the rule each one sets is written into the Design document, section "Rules for parts not built yet".
 
 .. list-table::
    :header-rows: 1

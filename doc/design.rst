@@ -31,7 +31,7 @@ csa_feedback
 
 Cf is 200 fF made of eight equal cap_cmim units of 4.03 µm square, about 25 fF each by the kit's area and fringe terms. They sit in two rows of four, inside a ring of 16 dummy units at the same pitch. Every unit's top plate (TopMetal1) is on ``fb``. The active units share one Metal5 bottom plate on ``in``. Each dummy's bottom plate is tied to its own top plate by a TopVia1, so the dummies are shorted on ``fb`` and carry no capacitance between the nets. We put the bottom plates rather than the top ones on ``in``, so that the input node carries only the active core's bottom plate and not the dummies.
 
-Any ``fb`` metal near the ``in`` plate adds to Cf, so the top plates are joined with as little TopMetal1 over that plate as we could manage. The dummies are strapped all round the ring, and each active unit is strapped only up or down its column to the nearest dummy, never sideways or between the two middle rows. ``in`` drops to Metal2 through a via stack between two active units and leaves under the gap between two bottom dummies. ``fb`` leaves through the bottom plate of the next dummy. In signoff's extraction of this layout (the pex item of ``signoff run signoff/csa.toml``), 8.9 fF of wiring lies between ``fb`` and ``in``. The first layout of the cell, with straps over the whole array and ``in`` leaving on Metal5, gave 13.3 fF in the same run. About 2.3 fF of the 8.9 fF is counted twice by the extraction (see below). In a scratch variant extracted the same way, moving the dummies 1 µm further from the active units took off another 1.7 fF for 7% more area. We have not adopted it.
+Any ``fb`` metal near the ``in`` plate adds to Cf, so the top plates are joined with as little TopMetal1 over that plate as we could manage. The dummies are strapped all round the ring, and each active unit is strapped only up or down its column to the nearest dummy, never sideways or between the two middle rows. ``in`` drops to Metal2 through a via stack between two active units and leaves under the gap between two bottom dummies. ``fb`` leaves through the bottom plate of the next dummy. In signoff's extraction of this layout (the pex item of ``signoff run signoff/csa.toml``), 8.9 fF of wiring lies between ``fb`` and ``in``. The first layout of the cell, with straps over the whole array and ``in`` leaving on Metal5, gave 13.3 fF in the same check. About 2.3 fF of the 8.9 fF is counted twice by the extraction (see below). In a scratch variant extracted the same way, moving the dummies 1 µm further from the active units took off another 1.7 fF for 7% more area. We have not adopted it.
 
 Mf is an sg13_hv_nmos of W = 0.3 µm and L = 5 µm, from ``fb`` (drain) to ``in`` (source). L is 5 µm rather than the least 4.5 µm, so that the planted tenfold cut of L lands on 0.5 µm, inside the model's range. Its replica Mr has the same L and W = 25.6 µm in four fingers, with its source on ``vref`` and its drain on ``rdrain``. The bias cell will join ``rdrain`` to ``gate`` and feed it with the PTAT current. With 50 nA in Mr, Mf would carry Isat = 0.59 nA in saturation, and the plan's UT/(0.81·Isat) puts Rf at 54 MΩ. An .op of the netlist at tt with 1 mV across Mf (tests/cases/feedback_rf.sp, run by the tests) gives 50.6 MΩ, with the gates at 1.18 V. The gates of Mf and Mr share one poly strap and Metal1 bar, and a ptap1 tie runs under both devices.
 

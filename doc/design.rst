@@ -6,7 +6,7 @@ The channel is the three-stage charge-sensitive amplifier and CR-RC shaper of th
 csa_input
 ---------
 
-M1 is an sg13_hv_nmos of W = 200 µm in 20 fingers of 10 µm, L = 1 µm, with its source and bulk on ``vss``. The 11 outer and even diffusion strips are sources and the 10 odd ones are drains, so the ends of the device are sources. The strips carry on in Metal1 past the upper end of the fingers, where the drains meet a Metal2 bus and, further up, the sources meet a second Metal2 bus that runs on to the guard ring. Keeping both buses off the gates keeps wiring out of Cgd, which the loop multiplies by the gain at the drain of M1. The kit's nmosHV draws no gate contact, so we draw a poly strap across the fingers' lower ends with one contact per finger and a Metal1 bar over it.
+M1 is an sg13_hv_nmos of W = 200 µm in 20 fingers of 10 µm, L = 1 µm, with its source and bulk on ``vss``. The 11 outer and even diffusion strips are sources and the 10 odd ones are drains, so the ends of the device are sources. The strips carry on in Metal1 past the upper end of the fingers, where the drains meet a Metal2 bus and, further up, the sources meet a second Metal2 bus that runs on to the guard ring. Keeping both buses off the gates keeps wiring out of Cgd, which the loop multiplies by the gain at the drain of M1. The kit's nmosHV draws no gate contact, so we draw a poly strap across the fingers' lower ends with two contacts per finger and a Metal1 bar over it.
 
 The guard ring is a closed ring of four ptap1 bars, 0.78 µm wide, 1 µm outside the thick-oxide area, with Metal1 over its whole length.
 

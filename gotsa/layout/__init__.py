@@ -7,6 +7,7 @@ from gotsa import kit
 DBU = 0.001
 VIA_PITCH = 0.41
 VIA = 0.19
+STRAP = 0.44
 
 
 def um(value):
@@ -77,3 +78,14 @@ def via_column(drawing, x, y1, y2):
     for n in range(count):
         y = y1 + n * VIA_PITCH
         drawing.box("Via1", x - VIA / 2, y, x + VIA / 2, y + VIA)
+
+
+def gate_strap(drawing, gates, edge, sign=1, pitch=0.5):
+    """Poly bar across the gates' ends from edge, up (sign 1) or down (sign -1), with contacts along it."""
+    drawing.box("GatPoly", gates[0][0], edge, gates[-1][2], edge + sign * STRAP)
+    for gate in gates:
+        count = max(1, int((gate[2] - gate[0] - 0.3) / pitch) + 1)
+        span = (count - 1) * pitch
+        for n in range(count):
+            x = (gate[0] + gate[2]) / 2 - span / 2 + n * pitch
+            drawing.box("Cont", x - 0.08, edge + sign * 0.14, x + 0.08, edge + sign * 0.30)

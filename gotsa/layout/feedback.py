@@ -1,7 +1,7 @@
 """csa_feedback: the Cf unit array in its dummy ring, Mf and its replica Mr."""
 
 from gotsa.kit import KIT
-from gotsa.layout import Drawing, via_column
+from gotsa.layout import STRAP, Drawing, gate_strap, via_column
 from gotsa.sizes import FeedbackSizes
 
 MIM_SPACE = 2.2
@@ -11,10 +11,14 @@ MIM_METAL5 = 0.6
 TIE_WIDTH = 0.78
 
 
+def exit_column(sizes):
+    """The array column after which in leaves, near the middle."""
+    return (sizes.cf_columns + 2) // 2 - 1
+
+
 def in_exit(sizes):
-    """x of the in route, in the gap after the middle column of active units."""
-    gap = (sizes.cf_columns + 2) // 2 - 1
-    return gap * (sizes.cf_side + MIM_SPACE) + sizes.cf_side + MIM_SPACE / 2
+    """x of the in route, in the gap after the exit column."""
+    return exit_column(sizes) * (sizes.cf_side + MIM_SPACE) + sizes.cf_side + MIM_SPACE / 2
 
 
 def mim_array(drawing, sizes, x0, y0):
@@ -78,7 +82,7 @@ def mim_array(drawing, sizes, x0, y0):
     drawing.box("Metal5", left - MIM_METAL5, bottom - MIM_METAL5, right + side + MIM_METAL5, top + side + MIM_METAL5)
 
     # in drops to Metal2 between two active units and leaves under the gap between two bottom dummies
-    gap = columns // 2 - 1
+    gap = exit_column(sizes)
     route_x = x0 + in_exit(sizes)
     route_top = corner(gap, 1)[1] + side / 2
     route_bottom = y0 - 3.2
@@ -91,17 +95,6 @@ def mim_array(drawing, sizes, x0, y0):
     drawing.box("Metal5", dummy_x - 0.31, y0 - 1.52, stack_x + 0.35, y0 - MIM_METAL5)
     drawing.via_stack("Metal2", "Metal5", stack_x, stack_y, 2, 2)
     return route_x, route_bottom, stack_x, stack_y
-
-
-def gate_strap(drawing, gates, y_top, pitch=0.5):
-    """Poly bar over the gates' ends with contacts along it."""
-    drawing.box("GatPoly", gates[0][0], y_top, gates[-1][2], y_top + 0.44)
-    for gate in gates:
-        count = max(1, int((gate[2] - gate[0] - 0.3) / pitch) + 1)
-        span = (count - 1) * pitch
-        for n in range(count):
-            x = (gate[0] + gate[2]) / 2 - span / 2 + n * pitch
-            drawing.box("Cont", x - 0.08, y_top + 0.14, x + 0.08, y_top + 0.30)
 
 
 def csa_feedback(sizes=FeedbackSizes(), kit_name=KIT):
@@ -137,7 +130,7 @@ def csa_feedback(sizes=FeedbackSizes(), kit_name=KIT):
     drawing.box("Metal1", gates[0][0], gate_top + 0.09, replica_gates[-1][2], gate_top + 0.35)
     oxide_left = min(b[0] for b in drawing.bbox(feedback, "ThickGateOx", mf_x, mf_y))
     oxide_right = max(b[2] for b in drawing.bbox(replica, "ThickGateOx", mr_x, base))
-    drawing.box("ThickGateOx", oxide_left, base - 0.52, oxide_right, gate_top + 0.44 + 0.35)
+    drawing.box("ThickGateOx", oxide_left, base - 0.52, oxide_right, gate_top + STRAP + 0.35)
 
     # Mf source and drain strips carried below the device for Via1
     strips = sorted(drawing.bbox(feedback, "Metal1", mf_x, mf_y), key=lambda b: b[0])

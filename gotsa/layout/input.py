@@ -1,7 +1,7 @@
 """csa_input: M1 inside its guard ring."""
 
 from gotsa.kit import KIT
-from gotsa.layout import Drawing, via_column
+from gotsa.layout import STRAP, Drawing, gate_strap, via_column
 from gotsa.sizes import InputSizes
 
 RING_WIDTH = 0.78
@@ -57,11 +57,8 @@ def csa_input(sizes=InputSizes(), kit_name=KIT):
 
     # Gate strap below the fingers' ends
     gate_bottom = min(b[1] for b in gates)
-    bar_bottom, bar_top = gate_bottom - 0.44, gate_bottom
-    drawing.box("GatPoly", gates[0][0], bar_bottom, gates[-1][2], bar_top)
-    for gate in gates:
-        x = (gate[0] + gate[2]) / 2
-        drawing.box("Cont", x - 0.08, bar_top - 0.30, x + 0.08, bar_top - 0.14)
+    bar_bottom, bar_top = gate_bottom - STRAP, gate_bottom
+    gate_strap(drawing, gates, bar_top, -1)
     drawing.box("Metal1", gates[0][0], bar_top - 0.35, gates[-1][2], bar_top - 0.09)
     oxide = drawing.bbox(device, "ThickGateOx")[0]
     drawing.box("ThickGateOx", oxide[0], bar_bottom - 0.35, oxide[2], oxide[3])

@@ -1,21 +1,33 @@
 # GOTSA: the default channel's cells, checks and sign-off
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV = .venv
+
+# A fault's copy that signoff builds has no environment of its own
+PYTHON = $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 
 # signoff runs the gotsa command of a fault's copy from PATH
-ifneq ($(wildcard .venv/bin/gotsa),)
-export PATH := $(CURDIR)/.venv/bin:$(PATH)
-endif
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 GOTSA = $(PYTHON) -m gotsa
+
+# Targets that make the environment first run from it
+OURS = $(VENV)/bin/python
 CELLS = csa_input csa_feedback
 NETLISTS = $(CELLS:%=cells/%.spice)
 
 # Run a step and print how long it took
 timed = @start=$$(date +%s); $(2); status=$$?; echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all netlists gds rules test signoff check clean
+.PHONY: all venv netlists gds rules tables bench-tables test signoff check clean
 
-all: netlists gds
+all: venv netlists gds
+
+# Python environment, made when it is missing
+venv: $(VENV)/bin/gotsa
+
+$(VENV)/bin/gotsa: pyproject.toml
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -28,16 +40,25 @@ gds:
 rules: gds
 	$(GOTSA) rules
 
-test:
-	$(PYTHON) -m pytest -q
+# The gm/ID tables in tests/cases/gmid, swept again from the kit
+tables: venv
+	$(OURS) -m gotsa tables
+
+# The whole sweep into build/, to time it
+bench-tables: venv
+	$(OURS) -m gotsa tables --out build/tables-bench
+
+test: venv
+	$(OURS) -m pytest -q
 
 signoff: all
 	signoff run signoff/csa.toml
 
-check:
-	$(call timed,tests,$(PYTHON) -m pytest -q)
+check: venv
+	$(call timed,tests,$(OURS) -m pytest -q)
+	$(call timed,tables,$(OURS) -m gotsa tables --check)
 	$(call timed,build,$(MAKE) --no-print-directory all)
-	$(call timed,rules,$(GOTSA) rules)
+	$(call timed,rules,$(OURS) -m gotsa rules)
 	$(call timed,signoff,signoff run signoff/csa.toml)
 
 clean:

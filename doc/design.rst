@@ -65,6 +65,87 @@ Extraction of the MIM units
 
 signoff extracts with Magic in its ngspice() style, whose rule for the TopMetal1 edge over Metal5 puts 0.28 fF between the plates of a lone 4.03 µm cap_cmim unit, beside the device itself. The kit's model already carries a perimeter term of 40 aF/µm (0.64 fF for this unit), so we take the extra 0.28 fF to be the same fringe counted a second time. Over the eight units that is 2.3 fF, so every extracted run sees Cf about 1.1% high and the gain 1.1% low. The item stands in signoff/pending as a tool row. These figures come from extracting single units and variants of the array in a scratch copy of the project, and the same extraction of the committed layout gives the 8.9 fF above.
 
+gm/ID tables
+------------
+
+The sizer and the ENC model take every device figure from tables that we sweep ourselves with ngspice and the kit's models (cornerMOShv.lib, PSP 103). ``gotsa tables`` (``make tables``) writes one table per device and corner of the specification into tests/cases/gmid, named after both, such as ``sg13_hv_nmos_tt.csv``. The device is one finger of W = 10 µm, the width of M1's fingers, and every width-dependent figure is divided by 10 µm. Each ngspice run sweeps one L at one corner in its own folder under build/tables on one thread, and the runs are spread over one worker per core. The whole sweep, 48 runs, took 2.9 s in a run of ``make bench-tables`` on an 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - sg13_hv_nmos
+     - sg13_hv_pmos
+   * - L (µm)
+     - 0.45, 0.6, 1, 1.5, 2, 3, 5, 10
+     - 0.4, 0.6, 1, 1.5, 2, 3, 5, 10
+   * - VDS (V)
+     - 0.05, 0.3, 0.6, 1, 1.5, 2, 3.3
+     - the same
+   * - VSB (V)
+     - 0 and 0.55
+     - the same
+   * - VGS (V)
+     - 0 to 3.3 in steps of 25 mV
+     - the same
+
+The PMOS is swept with negated terminal voltages, and its table holds magnitudes, so both tables read alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Unit
+     - Meaning
+   * - ``id_per_um``
+     - A/µm
+     - drain terminal current over W
+   * - ``gm_id``, ``gds_id``
+     - 1/V
+     - gm/ID and gds/ID
+   * - ``cgg_per_um``
+     - F/µm
+     - total gate capacitance over W, with the gate-source, gate-drain and gate-bulk overlaps
+   * - ``cgs_per_um``, ``cgd_per_um``
+     - F/µm
+     - gate-source and gate-drain capacitance over W, with their overlaps
+   * - ``ft``
+     - Hz
+     - gm/(2π·Cgg)
+   * - ``vth``, ``vdsat``
+     - V
+     - the model's threshold and saturation voltage
+   * - ``sid_per_um``
+     - A²/Hz/µm
+     - channel thermal noise density over W
+   * - ``sfl_per_um``
+     - A²/Hz/µm
+     - flicker noise density at 1 Hz over W
+
+The PSP operating point gives intrinsic capacitances, so the overlaps are added to them. Its own fT leaves out the gate-bulk overlap (about 0.27 fF on the 10 µm NMOS at L = 1 µm), so we work fT out from the total Cgg instead. Near VGS = 0 at high VDS the PMOS current is set by gate-induced drain leakage and falls as VGS rises, so gm/ID and fT are negative in 191 rows at tt, 52 at ss_hot and 578 at ff_cold. No circuit of ours biases a device there.
+
+The first line of every table says that ``gotsa tables`` made it, from which kit, and the SHA-256 of the kit's MOS model files, which stands in for a version number that the kit doesn't carry. ``make check`` sweeps one L of each device again at each corner (1 µm at tt, 5 µm at ss_hot, 0.6 µm at ff_cold) and fails unless every value equals the committed one within 0.1%. For Cgs and Cgd, which pass through zero, the difference may also reach 0.1% of the curve's largest Cgg.
+
+Lookup
+~~~~~~
+
+``gotsa tables lookup`` reads a table and prints every column at one bias, given VGS, gm/ID (``--gm-id``) or ID/W (``--id-per-um``):
+
+.. code-block:: text
+
+   gotsa tables lookup --device sg13_hv_nmos --corner tt --l 1u --vds 1.6 --vsb 0 --id-per-um 8e-8
+
+That is M1 at the plan's bias (16 µA in 200 µm), and it gives gm/ID = 23.7 /V at VGS = 0.587 V. The same code is ``gotsa.tables.lookup`` for the sizer. A given gm/ID is looked up on the stretch of the curve above its peak, where gm/ID falls with VGS. Between grid points ID/W, Cgg and both noise densities are interpolated as power laws, that is linearly on a log scale against log L, and on a log scale against VDS and VSB. The other columns are interpolated linearly, because they cross zero in places, and fT is worked out again from gm/ID, ID/W and Cgg. A bias outside the grid, a gm/ID above the curve's peak and a table that is not whole are errors.
+
+Accuracy
+~~~~~~~~
+
+The tests simulate six table points again, one for each device and corner, with a deck of their own (tests/cases/device_op.sp): ID and the voltages from an .op, gm and gds from 1 mV steps either side, the capacitances from the gate current at 1 MHz with one terminal driven at a time, and the noise from ``.noise``. Every column agrees within 1%. The channel noise does not at one point, where ``.noise`` gives 1.8% more than ``sid`` (the PMOS at ff_cold, L = 0.4 µm, 0.84 µA/µm). The extra noise is that of a resistance of 75 to 155 Ω in series with the gate of the 10 µm finger, which stands for the model's gate and bulk networks. At M1's bias it adds about 0.2% to the channel noise. The ENC model (step 2) carries it as a series term. The same runs show a flicker slope of 1.0 for the NMOS and 1.15 for the PMOS.
+
+The lookup at M1's bias gives a gm/ID 0.3% below a direct simulation of the whole 20-finger device (tests/cases/m1_point.sp). The peak of gm/ID lies at 0.79 to 0.81 of 1/UT for the NMOS and 0.71 to 0.74 for the PMOS at every corner, below the weak-inversion bound of 1/UT (38.7 /V at 27 °C).
+
+To see how well the lookup interpolates in L, the tests sweep both devices at L = 0.5, 0.8, 1.2, 2.5, 4 and 7 µm at tt and ff_cold, lengths that the tables lack, and look each point up in the committed tables. Between gm/ID of 3 /V and 0.85 of the peak, and up to 10 µA/µm, a lookup by gm/ID gave ID/W and the channel noise within 4.7% and Cgg and Vdsat within 0.8% in our last run of those tests, which hold them to 6% below 1 µm, 4% from 1 µm up and 1%. A lookup by VGS is as good from 1 µm up, but below 1 µm it misses ID/W by up to 32%, because the threshold moves fast with L there. The sizer therefore looks devices up by gm/ID.
+
 Layout checks of our own
 ------------------------
 

@@ -22,8 +22,8 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
    * - R1a
      - Saturation at ss_hot. With M2 as a diode load the drain of M1 sits near 1.3 V at 3.0 V, so a device can leave saturation at the low supply.
      - medium
-     - The sizer reads VDS − Vdsat of every device from the gm/ID tables at every corner.
-     - An .op at ss_hot printing every margin. Steps 1 and 3, not built.
+     - The sizer reads VDS − Vdsat of every device from the gm/ID tables in tests/cases/gmid (column ``vdsat``) at every corner.
+     - The tables' Vdsat equals a direct .op within 1% at each corner (tests/test_gmid.py). An .op at ss_hot printing every margin waits for step 3.
    * - R1b
      - Noise of M2 and M3. Both sit in the signal path and add about 22% to the thermal term.
      - medium

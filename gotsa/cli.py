@@ -19,6 +19,41 @@ def layout(args):
     return 0
 
 
+def tables(args):
+    from gotsa import gmid, tables as lookup
+
+    if args.action == "lookup":
+        return lookup.main(args)
+    return gmid.main(args)
+
+
+def add_tables(commands):
+    from gotsa import gmid
+
+    sweep = commands.add_parser("tables", help="sweep the gm/ID tables, or look a point up in them")
+    sweep.add_argument("--out", default=str(gmid.FOLDER), help="folder of the tables")
+    sweep.add_argument("--device", action="append", help="one device (repeatable); default both")
+    sweep.add_argument("--corner", action="append", help="one corner of the specification (repeatable); default all")
+    sweep.add_argument("--jobs", type=int, help="ngspice runs at once; default one per core")
+    sweep.add_argument("--check", action="store_true", help="sweep the CI subset again and compare it with --out")
+    sweep.add_argument("--kit", default=KIT)
+    sweep.set_defaults(run=tables, action=None)
+
+    actions = sweep.add_subparsers(dest="action")
+    point = actions.add_parser("lookup", help="interpolate a table at one bias")
+    point.add_argument("--device", required=True)
+    point.add_argument("--corner", required=True)
+    point.add_argument("--l", required=True, help="gate length, such as 1u")
+    point.add_argument("--vds", type=float, required=True)
+    point.add_argument("--vsb", type=float, default=0.0)
+    given = point.add_mutually_exclusive_group(required=True)
+    given.add_argument("--vgs", type=float)
+    given.add_argument("--gm-id", type=float)
+    given.add_argument("--id-per-um", type=float)
+    point.add_argument("--folder", default=str(gmid.FOLDER), help="folder of the tables")
+    point.add_argument("--kit", default=KIT)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gotsa")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -29,6 +64,7 @@ def main(argv=None):
     drawn.add_argument("--kit", default=KIT)
     drawn.set_defaults(run=layout)
 
+    add_tables(commands)
     commands.add_parser("rules", help="own layout checks: guard ring and LU.b", add_help=False)
 
     # gotsa rules keeps its own options
@@ -39,9 +75,13 @@ def main(argv=None):
         return rules.main(argv[1:])
 
     args = parser.parse_args(argv)
+    from gotsa.gmid import SweepError
+    from gotsa.ngspice import SimulationError
+    from gotsa.tables import TableError
+
     try:
         return args.run(args)
-    except KitError as error:
+    except (KitError, SweepError, SimulationError, TableError) as error:
         print(f"gotsa {args.command}: {error}", file=sys.stderr)
         return 2
 

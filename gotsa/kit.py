@@ -1,10 +1,25 @@
 """Paths, layers and PCells of the process kit."""
 
+import hashlib
 import os
+import re
 import sys
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+
+# The locked specification names the corners
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "csa.limits.toml"
+
+# Files that make up the thick-oxide MOS models
+MOS_MODEL_FILES = (
+    "models/cornerMOShv.lib",
+    "models/sg13g2_moshv_mod.lib",
+    "models/sg13g2_moshv_parm.lib",
+    "osdi/psp103.osdi",
+)
 
 # GDS layer and datatype of the SG13G2 layers we draw or read
 LAYERS = {
@@ -79,3 +94,65 @@ def layer(layout, name):
     """Index of a named kit layer in a layout."""
     number, datatype = LAYERS[name]
     return layout.layer(number, datatype)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(limits=LIMITS):
+    """The corners of the locked specification, in its order."""
+    path = Path(limits)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"can't read the corners from {path}: {error}") from None
+    return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in table.get("corner", [])]
+
+
+def corner(name, limits=LIMITS):
+    """One corner of the specification, by name."""
+    known = corners(limits)
+    for each in known:
+        if each.name == name:
+            return each
+    raise KitError(f"corner {name} is not one of {', '.join(c.name for c in known)}")
+
+
+def ngspice_folder(kit=KIT):
+    """The kit's ngspice folder, with .spiceinit, models and OSDI files."""
+    folder = kit_root(kit) / "libs.tech" / "ngspice"
+    if not (folder / ".spiceinit").is_file():
+        raise KitError(f"kit {kit} has no ngspice set-up at {folder}")
+    return folder
+
+
+def mos_devices(kit=KIT):
+    """Names of the thick-oxide MOS subcircuits that the kit's model file defines."""
+    path = ngspice_folder(kit) / "models" / "sg13g2_moshv_mod.lib"
+    if not path.is_file():
+        raise KitError(f"kit {kit} has no model file {path}")
+    return re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I)
+
+
+def check_device(device, kit=KIT):
+    """Fail unless the kit has a thick-oxide MOS of this name."""
+    known = mos_devices(kit)
+    if device not in known:
+        raise KitError(f"kit {kit} has no device {device}; its thick-oxide MOS are {', '.join(known)}")
+
+
+def model_fingerprint(kit=KIT):
+    """Short SHA-256 over the MOS model files, which the kit carries no version number for."""
+    folder = ngspice_folder(kit)
+    digest = hashlib.sha256()
+    for name in MOS_MODEL_FILES:
+        path = folder / name
+        if not path.is_file():
+            raise KitError(f"kit {kit} has no model file {path}")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:12]

@@ -55,7 +55,7 @@ def test_input_follows_its_sizes():
     drawing = csa_input(sizes)
     gates = region(drawing, "GatPoly") & region(drawing, "Activ")
     assert gates.count() == 6
-    assert gates.area() * 1e-6 == pytest.approx(60.0 * 2.0, rel=1e-3)
+    assert gates.area() * 1e-6 == pytest.approx(60.0 * 2.0, rel=1e-3, abs=0)
     assert "w=60u l=2u ng=6" in generator().csa_input(sizes)
 
 
@@ -77,14 +77,14 @@ def test_unit_count_must_fill_the_rows():
 def test_cf_unit_hand_calculation():
     # 1.5 fF/um2 over 4.03 um square plus 40 aF/um of edge
     assert FeedbackSizes().cf_side == pytest.approx(4.03)
-    assert mim_capacitance(4.03) == pytest.approx(1.5e-15 * 4.03**2 + 40e-18 * 4 * 4.03, rel=1e-9)
-    assert 8 * mim_capacitance(4.03) == pytest.approx(200e-15, rel=0.005)
+    assert mim_capacitance(4.03) == pytest.approx(1.5e-15 * 4.03**2 + 40e-18 * 4 * 4.03, rel=1e-9, abs=0)
+    assert 8 * mim_capacitance(4.03) == pytest.approx(200e-15, rel=0.005, abs=0)
 
 
 def test_cf_unit_against_the_kit_model(ngspice):
     figures = ngspice(ROOT / "tests" / "cases" / "cf_unit.sp")
     assert FeedbackSizes().cf_side == 4.03
-    assert figures["farad"] == pytest.approx(mim_capacitance(4.03), rel=0.01)
+    assert figures["farad"] == pytest.approx(mim_capacitance(4.03), rel=0.01, abs=0)
 
 
 def test_rules_command_takes_its_options(tmp_path):
@@ -113,7 +113,7 @@ def test_rf_against_weak_inversion(ngspice):
     sizes = FeedbackSizes()
     thermal_voltage = 1.380649e-23 * 300.15 / 1.602176634e-19
     saturation = 50e-9 * sizes.mf_width / sizes.mr_width
-    assert figures["rf_ohm"] == pytest.approx(thermal_voltage / (0.81 * saturation), rel=0.15)
+    assert figures["rf_ohm"] == pytest.approx(thermal_voltage / (0.81 * saturation), rel=0.15, abs=0)
 
 
 def test_generator_refuses_an_unknown_cell(capsys):

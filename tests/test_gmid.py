@@ -1,0 +1,303 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gotsa import cli, gmid, kit, ngspice, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# Grid points simulated again: device, corner, L (um), VDS, VSB, VGS (magnitudes)
+POINTS = [
+    ("sg13_hv_nmos", "tt", 1.0, 1.5, 0.0, 0.6),
+    ("sg13_hv_nmos", "ss_hot", 5.0, 1.0, 0.55, 0.9),
+    ("sg13_hv_nmos", "ff_cold", 0.6, 0.05, 0.0, 0.8),
+    ("sg13_hv_pmos", "tt", 1.0, 1.5, 0.55, 0.8),
+    ("sg13_hv_pmos", "ss_hot", 3.0, 2.0, 0.0, 1.0),
+    ("sg13_hv_pmos", "ff_cold", 0.4, 0.3, 0.0, 0.7),
+]
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def table_row(table, length, vds, vsb, vgs):
+    curve = table.curves[(length, vds, vsb)]
+    index = round(vgs / gmid.VGS_STEP)
+    assert curve["vgs"][index] == pytest.approx(vgs)
+    return {name: float(curve[name][index]) for name in gmid.VALUES}
+
+
+def simulate_point(device, corner_name, length, vds, vsb, vgs, row, folder):
+    corner = kit.corner(corner_name)
+    sign = -1 if device.endswith("pmos") else 1
+    step = 1e-3
+
+    # Well above the flicker corner, and well below fT where the model's gate network adds noise
+    frequency = min(1000 * row["sfl_per_um"] / row["sid_per_um"], row["ft"] / 10)
+    deck = (CASES / "device_op.sp").read_text().format(
+        process=corner.process,
+        temp=corner.temp,
+        device=device,
+        length=length,
+        sign=sign,
+        vg=sign * vgs,
+        vd=sign * vds,
+        vb=-sign * vsb,
+        vg_low=sign * (vgs - step),
+        vg_high=sign * (vgs + step),
+        vg_step=sign * step,
+        vd_low=sign * (vds - step),
+        vd_high=sign * (vds + step),
+        vd_step=sign * step,
+        noise_frequency=f"{frequency:.6g}",
+    )
+    return ngspice.run(deck, folder).figures(), float(f"{frequency:.6g}")
+
+
+def point_id(point):
+    return f"{point[0]}-{point[1]}"
+
+
+@pytest.fixture(scope="module")
+def second_simulation(tmp_path_factory):
+    """Table row and the direct figures of each point, simulated once."""
+    found = {}
+
+    def simulate(point):
+        if point not in found:
+            device, corner, length, vds, vsb, vgs = point
+            row = table_row(tables.load(device, corner), length, vds, vsb, vgs)
+            folder = tmp_path_factory.mktemp(point_id(point))
+            found[point] = (row, *simulate_point(device, corner, length, vds, vsb, vgs, row, folder))
+        return found[point]
+
+    return simulate
+
+
+@pytest.mark.parametrize("point", POINTS, ids=point_id)
+def test_table_point_equals_a_second_simulation(point, second_simulation):
+    row, measured, _ = second_simulation(point)
+    width = gmid.WIDTH_UM
+    expected = {
+        "id_per_um": measured["drain"] / width,
+        "gm_id": measured["gm"] / measured["drain"],
+        "gds_id": measured["gds"] / measured["drain"],
+        "cgg_per_um": measured["cgg"] / width,
+        "cgs_per_um": measured["cgs"] / width,
+        "cgd_per_um": measured["cgd"] / width,
+        "ft": measured["gm"] / (2 * math.pi * measured["cgg"]),
+        "vth": measured["vth"],
+        "vdsat": measured["vdsat"],
+        "sfl_per_um": measured["noise_low"] / width,
+    }
+    assert {name: row[name] for name in expected} == pytest.approx(expected, rel=0.01, abs=0)
+
+
+# The .noise figure also holds the noise of the model's gate and bulk resistances, 4kT R gm^2 with
+# R of 75 to 155 ohm for one 10 um finger, which the channel noise sid leaves out
+GATE_NETWORK = pytest.mark.xfail(strict=True, reason="known miss: the model's gate and bulk resistances add 1.8% "
+                                                     "at this bias, where gm is large")
+
+
+@pytest.mark.parametrize(
+    "point",
+    [pytest.param(point, marks=GATE_NETWORK) if point[1:] == ("ff_cold", 0.4, 0.3, 0.0, 0.7) else point
+     for point in POINTS],
+    ids=point_id,
+)
+def test_channel_noise_equals_noise_analysis(point, second_simulation):
+    row, measured, frequency = second_simulation(point)
+
+    # Thermal noise is what is left at the high frequency once flicker noise, with the slope
+    # found between 1 and 10 Hz, is taken off
+    slope = math.log10(measured["noise_low"] / measured["noise_decade"])
+    flicker = measured["noise_low"] / frequency**slope
+    assert row["sid_per_um"] == pytest.approx((measured["noise_high"] - flicker) / gmid.WIDTH_UM, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("point", POINTS, ids=point_id)
+def test_noise_beyond_sid_is_that_of_a_resistance_at_the_gate(point, second_simulation):
+    row, measured, frequency = second_simulation(point)
+    slope = math.log10(measured["noise_low"] / measured["noise_decade"])
+    white = measured["noise_high"] - measured["noise_low"] / frequency**slope
+    temp = kit.corner(point[1]).temp + 273.15
+    resistance = (white - row["sid_per_um"] * gmid.WIDTH_UM) / (4 * BOLTZMANN * temp * measured["gm"] ** 2)
+    assert 50 <= resistance <= 250
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_weak_inversion_gm_id_stays_below_one_over_thermal_voltage(device, corner):
+    table = tables.load(device, corner)
+    bound = 1 / thermal_voltage(table.temp)
+    assert max(curve["gm_id"].max() for curve in table.curves.values()) <= bound
+
+    # A slope factor of 1.7 or less in saturation, so a table off by 2 shows up too
+    peaks = [curve["gm_id"].max() for (_, vds, _), curve in table.curves.items() if vds >= 0.3]
+    assert min(peaks) >= bound / 1.7
+
+
+def test_one_over_thermal_voltage_by_hand():
+    assert 1 / thermal_voltage(27) == pytest.approx(38.66, abs=0.01)
+
+
+def test_lookup_at_the_m1_point_equals_a_direct_simulation(tmp_path):
+    figures = ngspice.run(CASES / "m1_point.sp", tmp_path).figures()
+    table = tables.load("sg13_hv_nmos", "tt")
+    found = tables.lookup(table, 1.0, 1.6, 0.0, id_per_um=16e-6 / 200)
+    assert found["gm_id"] == pytest.approx(figures["gm_id"], rel=0.05, abs=0)
+    assert found["vgs"] == pytest.approx(figures["vgs"], abs=0.005)
+
+
+# The committed subset check
+
+def copy_tables(folder):
+    for path in (ROOT / gmid.FOLDER).glob("*.csv"):
+        shutil.copy(path, folder)
+
+
+def rewrite_value(path, length, vds, vsb, vgs, column, factor):
+    lines = path.read_text().splitlines(keepends=True)
+    index = gmid.COLUMNS.index(column)
+    for number, line in enumerate(lines[4:], start=4):
+        fields = line.rstrip("\n").split(",")
+        if [float(value) for value in fields[:4]] == [length, vds, vsb, vgs]:
+            fields[index] = f"{float(fields[index]) * factor:.8g}"
+            lines[number] = ",".join(fields) + "\n"
+            path.write_text("".join(lines))
+            return
+    raise AssertionError("no such row")
+
+
+@pytest.fixture(scope="module")
+def fresh_subset(tmp_path_factory):
+    """The CI subset of nmos at tt, swept once for the compare tests."""
+    folder = tmp_path_factory.mktemp("subset")
+    built = gmid.sweep(["sg13_hv_nmos"], [kit.corner("tt")], lambda device, corner: [1.0], folder / "tables",
+                       runs=folder / "runs")
+    return built[0]
+
+
+@pytest.mark.parametrize("factor, problems", [(1.0009, 0), (1.0011, 1), (0.9989, 1)])
+def test_compare_just_inside_and_past_the_tolerance(fresh_subset, tmp_path, factor, problems):
+    committed = tmp_path / fresh_subset.name
+    shutil.copy(ROOT / gmid.FOLDER / fresh_subset.name, committed)
+    rewrite_value(committed, 1.0, 1.5, 0.0, 0.7, "gm_id", factor)
+    assert len(gmid.compare(fresh_subset, committed)) == problems
+
+
+@pytest.mark.parametrize("smaller, larger", [(0.7, 0.8), (0.8, 0.7)])
+def test_compare_names_the_worst_point_in_either_order(fresh_subset, tmp_path, smaller, larger):
+    committed = tmp_path / fresh_subset.name
+    shutil.copy(ROOT / gmid.FOLDER / fresh_subset.name, committed)
+    rewrite_value(committed, 1.0, 1.5, 0.0, smaller, "id_per_um", 1.002)
+    rewrite_value(committed, 1.0, 1.5, 0.0, larger, "id_per_um", 1.005)
+    problems = gmid.compare(fresh_subset, committed)
+    assert len(problems) == 1 and f"VGS = {larger:g} V" in problems[0]
+
+
+def test_compare_holds_small_capacitances_to_the_curves_cgg(fresh_subset, tmp_path):
+    committed = tmp_path / fresh_subset.name
+    shutil.copy(ROOT / gmid.FOLDER / fresh_subset.name, committed)
+    curve = tables.read_table(committed).curves[(1.0, 1.5, 0.0)]
+    floor = 1e-3 * abs(curve["cgg_per_um"]).max()
+    index = int(abs(curve["cgd_per_um"]).argmin())
+    value = curve["cgd_per_um"][index]
+    vgs = float(curve["vgs"][index])
+
+    rewrite_value(committed, 1.0, 1.5, 0.0, vgs, "cgd_per_um", (value + 0.9 * floor) / value)
+    assert gmid.compare(fresh_subset, committed) == []
+    rewrite_value(committed, 1.0, 1.5, 0.0, vgs, "cgd_per_um", (value + 1.2 * floor) / (value + 0.9 * floor))
+    assert len(gmid.compare(fresh_subset, committed)) == 1
+
+
+def test_compare_names_a_missing_length_and_other_models(fresh_subset, tmp_path):
+    committed = tmp_path / fresh_subset.name
+    text = (ROOT / gmid.FOLDER / fresh_subset.name).read_text()
+    lines = text.splitlines(keepends=True)
+    kept = [line for line in lines[4:] if not line.startswith("1,")]
+    header = lines[1].replace("models=", "models=0")
+    committed.write_text("".join([lines[0], header, *lines[2:4], *kept]))
+    problems = gmid.compare(fresh_subset, committed)
+    assert any("no curve at L = 1 um, VDS = 0.05 V, VSB = 0 V" in line for line in problems)
+    assert any("the kit now gives" in line for line in problems)
+
+
+def test_check_fails_on_a_changed_or_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(gmid, "RUNS", tmp_path / "runs")
+    folder = tmp_path / "committed"
+    folder.mkdir()
+    copy_tables(folder)
+    rewrite_value(folder / "sg13_hv_pmos_ss_hot.csv", 5.0, 2.0, 0.55, 1.5, "id_per_um", 1.01)
+    (folder / "sg13_hv_nmos_ff_cold.csv").unlink()
+
+    assert cli.main(["tables", "--check", "--out", str(folder)]) == 1
+    output = capsys.readouterr().out
+    assert "sg13_hv_pmos_ss_hot.csv: id_per_um at L = 5 um, VDS = 2 V, VSB = 0.55 V, VGS = 1.5 V" in output
+    assert "sg13_hv_nmos_ff_cold.csv does not exist" in output
+    assert output.rstrip().endswith("differ from the committed tables within 0.1%")
+
+
+# Sweep set-up and its failures
+
+def test_pmos_deck_drives_negated_voltages():
+    deck = gmid.Sweep("sg13_hv_pmos", kit.corner("ss_hot"), 0.4).deck()
+    assert "dc vg 0 -3.3 -0.025" in deck
+    assert "alter vb dc=0.55" in deck
+    assert "alter vd dc=-2" in deck
+    assert ".lib cornerMOShv.lib mos_ss" in deck and ".temp 85" in deck
+
+
+def test_sweep_of_a_device_the_kit_lacks_fails(tmp_path, capsys):
+    assert cli.main(["tables", "--device", "sg13_hv_foo", "--out", str(tmp_path)]) == 2
+    assert "kit ihp-sg13g2 has no device sg13_hv_foo" in capsys.readouterr().err
+
+
+def test_sweep_with_kit_nokit_fails(tmp_path, capsys):
+    assert cli.main(["tables", "--kit", "nokit", "--out", str(tmp_path)]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_sweep_at_an_unknown_corner_fails(tmp_path, capsys):
+    assert cli.main(["tables", "--corner", "fs", "--out", str(tmp_path)]) == 2
+    assert "corner fs is not one of tt, ss_hot, ff_cold" in capsys.readouterr().err
+
+
+def write_curve(path, rows):
+    names = " ".join(["v(g)"] + [f"x{i}" for i in range(len(gmid.OPERATING_POINT))])
+    path.write_text(names + "\n" + "".join(" ".join(row) + "\n" for row in rows))
+
+
+def good_row(vgs):
+    return [f"{vgs:g}"] + ["1e-6"] * len(gmid.OPERATING_POINT)
+
+
+def test_read_curve_takes_a_whole_curve(tmp_path):
+    write_curve(tmp_path / "curve.txt", [good_row(k * 0.025) for k in range(gmid.VGS_POINTS)])
+    assert len(gmid.read_curve(tmp_path / "curve.txt")) == gmid.VGS_POINTS
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda rows: rows[:-1], "132 VGS points, expected 133"),
+        (lambda rows: rows[:5] + [rows[5][:-1]] + rows[6:], "expected 14 finite numbers"),
+        (lambda rows: rows[:5] + [rows[5][:-1] + ["nan"]] + rows[6:], "expected 14 finite numbers"),
+        (lambda rows: rows[:5] + [rows[5][:-1] + ["1e-6x"]] + rows[6:], "not a row of numbers"),
+    ],
+)
+def test_read_curve_refuses_a_broken_curve(tmp_path, change, message):
+    write_curve(tmp_path / "curve.txt", change([good_row(k * 0.025) for k in range(gmid.VGS_POINTS)]))
+    with pytest.raises(gmid.SweepError, match=message):
+        gmid.read_curve(tmp_path / "curve.txt")
+
+
+def test_read_curve_refuses_a_missing_file(tmp_path):
+    with pytest.raises(gmid.SweepError, match="was not written"):
+        gmid.read_curve(tmp_path / "curve.txt")

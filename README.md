@@ -2,16 +2,19 @@
 
 GOTSA sizes, draws and checks a low-noise charge-sensitive channel on IHP SG13G2: a three-stage charge-sensitive amplifier and a CR-RC shaper for an X-ray strip readout, built only from the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cap_cmim capacitors at 3.3 V and under 150 µW. The Python package `gotsa` writes one SPICE netlist per cell, draws every cell with klayout.db on the kit's SG13_dev PCells, runs its own layout checks, and hands the result to `signoff`.
 
-So far two cells are built: `csa_input` (the input device M1 in its guard ring) and `csa_feedback` (Cf as a unit array in a ring of dummies, the feedback device Mf and its replica Mr). Everything that is not built or not met yet is listed in signoff/pending.
+GOTSA takes every device figure from gm/ID tables that it sweeps itself (tests/cases/gmid). So far two cells are built: `csa_input` (the input device M1 in its guard ring) and `csa_feedback` (Cf as a unit array in a ring of dummies, the feedback device Mf and its replica Mr). Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | writes the netlists in cells/ and the layouts in build/gds/ |
-| `make check` | runs every test, builds everything, runs `gotsa rules` and `signoff run signoff/csa.toml`, and prints the time of each phase |
+| `make` | makes .venv when it is missing, then writes the netlists in cells/ and the layouts in build/gds/ |
+| `make check` | runs every test, sweeps a subset of the gm/ID tables again and compares it with the committed ones, builds everything, runs `gotsa rules` and `signoff run signoff/csa.toml`, and prints the time of each phase |
 | `gotsa layout` | writes build/gds/CELL.gds for each cell (`--cell` for one) |
 | `gotsa rules` | our own layout checks: the guard ring around M1 and latch-up rule LU.b |
+| `make tables` | sweeps the gm/ID tables in tests/cases/gmid again (`gotsa tables`) |
+| `make bench-tables` | sweeps the whole set into build/tables-bench and prints how long it took |
+| `gotsa tables lookup` | prints every table column at one bias, such as `--device sg13_hv_nmos --corner tt --l 1u --vds 1.6 --vsb 0 --id-per-um 8e-8` |
 
 ## Tools
 
@@ -31,5 +34,5 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/csa.toml` means the c
 | gotsa/ | the package |
 | cells/ | one SPICE netlist per cell, written by cells/generate.py |
 | signoff/ | csa.toml, the locked limits and the pending list |
-| tests/ | pytest; tests/cases for inputs we write, tests/fixtures for files from elsewhere, tests/faults for deliberate-bug patches |
+| tests/ | pytest; tests/cases for inputs we write and the gm/ID tables, tests/fixtures for files from elsewhere, tests/faults for deliberate-bug patches |
 | doc/ | design.rst and design_review.rst |

@@ -140,11 +140,11 @@ That is M1 at the plan's bias (16 µA in 200 µm), and it gives gm/ID = 23.7 /V 
 Accuracy
 ~~~~~~~~
 
-The tests simulate six table points again, one for each device and corner, with a deck of their own (tests/cases/device_op.sp): ID and the voltages from an .op, gm and gds from 1 mV steps either side, the capacitances from the gate current at 1 MHz with one terminal driven at a time, and the noise from ``.noise``. Every column agrees within 1%. The channel noise does not at one point, where ``.noise`` gives 1.8% more than ``sid`` (the PMOS at ff_cold, L = 0.4 µm, 0.84 µA/µm). The extra noise is that of a resistance of 75 to 155 Ω in series with the gate of the 10 µm finger, which stands for the model's gate and bulk networks. At M1's bias it adds about 0.2% to the channel noise. The ENC model (step 2) carries it as a series term. The same runs show a flicker slope of 1.0 for the NMOS and 1.15 for the PMOS.
+The tests simulate six table points again, one for each device and corner, with a deck of their own (tests/cases/device_op.sp): ID and the voltages from an .op, gm and gds from 1 mV steps either side, the capacitances from the gate current at 1 MHz with one terminal driven at a time, and the noise from ``.noise``. Every column agrees within 1%. The channel noise does not at one point, where ``.noise`` gives 1.8% more than ``sid`` (the PMOS at ff_cold, L = 0.4 µm, 0.84 µA/µm). The extra noise is that of a resistance of 75 to 155 Ω in series with the gate of the 10 µm finger, which stands for the model's gate and bulk networks. Worked out by hand with the resistance found at L = 1 µm, it adds about 0.2% to the channel noise at M1's bias. The ENC model of step 2 must still carry it as a series term, and signoff/pending lists the point until then. A run of the same decks found a flicker slope of 1.0 for the NMOS and 1.15 for the PMOS between 1 and 10 Hz.
 
 The lookup at M1's bias gives a gm/ID 0.3% below a direct simulation of the whole 20-finger device (tests/cases/m1_point.sp). The peak of gm/ID lies at 0.79 to 0.81 of 1/UT for the NMOS and 0.71 to 0.74 for the PMOS at every corner, below the weak-inversion bound of 1/UT (38.7 /V at 27 °C).
 
-To see how well the lookup interpolates in L, the tests sweep both devices at L = 0.5, 0.8, 1.2, 2.5, 4 and 7 µm at tt and ff_cold, lengths that the tables lack, and look each point up in the committed tables. Between gm/ID of 3 /V and 0.85 of the peak, and up to 10 µA/µm, a lookup by gm/ID gave ID/W and the channel noise within 4.7% and Cgg and Vdsat within 0.8% in our last run of those tests, which hold them to 6% below 1 µm, 4% from 1 µm up and 1%. A lookup by VGS is as good from 1 µm up, but below 1 µm it misses ID/W by up to 32%, because the threshold moves fast with L there. The sizer therefore looks devices up by gm/ID.
+To see how well the lookup interpolates in L, the tests sweep both devices at L = 0.5, 0.8, 1.2, 2.5, 4 and 7 µm at tt and ff_cold, lengths that the tables lack, and look each point up in the committed tables. Between gm/ID of 3 /V and 0.85 of the peak, and up to 10 µA/µm, a lookup by gm/ID gave ID/W and the channel noise within 4.7% and Cgg and Vdsat within 0.8%, in a run of the tests' own comparison. The tests hold ID/W and the noise to 6% below 1 µm and 4% from 1 µm up, and Cgg and Vdsat to 1%. A lookup by VGS is as good from 1 µm up, but below 1 µm it misses ID/W by up to 32%, because the threshold moves fast with L there. The sizer therefore looks devices up by gm/ID.
 
 Layout checks of our own
 ------------------------

@@ -135,7 +135,7 @@ Lookup
 
    gotsa tables lookup --device sg13_hv_nmos --corner tt --l 1u --vds 1.6 --vsb 0 --id-per-um 8e-8
 
-That is M1 at the plan's bias (16 µA in 200 µm), and it gives gm/ID = 23.7 /V at VGS = 0.587 V. The same code is ``gotsa.tables.lookup`` for the sizer. A given gm/ID is looked up on the stretch of the curve above its peak, where gm/ID falls with VGS. Between grid points ID/W, Cgg and both noise densities are interpolated as power laws, that is linearly on a log scale against log L, and on a log scale against VDS and VSB. The other columns are interpolated linearly, because they cross zero in places, and fT is worked out again from gm/ID, ID/W and Cgg. A bias outside the grid, a gm/ID above the curve's peak and a table that is not whole are errors.
+That is M1 at the plan's bias (16 µA in 200 µm), and it gives gm/ID = 23.7 /V at VGS = 0.587 V. The same code is ``gotsa.tables.lookup`` for the sizer. A given gm/ID is looked up on the stretch of the curve above its peak, where gm/ID falls with VGS. A given ID/W is looked up on the rising envelope of the current, so in the PMOS's leakage region a current below the one at VGS = 0 is refused. Between grid points ID/W, Cgg and both noise densities are interpolated as power laws, that is linearly on a log scale against log L, and on a log scale against VDS and VSB. The other columns are interpolated linearly, because they cross zero in places, and fT is worked out again from gm/ID, ID/W and Cgg. A bias outside the grid, a gm/ID above the curve's peak and a table that is not whole are errors.
 
 Accuracy
 ~~~~~~~~

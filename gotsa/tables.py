@@ -176,7 +176,7 @@ def vgs_for(curve, name, target):
         values = np.log(curve["id_per_um"])
         goal = math.log(target) if target > 0 else -math.inf
         words = f"ID/W = {target:g} A/um"
-    values = np.maximum.accumulate(values[:])
+    values = np.maximum.accumulate(values)
     if not values[0] <= goal <= values[-1]:
         raise TableError(f"{words} is not reached at L = {curve['l_um'][0]:g} um, VDS = {curve['vds'][0]:g} V, "
                          f"VSB = {curve['vsb'][0]:g} V")

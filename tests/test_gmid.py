@@ -101,8 +101,8 @@ def test_table_point_equals_a_second_simulation(point, second_simulation):
 
 # The .noise figure also holds the noise of the model's gate and bulk resistances, 4kT R gm^2 with
 # R of 75 to 155 ohm for one 10 um finger, which the channel noise sid leaves out
-GATE_NETWORK = pytest.mark.xfail(strict=True, reason="known miss: the model's gate and bulk resistances add 1.8% "
-                                                     "at this bias, where gm is large")
+GATE_NETWORK = pytest.mark.xfail(strict=True, reason="known miss, pending row gotsa:known:table_noise: the model's "
+                                                     "gate and bulk resistances add 1.8% at this bias, where gm is large")
 
 
 @pytest.mark.parametrize(

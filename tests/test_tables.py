@@ -377,8 +377,8 @@ def held_out(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(f"held_out_{request.param}")
     built = gmid.sweep(gmid.DEVICES, [kit.corner(request.param)], lambda device, corner: HELD_OUT,
                        folder / "tables", runs=folder / "runs")
-    return [(tables.read_table(path), tables.load(tables.read_table(path).device, request.param, FOLDER))
-            for path in built]
+    held = [tables.read_table(path) for path in built]
+    return [(table, tables.load(table.device, request.param, FOLDER)) for table in held]
 
 
 def worst_errors(held, table, given, columns):

@@ -27,8 +27,8 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
    * - R1b
      - Noise of M2 and M3. Both sit in the signal path and add about 22% to the thermal term.
      - medium
-     - M2 runs at a large overdrive with k ≈ 0.2, and the ENC model carries their term.
-     - The noise bench at tt against enc.py within 30%. Steps 2 and 4, not built.
+     - M2 runs at a large overdrive with k ≈ 0.2, and the ENC model carries their term together with that of M5, the load at ``v2``. With the plan's placeholder sizes the three give 63 e- at tt against 49 e- from M1 (Design, "ENC model"), so the first stage is over its budget until the sizer takes this on.
+     - The model's input stage against ``.noise`` of the same devices within 5% (tests/test_enc.py). The noise bench at tt against enc.py within 30% waits for step 4.
    * - R1c
      - cm_quarter could not be caught. With the first currents the loop kept 85° with Cm at a quarter.
      - medium
@@ -38,12 +38,12 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - ENC at ss_hot with a passive shaper. Its resistors put about 240 e- of noise on ``shout``.
      - high
      - An active CR with gain, then an RC. The shaper term is in the ENC model and in the budget.
-     - .noise of the shaper alone against kT/C, the noise bench at ss_hot, a unit test of the shaper term. Step 2 and the shaper, not built.
+     - The shaper term against kT/C3 + kT/(2·C2) by hand (tests/test_enc.py), and ``.noise`` of the shaper with an ideal amplifier against the model and against kT/C by hand (tests/test_enc_spice.py). The noise bench at ss_hot and ``.noise`` of the built shaper cell wait for the shaper.
    * - R3
      - Detector leakage away from 27 °C. ngspice's default EG and XTI turn 100 pA into 177 nA at 85 °C and 0.2 fA at −40 °C.
      - high
      - The bench diode has EG = 0 and XTI = 0, every bench prints its current, and a goal holds it at 100 pA ±5%.
-     - The noise bench at ss_hot and ff_cold printing the diode current, and .noise of the diode against the shot term. Step 2 and the benches, not built.
+     - ``.noise`` of the diode at the input of an ideal CSA at 85 °C and −40 °C, which prints 100.0 pA at both and equals the model's shot term within 0.01% (tests/test_enc_spice.py). The noise bench at ss_hot and ff_cold printing the diode current waits for the benches.
    * - R4
      - Rf at tt. The M1 replica also carried Mr's current, so ``vref`` sat 23 to 29 mV above ``in`` and Rf moved by a factor of 2 to 3.
      - high
@@ -53,12 +53,12 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - The rf_length_cut fault. With τf near τ the parallel noise is filtered, and a patch to a shared L would leave Rf alone.
      - high
      - The patch cuts the L of the Mf instance only and regenerates netlist and layout. The model carries τf, and the trim search lists its measures in may_fail. L of Mf is 5 µm, so a tenfold cut stays inside the model's range.
-     - signoff with this fault alone, and the noise bench on the faulted copy. Step 2 and the noise bench, not built.
+     - The model carries τf, and its terms with Rf cut tenfold are in the table below. The ideal CSA at τf = τ agrees with the model within 0.01% (tests/test_enc_spice.py). signoff with this fault alone, and the noise bench on the faulted copy, wait for the noise bench and the whole channel.
    * - R6
      - Recovery after 200 fC and large leakage. Mf returns at most Isat, about 0.5 nA, so recovery takes about 0.4 ms and leakage above Isat rails ``out``.
      - medium
      - The plan uses the constant-current return, sets Rf from Isat ≥ 4 × leakage at ff_cold and drops the pole-zero network.
-     - A 500 µs transient at 10 fC and 200 fC, a leakage sweep from 0.1 to 5 nA at ff_cold, and the Rf window of the optimiser. Step 2 and the charge bench, not built.
+     - ``gotsa enc`` prints the Rf window, whose upper end holds Isat at four times the leakage at ff_cold (tests/test_enc.py checks it just inside and just past that point). The 500 µs transient at 10 fC and 200 fC and the leakage sweep from 0.1 to 5 nA at ff_cold wait for the charge bench.
    * - R6b
      - Power-up. ``out`` starts high while Mf waits for its gate, and the PTAT core has a zero-current state.
      - medium
@@ -89,6 +89,37 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - medium
      - Not built yet. The rule for the sizer: Isat is sized from the start-up charge at −40 °C with mismatch and the opposite passives, about 700 pA at ff_cold. startup.sp runs in ``make mc`` and in the crossings.
      - The startup bench in ``make mc`` and the crossings. csa_bias, the sizer and ``make mc``, not built.
+
+The model with Rf cut tenfold
+-----------------------------
+
+This is the ENC model under the planted fault ``rf_length_cut`` (row R5), with τf carried. Each column is a run of ``gotsa enc --w 180u --l 0.45u --id 16u --corner CORNER``, with ``--rf 35meg`` for the design and ``--rf 3.5meg`` for the fault, and M1 as the optimiser picks it for the default channel. No bar is set on these figures here. With τf at 0.7 µs the peak falls, so every term grows, and the Rf term grows by about 2.4 rather than the 3.2 that a tenfold cut gives without filtering.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ENC (e-)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Rf term, 35 MΩ
+     - 129.6
+     - 140.8
+     - 115.3
+   * - Rf term, 3.5 MΩ
+     - 310.0
+     - 338.4
+     - 273.5
+   * - Total, 35 MΩ
+     - 208.4
+     - 231.4
+     - 181.1
+   * - Total, 3.5 MΩ
+     - 398.2
+     - 439.0
+     - 347.9
+
+The plan put the faulted ENC at 280 to 350 e-. The model gives more, because it also carries the loss of peak in the series and shaper terms. Even at ff_cold it lies well above the 300 e- row, so the noise bench should catch the fault at every corner.
 
 Checks that run now
 -------------------

@@ -54,6 +54,37 @@ def add_tables(commands):
     point.add_argument("--kit", default=KIT)
 
 
+def enc(args):
+    from gotsa import enc as model
+
+    return model.main(args)
+
+
+def add_enc(commands):
+    from gotsa import gmid
+
+    noise = commands.add_parser("enc", help="ENC of each noise term; picks M1 when its sizes are not given")
+    noise.add_argument("--cdet", default="1p", help="detector capacitance, such as 1p")
+    noise.add_argument("--tp", default="1u", help="peaking time of the CR-RC")
+    noise.add_argument("--ileak", default="100p", help="detector leakage")
+    noise.add_argument("--cf", default="200f", help="feedback capacitance")
+    noise.add_argument("--rf", help="small-signal resistance of Mf; left out when not given")
+    noise.add_argument("--temp", type=float, help="temperature in degC, which picks the corner of that temperature")
+    noise.add_argument("--corner", help="corner of the specification; default tt")
+    noise.add_argument("--w", help="width of M1, such as 200u")
+    noise.add_argument("--l", help="length of M1, such as 1u")
+    noise.add_argument("--id", help="drain current of M1, such as 16u")
+    noise.add_argument("--current", default="16u", help="current budget of M1 for the optimiser")
+    noise.add_argument("--cin-extra", default="0", help="wiring and Mf at in, beside Cdet, Cf and M1")
+    noise.add_argument("--c1", default="1.8p")
+    noise.add_argument("--c2", default="1p")
+    noise.add_argument("--c3", default="2p")
+    noise.add_argument("--cload", default="0", help="load at shout")
+    noise.add_argument("--folder", default=str(gmid.FOLDER), help="folder of the gm/ID tables")
+    noise.add_argument("--kit", default=KIT)
+    noise.set_defaults(run=enc)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gotsa")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -65,6 +96,7 @@ def main(argv=None):
     drawn.set_defaults(run=layout)
 
     add_tables(commands)
+    add_enc(commands)
     commands.add_parser("rules", help="own layout checks: guard ring and LU.b", add_help=False)
 
     # gotsa rules keeps its own options
@@ -75,13 +107,14 @@ def main(argv=None):
         return rules.main(argv[1:])
 
     args = parser.parse_args(argv)
+    from gotsa.enc import EncError
     from gotsa.gmid import SweepError
     from gotsa.ngspice import SimulationError
     from gotsa.tables import TableError
 
     try:
         return args.run(args)
-    except (KitError, SweepError, SimulationError, TableError) as error:
+    except (EncError, KitError, SweepError, SimulationError, TableError) as error:
         print(f"gotsa {args.command}: {error}", file=sys.stderr)
         return 2
 

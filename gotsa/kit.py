@@ -156,3 +156,22 @@ def model_fingerprint(kit=KIT):
             raise KitError(f"kit {kit} has no model file {path}")
         digest.update(path.read_bytes())
     return digest.hexdigest()[:12]
+
+
+def flicker_exponent(device, kit=KIT):
+    """The PSP flicker exponent EF (efo) of a thick-oxide MOS, from the kit's parameter file."""
+    check_device(device, kit)
+    path = ngspice_folder(kit) / "models" / "sg13g2_moshv_parm.lib"
+    if not path.is_file():
+        raise KitError(f"kit {kit} has no parameter file {path}")
+
+    # The card of the plain model, up to the next .model line
+    model = device.replace("sg13_", "sg13g2_") + "_psp"
+    text = path.read_text()
+    card = re.search(rf"^\.model\s+{model}\s+(.*?)(?=^\.model|\Z)", text, re.M | re.S | re.I)
+    if card is None:
+        raise KitError(f"{path} has no model card {model}")
+    value = re.search(r"\befo\s*=\s*'?([-+0-9.eE]+)'?", card.group(1))
+    if value is None:
+        raise KitError(f"{path}: model card {model} gives no efo")
+    return float(value.group(1))

@@ -1,0 +1,584 @@
+"""Equivalent noise charge of the channel behind a first-order CR-RC shaper."""
+
+import functools
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate, optimize
+
+from gotsa import kit, tables
+from gotsa.gmid import FOLDER
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# Shaper indices of a first-order CR-RC with tau_f far above tau, as in Table 2 of the CSA paper
+WHITE_INDEX = math.e**2 / 8
+FLICKER_INDEX = math.e**2 / 2
+
+# The noise bench integrates over the same band
+BAND_HZ = (1.0, 1e8)
+
+# The PSP gate and bulk resistances add white noise that the tables' sid leaves out. At 2 MHz it
+# equals 74 ohm in series with the gate of the plan's M1 and 62 ohm for the optimiser's, about 4%
+# of M1's own white noise (tests/test_enc.py).
+GATE_NETWORK_OHM = 70.0
+
+TERMS = ("thermal", "flicker", "mirror", "shot", "rf", "shaper")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# Where the optimiser may put M1: whole 10 um fingers, and the tables' lengths
+FINGER_UM = 10.0
+WIDTH_RANGE_UM = (10.0, 2000.0)
+LEAST_CURRENT = 1e-6
+LENGTH_STEP_UM = 0.05
+CURRENT_STEP = 1e-7
+
+
+class EncError(RuntimeError):
+    """An input that the model can't take."""
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def positive(name, value, unit):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise EncError(f"{name} must be a positive number of {unit}, not {value}")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class Front:
+    """The detector, the feedback network and the peaking time."""
+
+    cdet: float
+    cf: float
+    tau: float
+    ileak: float = 0.0
+    rf: float = math.inf
+    temp: float = 27.0
+    # Wiring and Mf's channel at in, beside Cdet, Cf and M1
+    cin_extra: float = 0.0
+
+    def __post_init__(self):
+        positive("Cdet", self.cdet, "farads")
+        positive("Cf", self.cf, "farads")
+        positive("the peaking time", self.tau, "seconds")
+        if self.rf != math.inf:
+            positive("Rf", self.rf, "ohms")
+        if not (math.isfinite(self.ileak) and self.ileak >= 0):
+            raise EncError(f"the leakage must be zero or a positive number of amperes, not {self.ileak}")
+        if not (math.isfinite(self.cin_extra) and self.cin_extra >= 0):
+            raise EncError(f"the extra capacitance at in must be zero or positive, not {self.cin_extra}")
+        if not -60 <= self.temp <= 150:
+            raise EncError(f"temperature {self.temp} degC is outside -60 to 150 degC")
+
+    @property
+    def tau_f(self):
+        return self.rf * self.cf
+
+    @property
+    def kt(self):
+        return BOLTZMANN * (self.temp + 273.15)
+
+
+@dataclass(frozen=True)
+class Shaper:
+    """The active CR (C1 into R2 || C2) and the RC (R3, C3) with its load at shout."""
+
+    c1: float = 1.8e-12
+    c2: float = 1.0e-12
+    c3: float = 2.0e-12
+    cload: float = 0.0
+
+    def __post_init__(self):
+        for name in ("c1", "c2", "c3"):
+            positive(name.upper(), getattr(self, name), "farads")
+        if not (math.isfinite(self.cload) and self.cload >= 0):
+            raise EncError(f"the load at shout must be zero or positive, not {self.cload}")
+
+    @property
+    def gain(self):
+        return self.c1 / self.c2
+
+
+@dataclass(frozen=True)
+class Source:
+    """One noise source: a density at 1 Hz falling as f^-exponent, at the gate of M1 or at in."""
+
+    term: str
+    place: str  # "series" (V^2/Hz at M1's gate) or "parallel" (A^2/Hz into in)
+    density: float
+    exponent: float = 0.0
+
+
+# Transfers of the CSA with Rf || Cf and of the CR-RC
+
+class Shaping:
+    """Peak and noise integrals of the CSA and a CR-RC of time constant tau, with tau_f = Rf Cf."""
+
+    def __init__(self, tau, tau_f):
+        self.tau = tau
+        self.tau_f = tau_f
+        self.a = 0.0 if tau_f == math.inf else 1.0 / tau_f
+        self.b = 1.0 / tau
+
+    def response(self, t):
+        """Shaper output for a unit charge, times Cf: the impulse response of b s / ((s + a)(s + b)^2)."""
+        a, b = self.a, self.b
+        t = np.asarray(t, dtype=float)
+        if abs(b - a) < 1e-6 * b:
+            # tau_f equal to tau: a triple pole
+            return b * (t - b * t * t / 2) * np.exp(-b * t)
+        first = -a / (b - a) ** 2
+        return b * (first * np.exp(-a * t) - first * np.exp(-b * t) + b / (b - a) * t * np.exp(-b * t))
+
+    @functools.cached_property
+    def peak(self):
+        grid = np.linspace(0, 12 * self.tau, 4801)
+        values = self.response(grid)
+        best = int(values.argmax())
+        low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+        found = optimize.minimize_scalar(lambda t: -float(self.response(t)), bounds=(low, high), method="bounded",
+                                         options={"xatol": 1e-6 * self.tau})
+        return -found.fun
+
+    def weight(self, name, omega):
+        """|transfer|^2 of one kind of source, before the density."""
+        a2, b2, w2 = self.a**2, self.b**2, omega**2
+        shaper = w2 * b2 / (w2 + b2) ** 2
+        if name == "parallel":
+            return shaper / (w2 + a2)
+        if name == "series_high":
+            return shaper * w2 / (w2 + a2)
+        if name == "series_low":
+            return shaper * a2 / (w2 + a2)
+        if name == "rc":
+            return b2 / (w2 + b2)
+        if name == "crrc":
+            return (b2 / (w2 + b2)) ** 2
+        raise ValueError(name)
+
+    @functools.lru_cache(maxsize=None)
+    def integral(self, name, exponent=0.0):
+        """Integral of f^-exponent times the weight over the bench's band, in log f."""
+
+        def integrand(u):
+            f = math.exp(u)
+            return f ** (1 - exponent) * self.weight(name, 2 * math.pi * f)
+
+        corners = [math.log(c / (2 * math.pi)) for c in (self.a, self.b) if c > 0]
+        low, high = (math.log(f) for f in BAND_HZ)
+        points = sorted(p for p in corners if low < p < high)
+        value, _ = integrate.quad(integrand, low, high, points=points or None, limit=400, epsrel=1e-8, epsabs=0)
+        return value
+
+
+@functools.lru_cache(maxsize=256)
+def shaping(tau, tau_f):
+    return Shaping(tau, tau_f)
+
+
+def parallel_index(tau, tau_f):
+    """ENC^2 / (S_i tau) of a white parallel source; WHITE_INDEX when tau_f is far above tau."""
+    shape = shaping(tau, tau_f)
+    return shape.integral("parallel") / shape.peak**2 / tau
+
+
+def series_index(tau, tau_f, ratio=1.0):
+    """ENC^2 tau / (S_e Ctot^2) of a white series source, with ratio = Cf / Ctot."""
+    shape = shaping(tau, tau_f)
+    return (shape.integral("series_high") + ratio**2 * shape.integral("series_low")) * tau / shape.peak**2
+
+
+def flicker_index(tau, tau_f, exponent=1.0, ratio=1.0):
+    """ENC^2 tau^(1-exponent) / (K Ctot^2) of a series source K f^-exponent; FLICKER_INDEX at exponent 1.
+
+    The factor in tau makes the index independent of tau, as it is for a slope of exactly 1.
+    """
+    shape = shaping(tau, tau_f)
+    return (shape.integral("series_high", exponent) + ratio**2 * shape.integral("series_low", exponent)) \
+        / shape.peak**2 * tau ** (1 - exponent)
+
+
+# ENC of a set of sources
+
+def source_enc2(front, ctot, source):
+    """ENC^2 in C^2 of one source."""
+    shape = shaping(front.tau, front.tau_f)
+    if source.place == "parallel":
+        return source.density * shape.integral("parallel", source.exponent) / shape.peak**2
+    if source.place == "series":
+        high = shape.integral("series_high", source.exponent)
+        low = shape.integral("series_low", source.exponent)
+        return source.density * (ctot**2 * high + front.cf**2 * low) / shape.peak**2
+    raise EncError(f"a source sits at the gate (series) or at in (parallel), not {source.place}")
+
+
+def shaper_enc2(front, shaper):
+    """ENC^2 in C^2 of R2 and R3, with the amplifier ideal and tau = R2 C2 = R3 (C3 + load)."""
+    shape = shaping(front.tau, front.tau_f)
+    r2 = front.tau / shaper.c2
+    r3 = front.tau / (shaper.c3 + shaper.cload)
+
+    # R2's current noise into the virtual ground, then the RC; R3's voltage noise through the RC
+    output = 4 * front.kt * (r2 * shape.integral("crrc") + r3 * shape.integral("rc"))
+    signal = shaper.gain * shape.peak / front.cf
+    return output / signal**2
+
+
+def front_sources(front):
+    """The detector's leakage and Mf, both at in.
+
+    Mf runs in weak inversion and carries the leakage, so its channel noise 2q(IF + IR) is 4kT/Rf
+    plus the shot noise of that current.
+    """
+    sources = [Source("shot", "parallel", 2 * CHARGE * front.ileak)]
+    if front.rf != math.inf:
+        sources.append(Source("rf", "parallel", 4 * front.kt / front.rf + 2 * CHARGE * front.ileak))
+    return sources
+
+
+def noise(front, ctot, sources, shaper=None):
+    """ENC of each term in electrons, and the total."""
+    squares = dict.fromkeys(TERMS, 0.0)
+    for source in sources:
+        if source.term not in squares:
+            raise EncError(f"no term named {source.term}; the terms are {', '.join(TERMS)}")
+        squares[source.term] += source_enc2(front, ctot, source)
+    if shaper is not None:
+        squares["shaper"] += shaper_enc2(front, shaper)
+    result = {name: math.sqrt(value) / CHARGE for name, value in squares.items()}
+    result["total"] = math.sqrt(sum(squares.values())) / CHARGE
+    return result
+
+
+# Devices from the gm/ID tables
+
+@dataclass(frozen=True)
+class Input:
+    """M1: width and length in um, drain current in A."""
+
+    width: float
+    length: float
+    current: float
+
+    def __post_init__(self):
+        positive("W of M1", self.width, "um")
+        positive("L of M1", self.length, "um")
+        positive("ID of M1", self.current, "amperes")
+
+    @property
+    def fingers(self):
+        return max(1, round(self.width / FINGER_UM))
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """M2 (diode load of M1), M3 (its mirror, k times its current) and M5 (the load at v2).
+
+    Placeholders until the sizer of step 3 sets them. M2 is the plan's 10/10 um at 16 uA, M3 sits at
+    its density with 1 V left for the cascode, and M5 is long and in strong inversion.
+    """
+
+    k: float = 0.2
+    m2_length: float = 10.0
+    m2_density: float = 1.6e-6
+    m3_vds: float = 1.0
+    m5_length: float = 10.0
+    m5_density: float = 1.0e-6
+    m5_vds: float = 0.7
+
+
+@functools.lru_cache(maxsize=None)
+def table(device, corner, folder=str(FOLDER), kit_name=kit.KIT):
+    return tables.load(device, corner, folder, kit_name)
+
+
+@dataclass(frozen=True)
+class Stage:
+    """What the tables give for the input stage at one corner, per ampere of M1's current where it scales."""
+
+    corner: kit.Corner
+    vds1: float
+    vsg2: float
+    # Current noise at M1's drain per ampere of ID: thermal, and flicker at 1 Hz with its exponent
+    mirror_thermal: float
+    mirror_flicker: tuple
+    # M3's current and the mirror's small-signal gain, per ampere of ID
+    m3_current: float
+    gain: float
+
+
+@functools.lru_cache(maxsize=None)
+def stage(corner_name, mirror=Mirror(), folder=str(FOLDER), kit_name=kit.KIT):
+    corner = kit.corner(corner_name)
+    pmos, nmos = table("sg13_hv_pmos", corner_name, folder, kit_name), table("sg13_hv_nmos", corner_name, folder,
+                                                                               kit_name)
+
+    # M2 is a diode, so VDS = VGS; a few passes settle it
+    vsg2 = 1.0
+    for _ in range(6):
+        m2 = tables.lookup(pmos, mirror.m2_length, vsg2, 0.0, id_per_um=mirror.m2_density)
+        vsg2 = m2["vgs"]
+    m3 = tables.lookup(pmos, mirror.m2_length, mirror.m3_vds, 0.0, vgs=vsg2)
+    m5 = tables.lookup(nmos, mirror.m5_length, mirror.m5_vds, 0.0, id_per_um=mirror.m5_density)
+
+    # Per ampere of ID. M3 is k times M2 but sits at a lower VDS, so its current and the mirror's
+    # small-signal gain gm3/gm2 come from its own point. M5 carries M3's current, and both are
+    # referred back to M1's drain through that gain.
+    m2_width = 1.0 / mirror.m2_density
+    m3_width = mirror.k * m2_width
+    m3_current = m3["id_per_um"] * m3_width
+    gain = m3["gm_id"] * m3_current / m2["gm_id"]
+    m5_width = m3_current / mirror.m5_density
+    parts = (
+        (m2, m2_width, "sg13_hv_pmos"),
+        (m3, m3_width / gain**2, "sg13_hv_pmos"),
+        (m5, m5_width / gain**2, "sg13_hv_nmos"),
+    )
+    thermal = sum(point["sid_per_um"] * width for point, width, _ in parts)
+    flicker = tuple((point["sfl_per_um"] * width, kit.flicker_exponent(device, kit_name))
+                    for point, width, device in parts)
+    return Stage(corner, corner.vdd - vsg2, vsg2, thermal, flicker, m3_current, gain)
+
+
+@dataclass
+class Result:
+    """The model at one corner."""
+
+    corner: str
+    front: Front
+    m1: Input
+    point: dict
+    gm1: float
+    cgg1: float
+    ctot: float
+    vds1: float
+    terms: dict = field(default_factory=dict)
+
+    @property
+    def total(self):
+        return self.terms["total"]
+
+
+def m1_point(m1, corner_name, vds1, folder=str(FOLDER), kit_name=kit.KIT):
+    nmos = table("sg13_hv_nmos", corner_name, folder, kit_name)
+    return tables.lookup(nmos, m1.length, vds1, 0.0, id_per_um=m1.current / m1.width)
+
+
+def evaluate(front, m1, corner_name, mirror=Mirror(), shaper=Shaper(), folder=str(FOLDER), kit_name=kit.KIT):
+    """Every ENC term at one corner, with M1 and the mirror from the tables."""
+    corner = kit.corner(corner_name)
+    front = replace(front, temp=corner.temp)
+    first = stage(corner_name, mirror, folder, kit_name)
+    point = m1_point(m1, corner_name, first.vds1, folder, kit_name)
+
+    gm1 = point["gm_id"] * m1.current
+    cgg1 = point["cgg_per_um"] * m1.width
+    ctot = front.cdet + front.cf + cgg1 + front.cin_extra
+    exponent = kit.flicker_exponent("sg13_hv_nmos", kit_name)
+    sources = [
+        Source("thermal", "series", point["sid_per_um"] * m1.width / gm1**2 + 4 * front.kt * GATE_NETWORK_OHM),
+        Source("flicker", "series", point["sfl_per_um"] * m1.width / gm1**2, exponent),
+        Source("mirror", "series", first.mirror_thermal * m1.current / gm1**2),
+    ]
+    sources += [Source("mirror", "series", density * m1.current / gm1**2, slope)
+                for density, slope in first.mirror_flicker]
+    sources += front_sources(front)
+    terms = noise(front, ctot, sources, shaper)
+    return Result(corner_name, front, m1, point, gm1, cgg1, ctot, first.vds1, terms)
+
+
+# The Rf window
+
+def enc_limit(limits=kit.LIMITS):
+    """The specification's ENC limit in electrons."""
+    try:
+        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise EncError(f"can't read the ENC limit from {limits}: {error}") from None
+    for row in rows:
+        if row.get("name") == "enc":
+            return float(row["max"])
+    raise EncError(f"{limits} has no spec row named enc")
+
+
+def rf_max(ileak, cold="ff_cold"):
+    """Largest Rf that leaves Isat at four times the leakage at the cold corner.
+
+    Rf is the small-signal resistance of Mf carrying the leakage, UT / (Isat - Ileak), so Isat of
+    4 Ileak allows Rf up to UT / (3 Ileak). Rf follows the rppd, not temperature.
+    """
+    if ileak == 0:
+        return math.inf
+    return thermal_voltage(kit.corner(cold).temp) / (3 * ileak)
+
+
+def rf_min(front, m1, corner_name, limit, mirror=Mirror(), shaper=Shaper(), folder=str(FOLDER), kit_name=kit.KIT):
+    """Least Rf that keeps the total ENC at the corner within limit; inf if none does."""
+
+    def excess(log_rf):
+        trial = replace(front, rf=math.exp(log_rf))
+        return evaluate(trial, m1, corner_name, mirror, shaper, folder, kit_name).total - limit
+
+    low, high = math.log(1e4), math.log(1e13)
+    if excess(high) > 0:
+        return math.inf
+    if excess(low) <= 0:
+        return math.exp(low)
+    return math.exp(optimize.brentq(excess, low, high, xtol=1e-6))
+
+
+# Optimiser for M1
+
+@dataclass
+class Choice:
+    m1: Input
+    results: dict
+    worst: str
+
+
+def cox(corner_name, folder=str(FOLDER), kit_name=kit.KIT):
+    """Gate capacitance per area in F/um^2, from Cgg of the longest NMOS in strong inversion at low VDS."""
+    nmos = table("sg13_hv_nmos", corner_name, folder, kit_name)
+    length = float(nmos.lengths[-1])
+    vds = float(nmos.vds[0])
+    highest = float(nmos.curves[(length, vds, 0.0)]["vgs"][-1])
+    return tables.lookup(nmos, length, vds, 0.0, vgs=highest)["cgg_per_um"] / length
+
+
+def square_law_width(front, length, corner_name="tt", folder=str(FOLDER), kit_name=kit.KIT):
+    """The square-law optimum of the thermal term, W = (Cdet + Cf) / (3 Cox L), in um."""
+    return (front.cdet + front.cf) / (3 * cox(corner_name, folder, kit_name) * length)
+
+
+def optimise(front, current, corners=CORNERS, mirror=Mirror(), shaper=Shaper(), folder=str(FOLDER),
+             kit_name=kit.KIT):
+    """W, L and ID of M1 that give the least ENC at the worst corner, within the tables' span."""
+    current = positive("the current budget", current, "amperes")
+    if current < LEAST_CURRENT:
+        raise EncError(f"the current budget {current:g} A is below the optimiser's least {LEAST_CURRENT:g} A")
+    nmos = table("sg13_hv_nmos", corners[0], folder, kit_name)
+    lengths = (float(nmos.lengths[0]), float(nmos.lengths[-1]))
+    bounds = [tuple(math.log(v) for v in WIDTH_RANGE_UM), tuple(math.log(v) for v in lengths),
+              (math.log(LEAST_CURRENT), math.log(current))]
+
+    def worst(x):
+        m1 = Input(*(math.exp(v) for v in x))
+        try:
+            return max(evaluate(front, m1, name, mirror, shaper, folder, kit_name).total for name in corners)
+        except tables.TableError:
+            return math.inf
+
+    # A coarse grid first, then a local search from its best point
+    starts = [(math.log(width), math.log(length), math.log(drain))
+              for width in np.geomspace(*WIDTH_RANGE_UM, 9)
+              for length in nmos.lengths
+              for drain in (current, current / 2)]
+    best = min(starts, key=worst)
+    if worst(best) == math.inf:
+        raise EncError("no M1 within the tables' span carries the current budget")
+    found = optimize.minimize(worst, best, method="Nelder-Mead", bounds=bounds,
+                              options={"xatol": 1e-3, "fatol": 1e-3, "maxfev": 600})
+    x = found.x if found.fun <= worst(best) else best
+
+    # Whole fingers, a 50 nm grid in L and 0.1 uA steps within the budget
+    width, length, drain = (math.exp(v) for v in x)
+    fingers = min(max(round(width / FINGER_UM), 1), round(WIDTH_RANGE_UM[1] / FINGER_UM))
+    length = min(max(round(length / LENGTH_STEP_UM) * LENGTH_STEP_UM, lengths[0]), lengths[1])
+    drain = max(math.floor(drain / CURRENT_STEP + 1e-9) * CURRENT_STEP, LEAST_CURRENT)
+    m1 = Input(fingers * FINGER_UM, round(length, 6), drain)
+    results = {name: evaluate(front, m1, name, mirror, shaper, folder, kit_name) for name in corners}
+    worst_corner = max(results, key=lambda name: results[name].total)
+    return Choice(m1, results, worst_corner)
+
+
+# The command
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?([a-z]*)$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def parse_value(text, unit):
+    """A SPICE-style number such as 1p, 50meg, 16u or 200fF."""
+    found = NUMBER.match(text.strip().lower())
+    if found is None or found.group(3) not in ("", unit.lower()):
+        raise EncError(f"{text} is not a number of {unit} (write, for example, 1p, 50meg or 16u)")
+    number, scale, _ = found.groups()
+    return float(number) * (SCALE[scale] if scale else 1.0)
+
+
+def corner_for(args):
+    """The corner given by --corner, or the one whose temperature is --temp."""
+    if args.corner:
+        chosen = kit.corner(args.corner)
+        if args.temp is not None and args.temp != chosen.temp:
+            raise EncError(f"--temp {args.temp:g} disagrees with corner {chosen.name} at {chosen.temp:g} degC")
+        return chosen
+    if args.temp is None:
+        return kit.corner("tt")
+    for each in kit.corners():
+        if each.temp == args.temp and each.name in CORNERS:
+            return each
+    known = ", ".join(f"{c.name} {c.temp:g} degC" for c in kit.corners())
+    raise EncError(f"the tables exist at {known}, not at {args.temp:g} degC")
+
+
+def main(args):
+    """gotsa enc."""
+    corner = corner_for(args)
+    front = Front(
+        cdet=parse_value(args.cdet, "F"),
+        cf=parse_value(args.cf, "F"),
+        tau=parse_value(args.tp, "s"),
+        ileak=parse_value(args.ileak, "A"),
+        rf=math.inf if args.rf is None else parse_value(args.rf, "ohm"),
+        temp=corner.temp,
+        cin_extra=parse_value(args.cin_extra, "F"),
+    )
+    shaper = Shaper(*(parse_value(value, "F") for value in (args.c1, args.c2, args.c3, args.cload)))
+    folder = args.folder
+
+    given = [args.w, args.l, args.id]
+    if any(value is not None for value in given):
+        if None in given:
+            raise EncError("give all of --w, --l and --id, or none and let the optimiser choose")
+        width, length = (round(parse_value(text, "m") * 1e6, 6) for text in (args.w, args.l))
+        m1 = Input(width, length, parse_value(args.id, "A"))
+    else:
+        m1 = optimise(front, parse_value(args.current, "A"), shaper=shaper, folder=folder, kit_name=args.kit).m1
+
+    result = evaluate(front, m1, corner.name, shaper=shaper, folder=folder, kit_name=args.kit)
+    low = rf_min(front, m1, corner.name, enc_limit(), shaper=shaper, folder=folder, kit_name=args.kit)
+    lines = {
+        "temp_c": corner.temp,
+        "m1_w_um": m1.width,
+        "m1_l_um": m1.length,
+        "m1_id_a": m1.current,
+        "m1_fingers": m1.fingers,
+        "m1_vds_v": result.vds1,
+        "gm1_s": result.gm1,
+        "gm_id1": result.point["gm_id"],
+        "cgg1_f": result.cgg1,
+        "square_law_w_um": square_law_width(front, m1.length, corner.name, folder, args.kit),
+        "ctot_f": result.ctot,
+        "tau_f_s": front.tau_f,
+        "gain_mv_fc": 1e-12 / front.cf,
+    }
+    lines.update({f"enc_{name}_e": result.terms[name] for name in TERMS + ("total",)})
+    lines.update({"rf_min_ohm": low, "rf_max_ohm": rf_max(front.ileak)})
+    for name, value in lines.items():
+        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+    if low > lines["rf_max_ohm"]:
+        print(f"gotsa enc: no Rf keeps ENC within {enc_limit():g} e- and Isat at four times the leakage at ff_cold",
+              file=sys.stderr)
+        return 1
+    return 0

@@ -1,5 +1,6 @@
 """Paths, layers and PCells of the process kit."""
 
+import functools
 import hashlib
 import os
 import re
@@ -158,6 +159,7 @@ def model_fingerprint(kit=KIT):
     return digest.hexdigest()[:12]
 
 
+@functools.lru_cache(maxsize=None)
 def flicker_exponent(device, kit=KIT):
     """The PSP flicker exponent EF (efo) of a thick-oxide MOS, from the kit's parameter file."""
     check_device(device, kit)

@@ -131,6 +131,13 @@ def test_noise_beyond_sid_is_that_of_a_resistance_at_the_gate(point, second_simu
     assert 50 <= resistance <= 250
 
 
+@pytest.mark.parametrize("point", POINTS, ids=point_id)
+def test_flicker_slope_is_the_kit_exponent(point, second_simulation):
+    _, measured, _ = second_simulation(point)
+    slope = math.log10(measured["noise_low"] / measured["noise_decade"])
+    assert slope == pytest.approx(kit.flicker_exponent(point[0]), abs=0.01)
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 @pytest.mark.parametrize("device", gmid.DEVICES)
 def test_weak_inversion_gm_id_stays_below_one_over_thermal_voltage(device, corner):

@@ -557,7 +557,8 @@ def main(args):
         m1 = optimise(front, parse_value(args.current, "A"), shaper=shaper, folder=folder, kit_name=args.kit).m1
 
     result = evaluate(front, m1, corner.name, shaper=shaper, folder=folder, kit_name=args.kit)
-    low = rf_min(front, m1, corner.name, enc_limit(), shaper=shaper, folder=folder, kit_name=args.kit)
+    limit = enc_limit()
+    low = rf_min(front, m1, corner.name, limit, shaper=shaper, folder=folder, kit_name=args.kit)
     lines = {
         "temp_c": corner.temp,
         "m1_w_um": m1.width,
@@ -578,7 +579,7 @@ def main(args):
     for name, value in lines.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
     if low > lines["rf_max_ohm"]:
-        print(f"gotsa enc: no Rf keeps ENC within {enc_limit():g} e- and Isat at four times the leakage at ff_cold",
+        print(f"gotsa enc: no Rf keeps ENC within {limit:g} e- and Isat at four times the leakage at ff_cold",
               file=sys.stderr)
         return 1
     return 0

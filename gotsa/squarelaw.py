@@ -10,14 +10,17 @@ GATE = COX * W * L
 GM = sympy.sqrt(2 * MU * GATE * ID / L**2)
 
 
-def thermal(gate_power=sympy.Rational(1, 2)):
-    """ENC^2 of the thermal term as a function of W.
+def thermal():
+    """ENC^2 of the thermal term: series white noise 4 kT gamma / gm, through Ctot^2."""
+    return 4 * KT * GAMMA / GM * (CDET + CF + GATE) ** 2 * N_TH / TAU
 
-    Equation (11) as printed has (Cox W L)^(3/2) in the denominator, which follows from equation (9)
-    dividing by gm Cg. Series white noise goes as Ctot^2 / gm, so the power is 1/2; the printed form
-    is kept to show which of the two gives the paper's stated optimum.
+
+def printed_thermal():
+    """Equation (11) as printed, with (Cox W L)^(3/2) in the denominator.
+
+    That follows from equation (9) dividing by gm Cg rather than gm, so it is the thermal term over Cg.
     """
-    return 4 * KT * GAMMA * (CDET + CF + GATE) ** 2 * L / (sympy.sqrt(2 * MU * ID) * GATE**gate_power) * N_TH / TAU
+    return thermal() / GATE
 
 
 def flicker():
@@ -43,7 +46,7 @@ def flicker_width():
 
 def printed_thermal_width():
     """The optimum of equation (11) exactly as printed."""
-    return optimum(thermal(sympy.Rational(3, 2)))
+    return optimum(printed_thermal())
 
 
 def ratio():

@@ -1,7 +1,7 @@
 Design
 ======
 
-The channel is the three-stage charge-sensitive amplifier and CR-RC shaper of the plan ("GOTSA architecture", sections "The channel" and "Feedback resistor"). Two of its cells are drawn so far: the input device and the feedback network. Their sizes are the plan's placeholders, kept in ``gotsa/sizes.py``, until the sizer of step 3 replaces them. The netlists in cells/ and the layouts in build/gds/ are both generated from those sizes, so a change of size moves both.
+The channel is the three-stage charge-sensitive amplifier and CR-RC shaper of the plan ("GOTSA architecture", sections "The channel" and "Feedback resistor"). Two of its cells are drawn so far: the input device and the feedback network. Their sizes are the plan's placeholders, kept in ``gotsa/sizes.py``, until the sizer of step 3 replaces them. The netlists in cells/ and the layouts in build/gds/ are both generated from those sizes, so a change of size moves both. The layout generators, ``gotsa rules`` and the tests take every GDS layer and datatype from the kit's KLayout layer properties, by the kit's own layer names.
 
 csa_input
 ---------
@@ -29,9 +29,9 @@ The guard ring is a closed ring of four ptap1 bars, 0.78 µm wide, 1 µm outside
 csa_feedback
 ------------
 
-Cf is 200 fF made of eight equal cap_cmim units of 4.03 µm square, about 25 fF each by the kit's area and fringe terms. They sit in two rows of four, inside a ring of 16 dummy units at the same pitch. Every unit's top plate (TopMetal1) is on ``fb``. The active units share one Metal5 bottom plate on ``in``. Each dummy's bottom plate is tied to its own top plate by a TopVia1, so the dummies are shorted on ``fb`` and carry no capacitance between the nets. We put the bottom plates rather than the top ones on ``in``, so that the input node carries only the active core's bottom plate and not the dummies.
+Cf is 200 fF between ``fb`` and ``in`` as the extracted layout gives it. It is made of eight equal cap_cmim units of 3.94 µm square, 23.9 fF each by the kit's area and perimeter terms, and about 8.9 fF of parasitics between the two nets (see "Extraction of the MIM units" below). They sit in two rows of four, inside a ring of 16 dummy units at the same pitch. Every unit's top plate (TopMetal1) is on ``fb``. The active units share one Metal5 bottom plate on ``in``. Each dummy's bottom plate is tied to its own top plate by a TopVia1, so the dummies are shorted on ``fb`` and carry no capacitance between the nets. We put the bottom plates rather than the top ones on ``in``, so that the input node carries only the active core's bottom plate and not the dummies.
 
-Any ``fb`` metal near the ``in`` plate adds to Cf, so the top plates are joined with as little TopMetal1 over that plate as we could manage. The dummies are strapped all round the ring, and each active unit is strapped only up or down its column to the nearest dummy, never sideways or between the two middle rows. ``in`` drops to Metal2 through a via stack between two active units and leaves under the gap between two bottom dummies. ``fb`` leaves through the bottom plate of the next dummy. In signoff's extraction of this layout (the pex item of ``signoff run signoff/csa.toml``), 8.9 fF of wiring lies between ``fb`` and ``in``. The first layout of the cell, with straps over the whole array and ``in`` leaving on Metal5, gave 13.3 fF in the same check. About 2.3 fF of the 8.9 fF is counted twice by the extraction (see below). In a scratch variant extracted the same way, moving the dummies 1 µm further from the active units took off another 1.7 fF for 7% more area. We have not adopted it.
+Any ``fb`` metal near the ``in`` plate adds to Cf, so the top plates are joined with as little TopMetal1 over that plate as we could manage. The dummies are strapped all round the ring, and each active unit is strapped only up or down its column to the nearest dummy, never sideways or between the two middle rows. ``in`` drops to Metal2 through a via stack between two active units and leaves under the gap between two bottom dummies. ``fb`` leaves through the bottom plate of the next dummy. In signoff's extraction of this layout, 8.9 fF lies between ``fb`` and ``in`` beside the units themselves. The first layout of the cell, with straps over the whole array and ``in`` leaving on Metal5, gave 13.3 fF in the same check. In a scratch variant extracted the same way, moving the dummies 1 µm further from the active units took off another 1.7 fF for 7% more area. We have not adopted it.
 
 Mf is an sg13_hv_nmos of W = 0.3 µm and L = 5 µm, from ``fb`` (drain) to ``in`` (source). L is 5 µm rather than the least 4.5 µm, so that the planted tenfold cut of L lands on 0.5 µm, inside the model's range. Its replica Mr has the same L and W = 25.6 µm in four fingers, with its source on ``vref`` and its drain on ``rdrain``. The bias cell will join ``rdrain`` to ``gate`` and feed it with the PTAT current. With 50 nA in Mr, Mf would carry Isat = 0.59 nA in saturation, and the plan's UT/(0.81·Isat) puts Rf at 54 MΩ. An .op of the netlist at tt with 1 mV across Mf (tests/cases/feedback_rf.sp, run by the tests) gives 50.6 MΩ, with the gates at 1.18 V. The gates of Mf and Mr share one poly strap and Metal1 bar, and a ptap1 tie runs under both devices.
 
@@ -63,7 +63,29 @@ Mf is an sg13_hv_nmos of W = 0.3 µm and L = 5 µm, from ``fb`` (drain) to ``in`
 Extraction of the MIM units
 ---------------------------
 
-signoff extracts with Magic in its ngspice() style, whose rule for the TopMetal1 edge over Metal5 puts 0.28 fF between the plates of a lone 4.03 µm cap_cmim unit, beside the device itself. The kit's model already carries a perimeter term of 40 aF/µm (0.64 fF for this unit), so we take the extra 0.28 fF to be the same fringe counted a second time. Over the eight units that is 2.3 fF, so every extracted run sees Cf about 1.1% high and the gain 1.1% low. The item stands in signoff/pending as a tool row. These figures come from extracting single units and variants of the array in a scratch copy of the project, and the same extraction of the committed layout gives the 8.9 fF above.
+The kit's ngspice models of cap_cmim carry the area term and a perimeter term of 40 aF/µm, which is the edge of the MIM dielectric. The note on the cap_cmim subcircuit in the kit's capacitor models says that the parasitics of the top and bottom plates are left to extraction. signoff extracts with Magic, which adds the coupling from each unit's TopMetal1 edge down to its own, wider Metal5 plate. We take that as real capacitance. For a lone unit it gave 0.18 fF at 3 µm, 0.284 fF at 4.03 µm and 0.30 fF at 6 µm, all from ``signoff extract`` of single units in a scratch project. It doesn't grow in step with the side, because the kit's PCell insets TopMetal1 from the MIM edge by an amount that depends on the side.
+
+The sizes therefore carry two figures from extraction, 0.284 fF for each unit's edge and 6.6 fF for the rest of the wiring between ``fb`` and ``in`` in the array of two rows of four. The unit side is chosen so that the units by the kit's model, their edges and the wiring add up to Cf, which gives 3.94 µm. The wiring figure is the 8.9 fF found with 4.03 µm units, less their edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Between ``fb`` and ``in``
+     - Sizes (fF)
+     - Extracted (fF)
+   * - Eight units by the kit's model
+     - 191.3
+     - 191.3
+   * - Unit edges and wiring
+     - 8.9
+     - 8.9
+   * - Cf
+     - 200.2
+     - 200.3
+
+The extracted column comes from ``signoff extract`` of the committed layout, as run by tests/test_extracted.py in a project of its own, which holds the total within 2% of the 200 fF the sizes ask for. A change of the array that moves its wiring by more than about 4 fF therefore fails the tests. The schematic carries the units alone, so a simulation of the schematic sees Cf 4.5% low and the gain 4.7% high against the extracted channel.
+
+We could not read the MIM figures of the kit's process specification, because this machine has no tool that extracts text from its PDF.
 
 gm/ID tables
 ------------

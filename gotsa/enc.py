@@ -2,7 +2,6 @@
 
 import functools
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass, field, replace
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate, optimize
 
-from gotsa import kit, tables
+from gotsa import kit, ngspice, tables
 from gotsa.gmid import FOLDER
 
 BOLTZMANN = 1.380649e-23
@@ -503,17 +502,12 @@ def optimise(front, current, corners=CORNERS, mirror=Mirror(), shaper=Shaper(), 
 
 # The command
 
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?([a-z]*)$")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
 def parse_value(text, unit):
     """A SPICE-style number such as 1p, 50meg, 16u or 200fF."""
-    found = NUMBER.match(text.strip().lower())
-    if found is None or found.group(3) not in ("", unit.lower()):
-        raise EncError(f"{text} is not a number of {unit} (write, for example, 1p, 50meg or 16u)")
-    number, scale, _ = found.groups()
-    return float(number) * (SCALE[scale] if scale else 1.0)
+    try:
+        return ngspice.spice_number(text, unit)
+    except ValueError as error:
+        raise EncError(str(error)) from None
 
 
 def corner_for(args):

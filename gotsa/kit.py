@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import tomllib
+import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,38 +23,8 @@ MOS_MODEL_FILES = (
     "osdi/psp103.osdi",
 )
 
-# GDS layer and datatype of the SG13G2 layers we draw or read
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "Metal5.pin": (67, 2),
-    "Metal5.text": (67, 25),
-    "NWell": (31, 0),
-    "MIM": (36, 0),
-    "Substrate": (40, 0),
-    "ThickGateOx": (44, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopMetal1.pin": (126, 2),
-    "TopMetal1.text": (126, 25),
-    "Vmim": (129, 0),
-}
+# KLayout's layer properties of the kit, the one source of layer numbers
+LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
 
 
 class KitError(RuntimeError):
@@ -91,10 +62,43 @@ def pcell_library(kit=KIT):
     return library
 
 
-def layer(layout, name):
+@functools.lru_cache(maxsize=None)
+def layer_map(kit=KIT):
+    """GDS layer and datatype of every layer the kit's layer properties name, such as Metal1.drawing."""
+    path = kit_root(kit) / LAYER_FILE
+    if not path.is_file():
+        raise KitError(f"kit {kit} has no layer properties at {path}")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise KitError(f"can't read the layers of {path}: {error}") from None
+
+    found = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name and not source:
+            continue
+        numbers = re.fullmatch(r"\s*(\d+)/(\d+)\s*", source or "")
+        if not name or numbers is None:
+            raise KitError(f"{path}: layer entry {name!r} has source {source!r}, not layer/datatype")
+        found[name.strip()] = (int(numbers.group(1)), int(numbers.group(2)))
+    if not found:
+        raise KitError(f"{path} names no layers")
+    return found
+
+
+def layer_number(name, kit=KIT):
+    """GDS layer and datatype of a kit layer. A bare name such as Metal1 is its drawing purpose."""
+    table = layer_map(kit)
+    full = name if "." in name else f"{name}.drawing"
+    if full not in table:
+        raise KitError(f"kit {kit} has no layer {name} in {LAYER_FILE}")
+    return table[full]
+
+
+def layer(layout, name, kit=KIT):
     """Index of a named kit layer in a layout."""
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
+    return layout.layer(*layer_number(name, kit))
 
 
 @dataclass(frozen=True)

@@ -18,6 +18,10 @@ ERROR = re.compile(r"^\s*(error\b|.*\berror:|.*could not find|.*unknown (subckt|
 
 TIMEOUT_S = 600
 
+# A SPICE number with its scale and unit, such as 1p, 50meg, 16u or 200fF
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?([a-z]*)$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed, or a figure that it did not print."""
@@ -43,6 +47,15 @@ class Run:
         if name not in figures:
             raise SimulationError(f"{self.folder}: ngspice printed no {name}")
         return figures[name]
+
+
+def spice_number(text, unit=""):
+    """The value of a SPICE number, whose unit, if it is written, must be the one given."""
+    found = NUMBER.match(text.strip().lower())
+    if found is None or found.group(3) not in ("", unit.lower()):
+        raise ValueError(f"{text} is not a number of {unit or 'no unit'} (write, for example, 1p, 50meg or 16u)")
+    number, scale, _ = found.groups()
+    return float(number) * (SCALE[scale] if scale else 1.0)
 
 
 def workers():

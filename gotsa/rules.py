@@ -50,10 +50,20 @@ def where(x, y):
     return f"({round(x, 2) + 0.0:.2f}, {round(y, 2) + 0.0:.2f}) um"
 
 
+# The HEADER record that every GDS stream starts with
+GDS_HEADER = bytes((0, 6, 0, 2))
+
+
 def read_layout(gds_path):
     path = Path(gds_path)
     if not path.exists():
         raise RulesError(f"GDS file {path} does not exist")
+
+    # KLayout reads OASIS and other formats whatever the file is called
+    with path.open("rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise RulesError(f"{path} can't be read as GDS (it doesn't start with a GDS HEADER record)")
+
     layout = db.Layout()
     try:
         layout.read(str(path))

@@ -7,6 +7,13 @@ import math
 MIM_AREA_F_PER_UM2 = 1.5e-15
 MIM_FRINGE_F_PER_UM = 40e-18
 
+# Capacitance between fb and in beside the devices, from signoff's extraction of the
+# drawn array. The kit's model leaves the plate parasitics to extraction, and Magic puts
+# the TopMetal1 edge of each unit over its own Metal5 plate. The wiring figure holds for
+# two rows of four units in their dummy ring.
+MIM_EDGE_F = 0.284e-15
+CF_WIRING_F = 6.6e-15
+
 
 @dataclass(frozen=True)
 class InputSizes:
@@ -30,9 +37,14 @@ class FeedbackSizes:
     mr_fingers: int = 4
 
     @property
+    def cf_parasitic(self):
+        """Extracted capacitance between fb and in beside the units' own."""
+        return self.cf_units * MIM_EDGE_F + CF_WIRING_F
+
+    @property
     def cf_side(self):
-        """Side in um of a square unit that gives Cf/cf_units, on a 10 nm grid."""
-        unit = self.cf / self.cf_units
+        """Side in um of a square unit that, with the parasitics, gives Cf, on a 10 nm grid."""
+        unit = (self.cf - self.cf_parasitic) / self.cf_units
         a, b = MIM_AREA_F_PER_UM2, 4 * MIM_FRINGE_F_PER_UM
         side = (-b + math.sqrt(b * b + 4 * a * unit)) / (2 * a)
         return round(side, 2)
@@ -44,6 +56,7 @@ class FeedbackSizes:
         return self.cf_units // self.cf_rows
 
 
-def mim_capacitance(side):
-    """Capacitance in farads of a square cap_cmim unit of the given side in um."""
-    return MIM_AREA_F_PER_UM2 * side * side + MIM_FRINGE_F_PER_UM * 4 * side
+def mim_capacitance(width, length=None):
+    """Capacitance in farads of a cap_cmim of the given sides in um, square if only one is given."""
+    length = width if length is None else length
+    return MIM_AREA_F_PER_UM2 * width * length + MIM_FRINGE_F_PER_UM * 2 * (width + length)

@@ -75,16 +75,21 @@ def test_unit_count_must_fill_the_rows():
 
 
 def test_cf_unit_hand_calculation():
-    # 1.5 fF/um2 over 4.03 um square plus 40 aF/um of edge
-    assert FeedbackSizes().cf_side == pytest.approx(4.03)
+    # 1.5 fF/um2 over the plate plus 40 aF/um of edge
     assert mim_capacitance(4.03) == pytest.approx(1.5e-15 * 4.03**2 + 40e-18 * 4 * 4.03, rel=1e-9, abs=0)
-    assert 8 * mim_capacitance(4.03) == pytest.approx(200e-15, rel=0.005, abs=0)
+    assert mim_capacitance(3.0, 5.0) == pytest.approx(1.5e-15 * 15 + 40e-18 * 16, rel=1e-9, abs=0)
+
+    # Each unit gives (200 - 6.6 - 8 * 0.284)/8 = 23.89 fF, so 1.5 s^2 + 0.16 s = 23.89 and s = 3.938 um
+    sizes = FeedbackSizes()
+    assert sizes.cf_parasitic == pytest.approx(8 * 0.284e-15 + 6.6e-15, rel=1e-9, abs=0)
+    assert sizes.cf_side == 3.94
+    assert 8 * mim_capacitance(3.94) + sizes.cf_parasitic == pytest.approx(200e-15, rel=0.005, abs=0)
 
 
 def test_cf_unit_against_the_kit_model(ngspice):
     figures = ngspice(ROOT / "tests" / "cases" / "cf_unit.sp")
-    assert FeedbackSizes().cf_side == 4.03
-    assert figures["farad"] == pytest.approx(mim_capacitance(4.03), rel=0.01, abs=0)
+    assert FeedbackSizes().cf_side == 3.94
+    assert figures["farad"] == pytest.approx(mim_capacitance(3.94), rel=0.01, abs=0)
 
 
 def test_rules_command_takes_its_options(tmp_path):

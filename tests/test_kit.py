@@ -65,3 +65,75 @@ def test_flicker_exponent_fails_on_a_parameter_file_without_it(tmp_path, monkeyp
             kit.flicker_exponent("sg13_hv_nmos")
     finally:
         kit.flicker_exponent.cache_clear()
+
+
+# Layer and datatype as the kit's stream map (sg13g2.map) gives them
+MAP = {
+    "Activ": (1, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal5": (67, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.text": (126, 25),
+}
+
+
+@pytest.mark.parametrize("name", sorted(MAP))
+def test_layer_numbers_agree_with_the_stream_map(name):
+    assert kit.layer_number(name) == MAP[name]
+
+
+@pytest.mark.parametrize("name", ["Metal9", "Metal1.nothing", ""])
+def test_unknown_layer_is_named(name):
+    with pytest.raises(kit.KitError, match=f"no layer {name}"):
+        kit.layer_number(name)
+
+
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    """A kit folder of our own in place of the real one."""
+    monkeypatch.setattr(kit, "kit_root", lambda kit_name=kit.KIT: tmp_path)
+    kit.layer_map.cache_clear()
+    yield tmp_path / kit.LAYER_FILE
+    kit.layer_map.cache_clear()
+
+
+def test_kit_without_the_layer_file_fails(fake_kit):
+    with pytest.raises(kit.KitError, match="no layer properties"):
+        kit.layer_number("Metal1")
+
+
+@pytest.mark.parametrize(
+    "entry",
+    [
+        "<properties><name>Metal1.drawing</name><source>8-0</source></properties>",
+        "<properties><name>Metal1.drawing</name></properties>",
+        "<properties><source>8/0</source></properties>",
+        "<properties><name>Metal1.drawing</name><source>8/0</source></properties",
+        "",
+    ],
+)
+def test_garbled_layer_file_fails(fake_kit, entry):
+    fake_kit.parent.mkdir(parents=True)
+    fake_kit.write_text(f"<?xml version='1.0'?>\n<layer-properties>{entry}</layer-properties>\n")
+    with pytest.raises(kit.KitError, match="sg13g2.lyp"):
+        kit.layer_number("Metal1")
+
+
+def test_every_drawn_layer_is_in_the_kit_file():
+    from gotsa.layout.feedback import csa_feedback
+    from gotsa.layout.input import csa_input
+
+    known = set(kit.layer_map().values())
+    for drawing in (csa_input(), csa_feedback()):
+        layout = drawing.layout
+        drawn = {
+            (layout.get_info(index).layer, layout.get_info(index).datatype)
+            for index in layout.layer_indexes()
+            if not drawing.top.begin_shapes_rec(index).at_end()
+        }
+        assert (8, 0) in drawn
+        assert drawn <= known, f"{drawing.top.name} draws layers the kit doesn't name: {drawn - known}"

@@ -4,6 +4,7 @@ import importlib.util
 import os
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from gotsa.rules import check, main
@@ -103,6 +104,19 @@ def test_garbled_gds(tmp_path, capsys):
     path.write_bytes(os.urandom(64))
     assert main(["--gds", str(path), "--cell", "garbled"]) == 2
     assert f"{path} can't be read as GDS" in capsys.readouterr().err
+
+
+def test_oasis_named_gds_is_refused(tmp_path, capsys):
+    gds = layouts.ring_closed(tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    path = tmp_path / "oasis.gds"
+    options = db.SaveLayoutOptions()
+    options.format = "OASIS"
+    layout.write(str(path), options)
+    assert main(["--gds", str(path), "--cell", "ring_closed"]) == 2
+    assert f"{path} can't be read as GDS" in capsys.readouterr().err
+    assert main(["--gds", str(gds), "--cell", "ring_closed"]) == 0
 
 
 def test_unknown_cell(tmp_path, capsys):

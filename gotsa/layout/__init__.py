@@ -22,6 +22,7 @@ class Drawing:
         import klayout.db as db
 
         self.db = db
+        self.kit_name = kit_name
         self.library = kit.pcell_library(kit_name)
         self.layout = db.Layout()
         self.layout.dbu = DBU
@@ -45,7 +46,7 @@ class Drawing:
 
     def bbox(self, cell, layer_name, x=0.0, y=0.0):
         """Boxes of one layer of a placed cell, in micrometres, moved to (x, y)."""
-        region = self.db.Region(cell.begin_shapes_rec(kit.layer(self.layout, layer_name)))
+        region = self.db.Region(cell.begin_shapes_rec(kit.layer(self.layout, layer_name, self.kit_name)))
         return [
             tuple(v * DBU for v in (b.left + um(x), b.bottom + um(y), b.right + um(x), b.top + um(y)))
             for b in (polygon.bbox() for polygon in region.each())
@@ -53,11 +54,11 @@ class Drawing:
 
     def box(self, layer_name, x1, y1, x2, y2):
         box = self.db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
-        self.top.shapes(kit.layer(self.layout, layer_name)).insert(box)
+        self.top.shapes(kit.layer(self.layout, layer_name, self.kit_name)).insert(box)
 
     def label(self, metal, text, x, y):
         """A port label on a metal's text layer, in the top cell."""
-        self.top.shapes(kit.layer(self.layout, metal + ".text")).insert(self.db.Text(text, um(x), um(y)))
+        self.top.shapes(kit.layer(self.layout, metal + ".text", self.kit_name)).insert(self.db.Text(text, um(x), um(y)))
 
     def via_stack(self, bottom, top, x, y, columns=1, rows=1):
         """The kit's via stack from one metal to another, centred at (x, y)."""

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from gotsa.kit import LAYERS
+from gotsa.kit import layer_number
 
 
 def write(folder, name, shapes):
@@ -15,7 +15,7 @@ def write(folder, name, shapes):
     cell = layout.create_cell(name)
     for layer_name, *corners in shapes:
         box = db.DBox(*corners)
-        cell.shapes(layout.layer(*LAYERS[layer_name])).insert(box)
+        cell.shapes(layout.layer(*layer_number(layer_name))).insert(box)
     path = Path(folder) / f"{name}.gds"
     layout.write(str(path))
     return path

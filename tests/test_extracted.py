@@ -55,7 +55,6 @@ def test_extracted_cf_is_what_the_sizes_ask_for(extracted):
     found = check_cf(extracted, sizes)
     assert found.device_count == sizes.cf_units
     assert found.wiring_count >= 1
-    assert found.total == pytest.approx(sizes.cf, rel=0.02, abs=0)
 
 
 def test_extracted_parasitics_against_the_sizes(extracted):

@@ -1,4 +1,3 @@
-import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -17,13 +16,6 @@ SMALL_UNITS = 2 * (1.5e-15 * 16 + 40e-18 * 16)
 SMALL_WIRING = 1.5e-15
 
 
-def generator():
-    spec = importlib.util.spec_from_file_location("generate", ROOT / "cells" / "generate.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     """csa_feedback as drawn, extracted by signoff in a project of its own."""
@@ -35,7 +27,7 @@ def extracted(tmp_path_factory):
         'include = "signoff/csa.limits.toml"\n\n[library]\ncells = ["csa_feedback"]\n'
         'layout = "build/gds/{cell}.gds"\nschematic = "cells/{cell}.spice"\n'
     )
-    (project / "cells" / "csa_feedback.spice").write_text(generator().CELLS["csa_feedback"]())
+    shutil.copy(ROOT / "cells" / "csa_feedback.spice", project / "cells")
     csa_feedback().write(project / "build" / "gds" / "csa_feedback.gds")
 
     if shutil.which("signoff") is None:

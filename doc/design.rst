@@ -90,7 +90,9 @@ We could not read the MIM figures of the kit's process specification, because th
 gm/ID tables
 ------------
 
-The sizer and the ENC model take every device figure from tables that we sweep ourselves with ngspice and the kit's models (cornerMOShv.lib, PSP 103). ``gotsa tables`` (``make tables``) writes one table per device and corner of the specification into tests/cases/gmid, named after both, such as ``sg13_hv_nmos_tt.csv``. The device is one finger of W = 10 µm, the width of M1's fingers, and every width-dependent figure is divided by 10 µm. Each ngspice run sweeps one L at one corner in its own folder under build/tables on one thread, and the runs are spread over one worker per core. The whole sweep, 48 runs, took 2.9 s in a run of ``make bench-tables`` on an 8-core machine.
+The sizer and the ENC model take every device figure from tables that we sweep ourselves with ngspice and the kit's models (cornerMOShv.lib, PSP 103). ``gotsa tables`` (``make tables``) writes one table per device, corner of the specification and finger width into tests/cases/gmid, named after all three, such as ``sg13_hv_nmos_tt_w10.csv.xz``. Each ngspice run sweeps one L at one corner and finger width in its own folder under build/tables on one thread, and the runs are spread over one worker per core. The whole sweep, 96 runs and 12 tables, took 62 s in a run of ``make tables`` on an 8-core machine, most of it in compressing the tables.
+
+Every device of the channel is drawn from fingers of one of the tables' two widths, 2 µm and 10 µm. A finger's width changes its threshold, so at L = 1 µm near threshold a 2 µm finger carries about a quarter more current per µm than a 10 µm one, and the lookup never mixes the two. Each run holds the device twice on the same nodes, as one finger and as two fingers of the same width. Currents, gm, gds, VT, Vdsat and noise come from the one-finger device. Each gate capacitance is split into a part per finger, the difference of the two, and a part once per device. The kit's model adds the second part for the fringe (about 0.12 fF per µm of finger width on each of the gate-source and gate-drain sides) and for the gate-bulk overlap, whatever the number of fingers. A 10 µm finger at L = 1 µm carries 2.7 fF of it, so multiplying the one-finger Cgg by 30 reads a 30-finger device about 11% high.
 
 .. list-table::
    :header-rows: 1
@@ -98,20 +100,25 @@ The sizer and the ENC model take every device figure from tables that we sweep o
    * - Axis
      - sg13_hv_nmos
      - sg13_hv_pmos
+   * - Finger width (µm)
+     - 2 and 10
+     - the same
    * - L (µm)
      - 0.45, 0.6, 1, 1.5, 2, 3, 5, 10
      - 0.4, 0.6, 1, 1.5, 2, 3, 5, 10
    * - VDS (V)
-     - 0.05, 0.3, 0.6, 1, 1.5, 2, 3.3
+     - 0.05 to 0.3 in steps of 0.05, 0.4 to 0.7 in steps of 0.1, then 0.85, 1, 1.2, 1.45, 1.7, 2, 2.4, 2.8, 3.2, 3.6
      - the same
    * - VSB (V)
-     - 0 and 0.55
+     - 0, 0.4, 0.9, 1.6, 2.4
      - the same
    * - VGS (V)
-     - 0 to 3.3 in steps of 25 mV
+     - from 0 in steps of 25 mV, up to the limits below
      - the same
 
-The PMOS is swept with negated terminal voltages, and its table holds magnitudes, so both tables read alike.
+The PMOS is swept with negated terminal voltages, and its table holds magnitudes, so both tables read alike. VSB reaches 2.4 V, beyond the largest source-bulk voltage that the plan's channel asks for (about 2 V, in a PMOS follower or cascode with its bulk at vdd at ff_cold). VDS is dense from 0.05 to 1 V, where gds/ID falls fastest as a device leaves the triode region.
+
+No terminal swings past the largest supply of the specification, 3.6 V, so the tables hold only the curves on which VDS + VSB and VGS + VSB can stay below it. Above VDS = 0.2 V the lookup stops at VGS = 2.0 V, and only the switches, which sit at low VDS, are swept up to the supply. Up to VSB = 1.6 V gm/ID falls to 3 /V below 1.95 V in every table, so this top leaves the whole span from weak to strong inversion. Every curve also reaches two grid points past these limits for the cubic interpolation, and above VDS = 0.2 V a curve reaches a further 0.5 V per volt of its VSB, more than the threshold rises (at most 0.45 V/V in the tables, between VSB = 0 and 0.4 V). That way a lookup can line up every curve around it at one VGS − VT (see "Lookup"). The lookup refuses a bias outside the limits.
 
 .. list-table::
    :header-rows: 1
@@ -127,16 +134,16 @@ The PMOS is swept with negated terminal voltages, and its table holds magnitudes
      - gm/ID and gds/ID
    * - ``cgg_per_um``
      - F/µm
-     - total gate capacitance over W, with the gate-source, gate-drain and gate-bulk overlaps
+     - total gate capacitance of one finger less the device part, over the finger width, with the gate-source, gate-drain and gate-bulk overlaps
    * - ``cgs_per_um``, ``cgd_per_um``
      - F/µm
-     - gate-source and gate-drain capacitance over W, with their overlaps
-   * - ``ft``
-     - Hz
-     - gm/(2π·Cgg)
+     - gate-source and gate-drain capacitance of one finger less the device part, over the finger width, with their overlaps
+   * - ``cgg_device``, ``cgs_device``, ``cgd_device``
+     - F
+     - the part of each gate capacitance that comes once per device
    * - ``vth``, ``vdsat``
      - V
-     - the model's threshold and saturation voltage
+     - the model's threshold and saturation voltage, to 0.1 mV
    * - ``sid_per_um``
      - A²/Hz/µm
      - channel thermal noise density over W
@@ -144,29 +151,113 @@ The PMOS is swept with negated terminal voltages, and its table holds magnitudes
      - A²/Hz/µm
      - flicker noise density at 1 Hz over W
 
-The PSP operating point gives intrinsic capacitances, so the overlaps are added to them. Its own fT leaves out the gate-bulk overlap (about 0.27 fF on the 10 µm NMOS at L = 1 µm), so we work fT out from the total Cgg instead. Near VGS = 0 at high VDS the PMOS current is set by gate-induced drain leakage and falls as VGS rises, so gm/ID and fT are negative in 191 rows at tt, 52 at ss_hot and 578 at ff_cold. No circuit of ours biases a device there.
+A device of n fingers of width w has ID = n·w·``id_per_um`` and Cgg = n·w·``cgg_per_um`` + ``cgg_device``, and likewise for Cgs and Cgd. The PSP operating point gives intrinsic capacitances, so the overlaps are added to them. fT is not stored. The lookup works it out from gm/ID, ID/W and Cgg, per µm and for the whole device. Near VGS = 0 at high VDS the PMOS current is set by gate-induced drain leakage and falls as VGS rises, so gm/ID is negative there. No circuit of ours biases a device there.
 
-The first line of every table says that ``gotsa tables`` made it, from which kit, and the SHA-256 of the kit's MOS model files, which stands in for a version number that the kit doesn't carry. ``make check`` sweeps one L of each device again at each corner (1 µm at tt, 5 µm at ss_hot, 0.6 µm at ff_cold) and fails unless every value equals the committed one within 0.1%. For Cgs and Cgd, which pass through zero, the difference may also reach 0.1% of the curve's largest Cgg.
+The tables are CSV files compressed with xz, which pandas reads, 24.7 MB in all. The first line of every table says that ``gotsa tables`` made it, from which kit, and the SHA-256 of the kit's MOS model files, which stands in for a version number that the kit doesn't carry. The voltages and gds/ID, Cgs, Cgd and both noise densities are written to four digits or 0.1 mV, the rest to five. ``make check`` sweeps one L and one finger width of each device again at each corner (1 µm with 10 µm fingers at tt, 5 µm with 2 µm fingers at ss_hot, 0.6 µm with 10 µm fingers at ff_cold) and fails unless every value equals the committed one within 0.1%. For Cgs and Cgd, which pass through zero, the difference may also reach 0.1% of the curve's largest Cgg, and for the device parts 0.1% of the device part of Cgg. That check took 9 s on 2 cores.
+
+gotsa/table_format.py holds the format in one place: the grid, the region, the columns, the header, writing and reading. The sweep (gotsa/gmid.py) and the lookup (gotsa/tables.py) both import it, and neither imports the other.
 
 Lookup
 ~~~~~~
 
-``gotsa tables lookup`` reads a table and prints every column at one bias, given VGS, gm/ID (``--gm-id``) or ID/W (``--id-per-um``):
+``gotsa tables lookup`` reads a table and prints every column at one bias, given VGS, gm/ID (``--gm-id``) or ID/W (``--id-per-um``), and then the figures of a whole device of ``--fingers`` fingers of ``--finger-width`` (10 µm unless given):
 
 .. code-block:: text
 
-   gotsa tables lookup --device sg13_hv_nmos --corner tt --l 1u --vds 1.6 --vsb 0 --id-per-um 8e-8
+   gotsa tables lookup --device sg13_hv_nmos --corner tt --l 1u --vds 1.6 --vsb 0 --id-per-um 8e-8 --fingers 20
 
-That is M1 at the plan's bias (16 µA in 200 µm), and it gives gm/ID = 23.7 /V at VGS = 0.587 V. The same code is ``gotsa.tables.lookup`` for the sizer. A given gm/ID is looked up on the stretch of the curve above its peak, where gm/ID falls with VGS. A given ID/W is looked up on the rising envelope of the current, so in the PMOS's leakage region a current below the one at VGS = 0 is refused. Between grid points ID/W, Cgg and both noise densities are interpolated as power laws, that is linearly on a log scale against log L, and on a log scale against VDS and VSB. The other columns are interpolated linearly, because they cross zero in places, and fT is worked out again from gm/ID, ID/W and Cgg. A bias outside the grid, a gm/ID above the curve's peak and a table that is not whole are errors.
+That is the plan's M1 (16 µA in 20 fingers of 10 µm), and it gives gm/ID = 23.8 /V at VGS = 0.587 V and Cgg = 425 fF. The same code is ``gotsa.tables.lookup`` and ``gotsa.tables.device`` for the sizer.
+
+Between grid points the lookup takes the curves around the bias: two lengths, linear in log L, and up to four VDS and four VSB, by a cubic through two grid points on each side (fewer at the ends), in log VDS and in VSB itself. Along each curve it reads every column by a cubic through the four nearest VGS points. ID/W, gds/ID, Cgg and both noise densities are mixed on a log scale, the other columns linearly. How the curves are lined up depends on what is given:
+
+* Given gm/ID, each curve is read where it has that gm/ID, on the stretch above its peak where gm/ID falls with VGS. Curves of different L, VDS and VSB then sit at the same level of inversion. This is how the sizer looks devices up.
+* Given VGS or ID/W, the curves are lined up at one overdrive VGS − VT, with VT from the ``vth`` column, and the overdrive is solved for so that the mixed VGS, or the mixed current, is the one given. Read at one VGS instead, curves of higher VSB or other L sit nearer their threshold or further from it, and in a scratch run on the held-out curves below the lookup missed ID/W by up to 29% from L = 1 µm up.
+* Where lining up would take a curve past the end of its VGS span (near VGS = 0, or at the top of a switch's range), each curve is read at the given VGS, or solved for the given current on its own.
+
+A bias outside the grid or its limits, a gm/ID above a curve's peak, a current that a curve does not reach, a result whose VGS lies past the top, and a table that is not whole are errors.
 
 Accuracy
 ~~~~~~~~
 
-The tests simulate six table points again, one for each device and corner, with a deck of their own (tests/cases/device_op.sp): ID and the voltages from an .op, gm and gds from 1 mV steps either side, the capacitances from the gate current at 1 MHz with one terminal driven at a time, and the noise from ``.noise``. Every column agrees within 1%. The channel noise does not at one point, where ``.noise`` gives 1.8% more than ``sid`` (the PMOS at ff_cold, L = 0.4 µm, 0.84 µA/µm). The extra noise is that of a resistance of 75 to 155 Ω in series with the gate of the 10 µm finger, which stands for the model's gate and bulk networks. The table column stays the channel noise alone, so signoff/pending lists this point as a known miss of our test, and the ENC model carries the resistance as a series term of its own (see "ENC model"). A run of the same decks found a flicker slope of 1.0 for the NMOS and 1.15 for the PMOS between 1 and 10 Hz.
+The tests simulate eight table points again, one for each device and corner with 10 µm fingers and two with 2 µm fingers, with a deck of their own (tests/cases/device_op.sp): ID and the voltages from an .op, gm and gds from 1 mV steps either side, the capacitances from the gate current at 1 MHz with one terminal driven at a time, and the noise from ``.noise``. Every column agrees within 1%, the capacitances taken as one finger's part plus the device part. The channel noise does not at one point, where ``.noise`` gives 1.8% more than ``sid`` (the PMOS at ff_cold, L = 0.4 µm, 0.84 µA/µm). The extra noise is that of a resistance of 75 to 155 Ω in series with the gate of the 10 µm finger, which stands for the model's gate and bulk networks. The table column stays the channel noise alone, so signoff/pending lists this point as a known miss of our test, and the ENC model carries the resistance as a series term of its own (see "ENC model"). A run of the same decks found a flicker slope of 1.0 for the NMOS and 1.15 for the PMOS between 1 and 10 Hz.
 
-The lookup at M1's bias gives a gm/ID 0.3% below a direct simulation of the whole 20-finger device (tests/cases/m1_point.sp). The peak of gm/ID lies at 0.79 to 0.81 of 1/UT for the NMOS and 0.71 to 0.74 for the PMOS at every corner, below the weak-inversion bound of 1/UT (38.7 /V at 27 °C).
+Between grid points the tests sweep held-out curves at every device, corner and finger width and look each point up (tests/test_table_accuracy.py). The lengths are 0.5, 0.8, 1.2, 2.5, 4 and 7 µm, none on the grid, at ten pairs of VDS and VSB, every VDS between grid points and VSB either between them or at 0. The points run from weak to strong inversion (gm/ID from 0.85 of its peak down to 3 /V, ID/W from 1 nA/µm to 10 µA/µm) below the top of the VGS span, every second VGS step. gds/ID is compared only in saturation, where VDS ≥ Vdsat + 0.1 V. These are the bounds the tests hold and the worst errors that a run of the tests' own comparison found:
 
-To see how well the lookup interpolates in L, the tests sweep both devices at L = 0.5, 0.8, 1.2, 2.5, 4 and 7 µm at tt and ff_cold, lengths that the tables lack, and look each point up in the committed tables. Between gm/ID of 3 /V and 0.85 of the peak, and up to 10 µA/µm, a lookup by gm/ID gave ID/W and the channel noise within 4.7% and Cgg and Vdsat within 0.8%, in a run of the tests' own comparison. The tests hold ID/W and the noise to 6% below 1 µm and 4% from 1 µm up, and Cgg and Vdsat to 1%. A lookup by VGS is as good from 1 µm up, but below 1 µm it misses ID/W by up to 32%, because the threshold moves fast with L there. The sizer therefore looks devices up by gm/ID.
+.. list-table::
+   :header-rows: 1
+
+   * - Given
+     - Figure
+     - Bound, L ≥ 1 µm
+     - Worst, L ≥ 1 µm
+     - Bound, L < 1 µm
+     - Worst, L < 1 µm
+   * - gm/ID
+     - ID/W
+     - 4%
+     - 2.0%
+     - 6%
+     - 6.2%
+   * - gm/ID
+     - channel noise
+     - 4%
+     - 2.0%
+     - 6%
+     - 6.2%
+   * - gm/ID
+     - Cgg
+     - 1%
+     - 0.35%
+     - 1%
+     - 0.77%
+   * - gm/ID
+     - Vdsat
+     - 1%
+     - 0.44%
+     - 1%
+     - 1.6%
+   * - gm/ID
+     - gds/ID in saturation
+     - 10%
+     - 8.1%
+     - 10%
+     - 8.4%
+   * - ID/W
+     - VGS
+     - 5 mV
+     - 3.4 mV
+     - 15 mV
+     - 13.7 mV
+   * - ID/W
+     - gm/ID
+     - 4%
+     - 0.9%
+     - 6%
+     - 2.2%
+   * - ID/W
+     - Cgg, Vdsat
+     - 1%
+     - 0.75%
+     - 1%
+     - 2.2%
+   * - ID/W
+     - gds/ID in saturation
+     - 10%
+     - 7.9%
+     - 10%
+     - 9.1%
+   * - VGS
+     - ID/W, as the gate voltage that would account for it
+     - 5 mV
+     - 3.4 mV
+     - 15 mV
+     - 13.4 mV
+
+From 1 µm up every case holds. Below 1 µm five of the 36 cases of device, corner, finger width and way of lookup miss, all at L = 0.8 µm between the grid's 0.6 and 1 µm, where the threshold moves fast with L: the NMOS at ff_cold with 2 µm fingers by gm/ID (ID/W and noise 6.2% at VSB = 2 V, Vdsat 1.6%) and by ID/W (Cgg 1.4% and Vdsat 2.2%), and by ID/W at tt and ss_hot (Vdsat 1.0 to 1.4% at VDS = 0.22 V). They stay in as known misses, and signoff/pending lists them as gotsa:known:table_short_length.
+
+A whole device is held against an .op of it in tests/test_fingers.py, at L = 1 µm, VDS = 1.3 V and VGS = 0.6125 V, between grid points. Cgg, Cgs and Cgd of 6 and of 30 fingers of 10 µm agree within 0.02% at tt and ss_hot, where Cgg from one finger times the count reads 9 to 11% high. ID of five 2 µm fingers agrees within 0.02% for both devices, where the 10 µm table misses by 3 to 17%.
+
+The lookup at M1's bias gives a gm/ID 0.02% below a direct simulation of the whole 20-finger device (tests/cases/m1_point.sp). In saturation the peak of gm/ID lies at 0.70 to 0.86 of 1/UT for the NMOS and 0.62 to 0.80 for the PMOS over every table, rising with VSB, and always below the weak-inversion bound of 1/UT (38.7 /V at 27 °C).
 
 ENC model
 ---------
@@ -191,7 +282,7 @@ The feedback network is Rf in parallel with Cf, so the step at ``out`` decays wi
      - sfl/gm² at 1 Hz, falling as 1/f
    * - ``enc_mirror_e``
      - channel and flicker noise of M2, M3 and M5
-     - (S2 + (S3 + S5)/g²)/gm1² at the gate, with g = gm3/gm2
+     - (S2 + (S3 + S5)/g²)/gm1² at the gate, with g = gm3/(gm2 + gds2 + gds1)
    * - ``enc_shot_e``
      - detector leakage
      - 2q·Ileak into ``in``
@@ -205,9 +296,9 @@ The feedback network is Rf in parallel with Cf, so the step at ``out`` decays wi
      - all of them
      - the root of the sum of squares
 
-gm, Cgg and both noise densities of M1 come from the tables at its own bias. Its VDS is vdd − VSG2, where VSG2 is the diode voltage of M2 at its current density, found by looking M2 up again at the VDS it gives until the two agree. The tables' sid leaves out the noise of the PSP gate and bulk resistances, so the model adds a resistance of 70 Ω in series with the gate. The tests measure it with ``.noise`` at 2 MHz and find 74 Ω for the plan's M1 (200/1 µm in 20 fingers) and 62 Ω for the optimiser's (180/0.45 µm in 18), about 4% of M1's white noise. The flicker slope of each device is the model's EF, read from the kit (1.0 for sg13_hv_nmos, 1.152 for sg13_hv_pmos).
+M1 is drawn from 10 µm fingers. gm, gds, Cgg and both noise densities come from the 10 µm tables at its own bias, and its Cgg is the per-finger part times its width plus the part that the kit's model adds once per device. Its VDS is vdd − VSG2, where VSG2 is the diode voltage of M2 at its current density, found by looking M2 up again at the VDS it gives until the two agree. The tables' sid leaves out the noise of the PSP gate and bulk resistances, so the model adds a resistance of 70 Ω in series with the gate. The tests measure it with ``.noise`` at 2 MHz and find 74 Ω for the plan's M1 (200/1 µm in 20 fingers) and 62 Ω for 180/0.45 µm in 18 fingers, about 4% of M1's white noise. With 30 fingers the resistance is lower, which leaves the model 1 to 2% high there (see "Accuracy of the model"). The flicker slope of each device is the model's EF, read from the kit (1.0 for sg13_hv_nmos, 1.152 for sg13_hv_pmos).
 
-M2 is the diode load of M1, so its noise current adds to M1's directly. M3 copies the current at M1's drain into ``v2`` with the small-signal gain g = gm3/gm2, about k = 0.2, and M5 adds its own noise at ``v2``. Both are therefore referred back to M1's drain through 1/g². M3 sits at a lower VDS than M2, so its current and gm come from its own point in the tables at M2's VSG. Until the sizer of step 3 sets them, M2 to M5 are the plan's placeholders: M2 is 10/10 µm at 16 µA, M3 is 2/10 µm with 1 V across it, and M5 is 3.2/10 µm at 0.7 V.
+M2 is the diode load of M1, so its noise current adds to M1's directly. M3 copies the current at M1's drain into ``v2``, and M5 adds its own noise at ``v2``, so both are referred back to M1's drain through the mirror's gain. That gain is g = gm3/(gm2 + gds2 + gds1), because the output conductance of M1 loads the diode as well. For a short M1 gds1 is a fair share of gm2 (22% for the optimiser's M1 below), so g falls from about k = 0.2 to 0.16 and the share of M3 and M5 grows by half. A first form of the model left gds1 out, and it read 6 to 9% below ``.noise`` of the same input stage. M3 sits at a lower VDS than M2, so its current and gm come from its own point in the tables at M2's VSG. Until the sizer of step 3 sets them, M2 to M5 are placeholders drawn from 2 µm fingers, and they scale with M1's current: at 16 µA M2 is the plan's 10/10 µm in five fingers, M3 one such finger with 1 V across it, and M5 two fingers, L = 10 µm, at 0.7 V.
 
 Mf runs in weak inversion and carries the leakage, so its channel noise is 2q·(IF + IR). With Rf = UT/IR, the small-signal resistance at that point, this is 4kT/Rf plus the shot noise of the leakage once more. The shaper term takes the amplifier as ideal, with R2 = τ/C2 and R3 = τ/(C3 + the load at ``shout``), which leaves kT/C3 + kT/(2·C2) at ``shout`` when τf is far above τ. Its own amplifier and bias network are the seventh term, which comes with the shaper.
 
@@ -218,7 +309,7 @@ These sources are left out, each for the reason given:
 * The bias of M5's gate. It adds M5's term again unless csa_bias filters it, and the bias cell must do so.
 * Mf's gate, driven from Mr at 50 nA. Its noise reaches ``in`` through Mf's gm of Ileak/(n·UT), which gives 2q·Ileak²/I_Mr, 0.2% of the leakage's shot noise.
 
-For the default channel with Rf = 35 MΩ the model gives the terms below. Each column is one run of ``gotsa enc --rf 35meg --corner CORNER``, which lets the optimiser pick M1 (180/0.45 µm at 16 µA).
+For the default channel with Rf = 35 MΩ the model gives the terms below. Each column is one run of ``gotsa enc --rf 35meg --corner CORNER``, which lets the optimiser pick M1 (170/0.55 µm in 17 fingers at 16 µA).
 
 .. list-table::
    :header-rows: 1
@@ -228,17 +319,17 @@ For the default channel with Rf = 35 MΩ the model gives the terms below. Each c
      - ss_hot
      - ff_cold
    * - thermal
-     - 48.7
-     - 58.5
-     - 38.3
+     - 48.8
+     - 58.7
+     - 38.4
    * - flicker
-     - 38.3
-     - 44.2
-     - 31.7
+     - 35.4
+     - 41.0
+     - 29.2
    * - mirror
-     - 62.9
-     - 78.0
-     - 46.9
+     - 77.3
+     - 95.4
+     - 58.3
    * - shot
      - 32.6
      - 32.6
@@ -252,25 +343,25 @@ For the default channel with Rf = 35 MΩ the model gives the terms below. Each c
      - 145.5
      - 117.4
    * - total
-     - 208.4
-     - 231.4
-     - 181.1
+     - 212.7
+     - 237.3
+     - 184.0
 
-The mirror term is larger than M1's own, against the plan's estimate of 22% on the thermal term. At tt M2 gives 16 e-, M3 35 e- and M5 50 e-, because M3 and M5 carry a fifth of M1's current and are referred back through 1/k². Together with M1 the first stage gives 80 e- at tt and 98 e- at ss_hot, over the budget of 70 and 85 e-. The sizer must take this on (a larger k, M5 further into strong inversion, or degeneration). The shot term is 32.6 e- rather than 34 e-, because τf = 7 µs.
+The mirror term is larger than M1's own, against the plan's estimate of 22% on the thermal term. At tt M2 gives 16 e-, M3 43 e- and M5 62 e-, because M3 and M5 carry a fifth of M1's current and are referred back through 1/g². Together with M1 the first stage gives 91 e- at tt and 112 e- at ss_hot, over the budget of 70 and 85 e-. The sizer must take this on (a larger k, M5 further into strong inversion, degeneration, or a longer or cascoded M1 that loads the diode less). The shot term is 32.6 e- rather than 34 e-, because τf = 7 µs.
 
 Optimiser
 ~~~~~~~~~
 
-Without ``--w``, ``--l`` and ``--id`` the command picks M1 itself. The optimiser takes the least total ENC at the worst of tt, ss_hot and ff_cold, over W from 10 µm to 2000 µm in fingers of 10 µm, L over the tables' span (0.45 µm to 10 µm) and ID from 1 µA up to the current budget (``--current``, 16 µA by default). It starts from the best point of a coarse grid and refines it with scipy's Nelder-Mead, then rounds to whole fingers, a 50 nm step in L and 0.1 µA in ID. For the default channel it takes 180/0.45 µm at 16 µA, with gm/ID of 26 /V at tt (weak inversion) and Cgg of 0.22 pF, and ss_hot is the worst corner. The plan's M1 of 200/1 µm gives 217 e- at tt and 242 e- at ss_hot against 208 e- and 231 e-.
+Without ``--w``, ``--l`` and ``--id`` the command picks M1 itself. The optimiser takes the least total ENC at the worst of tt, ss_hot and ff_cold, over W from 10 µm to 2000 µm in fingers of 10 µm, L over the tables' span (0.45 µm to 10 µm) and ID from 1 µA up to the current budget (``--current``, 16 µA by default). It starts from the best point of a coarse grid and refines it with scipy's Nelder-Mead, then rounds to whole fingers, a 50 nm step in L and 0.1 µA in ID. For the default channel it takes 170/0.55 µm at 16 µA, with gm/ID of 26 /V at tt (weak inversion) and Cgg of 0.21 pF, and ss_hot is the worst corner. The plan's M1 of 200/1 µm gives 218 e- at tt and 244 e- at ss_hot against 213 e- and 237 e-. The least length of 0.45 µm would give M1 a little more gm/ID, but its gds loads M2 and raises the mirror term by more.
 
 gotsa/squarelaw.py derives the square-law optima with sympy. The thermal term is least at W = (Cdet + Cf)/(3·Cox·L) and the flicker term at W = (Cdet + Cf)/(Cox·L), three times as wide, as the paper states. This holds for equation (11) with (Cox·W·L)^(1/2) in its denominator, that is with the series noise going as Ctot²/gm. As printed, equation (11) has the power 3/2, which follows from equation (9) dividing by gm·Cg. That form does not have the units of charge squared, and its optimum is 3·(Cdet + Cf)/(Cox·L), nine times the stated width.
 
-With Cox = 4.44 fF/µm² from the tables, the square law puts the thermal optimum at 200 µm for L = 0.45 µm. At that L and 16 µA the tables put it at 92 µm, 0.46 of the square law's width, because M1 is in weak inversion there (gm/ID of 24 /V) and gm hardly grows with W. At L = 10 µm, in strong inversion (gm/ID of 3.7 /V), the tables' optimum is 1.21 of the square law's, close to the 1.5 that Cgg of about 2/3·Cox·W·L would give. These figures come from a run of the tests' own function ``thermal_optimum``. The full optimiser takes a wider M1 than the thermal optimum, because the flicker and mirror terms fall with W.
+With Cox = 4.39 fF/µm² from the tables, the square law puts the thermal optimum at 202 µm for L = 0.45 µm. At that L and 16 µA the tables put it at 98 µm, 0.49 of the square law's width, because M1 is in weak inversion there (gm/ID of 25 /V) and gm hardly grows with W. At L = 10 µm, in strong inversion (gm/ID of 3.7 /V), the tables' optimum is 1.20 of the square law's, close to the 1.5 that Cgg of about 2/3·Cox·W·L would give. These figures come from a run of the tests' own function ``thermal_optimum``. The full optimiser takes a wider M1 than the thermal optimum, because the flicker and mirror terms fall with W.
 
 Rf window
 ~~~~~~~~~
 
-The command also prints the window of Rf. Mf must carry at least four times the leakage at ff_cold, where UT is least (design-review finding R6). Rf follows the rppd and not temperature, and the forward current of Mf is UT/Rf + Ileak, so Rf may not exceed UT(−40 °C)/(3·Ileak), 67.0 MΩ at 100 pA. Taking the forward current at VDS near zero as Isat leaves out what DIBL adds in saturation (in csa_feedback's .op, Rf is 50.6 MΩ where UT/Isat is 43.8 MΩ), so this bound errs low. The least Rf is the one at which the total ENC reaches the specification's 300 e- at the corner asked for. For the default channel that is 8.8 MΩ at tt, 12.4 MΩ at ss_hot and 5.6 MΩ at ff_cold, from the same three runs. Start-up may ask for a lower Rf than the leakage does (review case S3), and the sizer of step 3 takes that into account.
+The command also prints the window of Rf. Mf must carry at least four times the leakage at ff_cold, where UT is least (design-review finding R6). Rf follows the rppd and not temperature, and the forward current of Mf is UT/Rf + Ileak, so Rf may not exceed UT(−40 °C)/(3·Ileak), 67.0 MΩ at 100 pA. Taking the forward current at VDS near zero as Isat leaves out what DIBL adds in saturation (in csa_feedback's .op, Rf is 50.6 MΩ where UT/Isat is 43.8 MΩ), so this bound errs low. The least Rf is the one at which the total ENC reaches the specification's 300 e- at the corner asked for. For the default channel that is 9.2 MΩ at tt, 13.2 MΩ at ss_hot and 5.8 MΩ at ff_cold, from the same three runs. Start-up may ask for a lower Rf than the leakage does (review case S3), and the sizer of step 3 takes that into account.
 
 Accuracy of the model
 ~~~~~~~~~~~~~~~~~~~~~
@@ -294,11 +385,14 @@ The tests hold the model against hand calculations and second simulations. The h
      - current 100.0 pA at both, ENC within 0.01% of the shot term
    * - Input stage of sg13_hv devices (M1, M2, M3 and M5 with the placeholder sizes), noise at ``v2`` referred to M1's gate at 10 kHz and 100 kHz
      - tests/cases/first_stage_noise.sp
-     - model 2.6% and 3.7% low at tt, 3.3% and 4.5% low at ss_hot
+     - model 0.07% and 0.24% low at tt, 0.10% and 0.32% low at ss_hot
+   * - Ideal CSA around a real M1 of 300/0.6 µm in 30 fingers at 25 µA with Cdet = 0.2 pF, M1 alone noisy, its series ENC
+     - tests/cases/enc/m1_series_noise.sp
+     - model 0.7% high at tt and 1.7% high at ff_cold
 
-Every comparison must agree within 5%. The tests also show that a model without τf, with series and parallel noise swapped, with Cf left out of Ctot or with the leakage doubled misses that band. A diode with ngspice's default EG and XTI gives 177 nA at 85 °C, which is the fault of review finding R3. The figures in the table come from the tests' own runs.
+Every comparison must agree within 5%. The tests also show that a model without τf, with series and parallel noise swapped, with Cf left out of Ctot, with the leakage doubled, without the mirror, or with the 30-finger M1's Cgg taken as 30 times that of one finger (10 to 11% high) misses that band. A diode with ngspice's default EG and XTI gives 177 nA at 85 °C, which is the fault of review finding R3. The figures in the table come from the tests' own runs.
 
-The input stage is the tightest comparison. The tables were swept on a 10 µm finger, and at the same VGS the 2 µm M3 carries 3.5% more current and the 3.2 µm M5 4.5% less than the tables say. The model reads their noise at the 10 µm density, which leaves it a few percent low. The sizer should draw the mirror devices from fingers near 10 µm wide, or the tables should gain narrower widths.
+In the 30-finger case the model's 70 Ω at the gate is more than the deck shows (about 47 Ω at tt and 28 Ω at ff_cold, if the flicker term is taken as exact), which is why the model reads a little high there.
 
 Layout checks of our own
 ------------------------

@@ -3,7 +3,7 @@ Design review
 
 This table carries on the review of the plan in "Design review of the architecture". Each row is a case that broke the first plan or a later reading of it, with what we changed and the test or run that shows the change holds. Where that test belongs to a step that is not built yet, the row names the step, and signoff/pending holds a ``gotsa:review`` row for it until the test exists.
 
-Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. We redid the arithmetic of all three, and for S1 we also ran the planned first shaper section with ideal elements. None of the parts they concern is built yet, so the rule each one sets is written into the Design document, section "Rules for parts not built yet".
+Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. We redid the arithmetic of all three, and for S1 we also ran the planned first shaper section with ideal elements. None of the parts they concern is built yet, so the rule each one sets is written into the Design document, section "Rules for parts not built yet". T1 to T4 and U1 to U3 are the third and fourth readings in "Design review of the architecture", section "Later readings", and the plan already carries their fixes. Every part that they concern is still to be built, so each row names the test or run that will cover it and stays on the pending list until then. We have not redone their arithmetic or the scratch runs behind them.
 
 .. list-table::
    :header-rows: 1
@@ -22,13 +22,13 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
    * - R1a
      - Saturation at ss_hot. With M2 as a diode load the drain of M1 sits near 1.3 V at 3.0 V, so a device can leave saturation at the low supply.
      - medium
-     - The sizer reads VDS − Vdsat of every device from the gm/ID tables in tests/cases/gmid (column ``vdsat``) at every corner.
-     - The tables' Vdsat equals a direct .op within 1% at each corner (tests/test_gmid.py). An .op at ss_hot printing every margin waits for step 3.
+     - The sizer reads VDS − Vdsat of every device from the gm/ID tables in tests/cases/gmid (column ``vdsat``) at every corner, now at any source-bulk voltage up to 2.4 V and for fingers of 2 or 10 µm.
+     - The tables' Vdsat equals a direct .op within 1% at each corner (tests/test_gmid.py), and between grid points in L, VDS and VSB within 1% from L = 1 µm up (tests/test_table_accuracy.py). An .op at ss_hot printing every margin waits for step 3.
    * - R1b
      - Noise of M2 and M3. Both sit in the signal path and add about 22% to the thermal term.
      - medium
-     - M2 runs at a large overdrive with k ≈ 0.2, and the ENC model carries their term together with that of M5, the load at ``v2``. With the plan's placeholder sizes the three give 63 e- at tt against 49 e- from M1 (Design, "ENC model"), so the first stage is over its budget until the sizer takes this on.
-     - The model's input stage against ``.noise`` of the same devices within 5% (tests/test_enc.py). The noise bench at tt against enc.py within 30% waits for step 4.
+     - M2 runs at a large overdrive with k ≈ 0.2, and the ENC model carries their term together with that of M5, the load at ``v2``. The mirror's gain includes the load of M1's gds on the diode, which for the optimiser's short M1 takes g from 0.2 to 0.16. With the placeholder sizes the three give 77 e- at tt against 49 e- from M1 (Design, "ENC model"), so the first stage is over its budget until the sizer takes this on.
+     - The model's input stage against ``.noise`` of the same devices within 0.3%, and a model without M1's load on the diode missing by more than 5% (tests/test_enc.py). The noise bench at tt against enc.py within 30% waits for step 4.
    * - R1c
      - cm_quarter could not be caught. With the first currents the loop kept 85° with Cm at a quarter.
      - medium
@@ -89,11 +89,46 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - medium
      - Not built yet. The rule for the sizer: Isat is sized from the start-up charge at −40 °C with mismatch and the opposite passives, about 700 pA at ff_cold. startup.sp runs in ``make mc`` and in the crossings.
      - The startup bench in ``make mc`` and the crossings. csa_bias, the sizer and ``make mc``, not built.
+   * - T1
+     - Noise of the shaper's reference and amplifier. The amplifier's input noise reaches ``shout`` with a gain of 1 at low frequency and 2.8 in band, so a ``vbase`` from a 600 kΩ rppd adds about 200 e- at tt, and the ENC model had no such term.
+     - high
+     - A self-biased amplifier whose PMOS input sets the resting level, so no reference adds noise, and the ENC model's seventh term for the amplifier's white and flicker noise with this transfer.
+     - ``.noise`` of the shaper cell alone against the model's shaper terms, and the noise bench at ss_hot. The shaper, its term in enc.py and the noise bench, not built.
+   * - T2
+     - Edge of ``out`` with C1 = 3.6 pF. M6 at 8 µA rises in 0.55 to 0.85 µs for 200 fC, which moves the peak at full scale to 1.3 to 1.5 µs.
+     - high
+     - C1 about 1.8 pF, C2 about 1 pF and C3 about 2 pF, M6 sized for a 250 ns edge at every corner with the real load at ``out``, and a class-AB output as the fallback. loop.py loads ``out`` with C1 into the amplifier's virtual ground.
+     - The charge bench judging tpeak_us at 10 fC and at 200 fC and printing the rise time at every corner. The sizer, loop.py, the shaper and the charge bench, not built.
+   * - T3
+     - Mf during a large hit. ``in`` dips by 100 to 135 mV while ``out`` slews, Mf's VGS grows with it, and at ff_cold Mf returns 3 to 7% of 200 fC before the peak.
+     - high
+     - A fast edge (T2), and the sizer's figure of the charge that Mf returns during the edge held below 0.8% of 200 fC at Cdet 1 pF. Where that is not met, Mf's gate follows ``in`` through a DC-coupled PMOS follower (U3).
+     - The linearity bench at ff_cold, and the sizer's figure against a transient at one point. The sizer and the linearity bench, not built.
+   * - T4
+     - Mismatch of Mf and Mr. The 0.3 by 5 µm Mf has σ(VT) near 5.8 mV, so the worst of 30 samples cuts Isat to 0.64 of nominal at −40 °C and start-up takes 2.5 ms with the passives at wcs. The startup row had no samples.
+     - high
+     - Mf sized for matching first (about 24 µm² at the same W/L), Mr from units of Mf's size beside it, and Isat from the start-up rule with the measured spread. The locked row startup_mismatch holds the start-up time in 30 samples at ff_cold.
+     - The startup bench in 30 samples at ff_cold in every signoff run. The sizer, csa_bias and the startup bench, not built.
+   * - U1
+     - Power and edge at the crossings. Every stage mirrors a PTAT current set by an rppd, so the channel draws 164 µW at 85 °C with res_bcs, and at −40 °C with res_wcs M6 falls to 8.6 µA and the edge passes 250 ns.
+     - high
+     - The large branches take a bias current of nearly zero temperature coefficient, and only Mr keeps the PTAT current. The sizer checks power, edge and Mf's charge at the crossings, and holds the supply under 45 µA at every crossing.
+     - The supply and charge benches at the crossings, in ``make crossings`` outside CI. The sizer, csa_bias, the benches and ``make crossings``, not built.
+   * - U2
+     - Noise of the class-AB shaper amplifier's bias. Its NMOS gate takes its DC through a resistance behind a coupling capacitor, which at Cc = 0.5 pF adds 133 to 178 e- at ss_hot, and a pseudo-resistor leaves the stage far off bias long after power-up.
+     - high
+     - A pseudo-resistor behind Cc of about 1 pF, a switch that ties the gate to its bias during a power-on pulse, and the bias network's term in the ENC model.
+     - The noise bench at ss_hot, and the startup bench comparing the final supply current with the operating point's. The shaper, its term in enc.py and both benches, not built.
+   * - U3
+     - A capacitive bootstrap of Mf's gate needs a DC path from Mr's gate. An rppd there injects 4kT/R into ``in`` (about 170 e- for 20 MΩ), and a pseudo-resistor leaves the gate up to 30 mV off, which at ff_cold stretches start-up to 5 ms.
+     - high
+     - A DC-coupled PMOS source follower from ``in`` drives Mf's gate, with a matched follower from ``vref`` in Mr's path. The tables now reach the source-bulk voltage of such a follower (up to 2.4 V).
+     - The linearity bench at Cdet 0.2 pF in the drift variant, the startup rows, and v(in) − v(vref) and Rf printed at every corner and sample. The sizer, csa_bias, the benches and the drift variant, not built.
 
 The model with Rf cut tenfold
 -----------------------------
 
-This is the ENC model under the planted fault ``rf_length_cut`` (row R5), with τf carried. Each column is a run of ``gotsa enc --w 180u --l 0.45u --id 16u --corner CORNER``, with ``--rf 35meg`` for the design and ``--rf 3.5meg`` for the fault, and M1 as the optimiser picks it for the default channel. No bar is set on these figures here. With τf at 0.7 µs the peak falls, so every term grows, and the Rf term grows by about 2.4 rather than the 3.2 that a tenfold cut gives without filtering.
+This is the ENC model under the planted fault ``rf_length_cut`` (row R5), with τf carried. Each column is a run of ``gotsa enc --w 170u --l 0.55u --id 16u --corner CORNER``, with ``--rf 35meg`` for the design and ``--rf 3.5meg`` for the fault, and M1 as the optimiser picks it for the default channel. No bar is set on these figures here. With τf at 0.7 µs the peak falls, so every term grows, and the Rf term grows by about 2.4 rather than the 3.2 that a tenfold cut gives without filtering.
 
 .. list-table::
    :header-rows: 1
@@ -111,13 +146,13 @@ This is the ENC model under the planted fault ``rf_length_cut`` (row R5), with �
      - 338.4
      - 273.5
    * - Total, 35 MΩ
-     - 208.4
-     - 231.4
-     - 181.1
+     - 212.7
+     - 237.3
+     - 184.0
    * - Total, 3.5 MΩ
-     - 398.2
-     - 439.0
-     - 347.9
+     - 402.4
+     - 444.8
+     - 350.7
 
 The plan put the faulted ENC at 280 to 350 e-. The model gives more, because it also carries the loss of peak in the series and shaper terms. Even at ff_cold it lies well above the 300 e- row, so the noise bench should catch the fault at every corner.
 

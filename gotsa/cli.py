@@ -28,10 +28,10 @@ def tables(args):
 
 
 def add_tables(commands):
-    from gotsa import gmid
+    from gotsa import table_format
 
     sweep = commands.add_parser("tables", help="sweep the gm/ID tables, or look a point up in them")
-    sweep.add_argument("--out", default=str(gmid.FOLDER), help="folder of the tables")
+    sweep.add_argument("--out", default=str(table_format.FOLDER), help="folder of the tables")
     sweep.add_argument("--device", action="append", help="one device (repeatable); default both")
     sweep.add_argument("--corner", action="append", help="one corner of the specification (repeatable); default all")
     sweep.add_argument("--jobs", type=int, help="ngspice runs at once; default one per core")
@@ -44,13 +44,15 @@ def add_tables(commands):
     point.add_argument("--device", required=True)
     point.add_argument("--corner", required=True)
     point.add_argument("--l", required=True, help="gate length, such as 1u")
+    point.add_argument("--finger-width", default="10u", help="width of each finger, one of the tables' widths")
+    point.add_argument("--fingers", type=int, default=1, help="number of fingers of the device")
     point.add_argument("--vds", type=float, required=True)
     point.add_argument("--vsb", type=float, default=0.0)
     given = point.add_mutually_exclusive_group(required=True)
     given.add_argument("--vgs", type=float)
     given.add_argument("--gm-id", type=float)
     given.add_argument("--id-per-um", type=float)
-    point.add_argument("--folder", default=str(gmid.FOLDER), help="folder of the tables")
+    point.add_argument("--folder", default=str(table_format.FOLDER), help="folder of the tables")
     point.add_argument("--kit", default=KIT)
 
 
@@ -61,7 +63,7 @@ def enc(args):
 
 
 def add_enc(commands):
-    from gotsa import gmid
+    from gotsa import table_format
 
     noise = commands.add_parser("enc", help="ENC of each noise term; picks M1 when its sizes are not given")
     noise.add_argument("--cdet", default="1p", help="detector capacitance, such as 1p")
@@ -80,7 +82,7 @@ def add_enc(commands):
     noise.add_argument("--c2", default="1p")
     noise.add_argument("--c3", default="2p")
     noise.add_argument("--cload", default="0", help="load at shout")
-    noise.add_argument("--folder", default=str(gmid.FOLDER), help="folder of the gm/ID tables")
+    noise.add_argument("--folder", default=str(table_format.FOLDER), help="folder of the gm/ID tables")
     noise.add_argument("--kit", default=KIT)
     noise.set_defaults(run=enc)
 
@@ -110,7 +112,7 @@ def main(argv=None):
     from gotsa.enc import EncError
     from gotsa.gmid import SweepError
     from gotsa.ngspice import SimulationError
-    from gotsa.tables import TableError
+    from gotsa.table_format import TableError
 
     try:
         return args.run(args)

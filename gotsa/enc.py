@@ -11,7 +11,7 @@ import numpy as np
 from scipy import integrate, optimize
 
 from gotsa import kit, ngspice, tables
-from gotsa.gmid import FOLDER
+from gotsa.table_format import FOLDER, vgs_top
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -281,72 +281,103 @@ class Input:
 
 @dataclass(frozen=True)
 class Mirror:
-    """M2 (diode load of M1), M3 (its mirror, k times its current) and M5 (the load at v2).
+    """M2 (diode load of M1), M3 (its mirror) and M5 (the load at v2), drawn from 2 um fingers.
 
-    Placeholders until the sizer of step 3 sets them. M2 is the plan's 10/10 um at 16 uA, M3 sits at
-    its density with 1 V left for the cascode, and M5 is long and in strong inversion.
+    Placeholders until the sizer of step 3 sets them. They are given at M1's current of reference and
+    scale with M1's current: M2 is the plan's 10/10 um at 16 uA in five fingers, M3 one such finger
+    with 1 V left for the cascode, and M5 two fingers, long and in strong inversion.
     """
 
-    k: float = 0.2
+    finger_width: float = 2.0
+    reference: float = 16e-6
+    m2_fingers: int = 5
+    m3_fingers: int = 1
     m2_length: float = 10.0
-    m2_density: float = 1.6e-6
     m3_vds: float = 1.0
+    m5_fingers: int = 2
     m5_length: float = 10.0
-    m5_density: float = 1.0e-6
     m5_vds: float = 0.7
+
+    @property
+    def k(self):
+        return self.m3_fingers / self.m2_fingers
+
+    def width(self, fingers):
+        """Width in um per ampere of M1's current."""
+        return fingers * self.finger_width / self.reference
 
 
 @functools.lru_cache(maxsize=None)
-def table(device, corner, folder=str(FOLDER), kit_name=kit.KIT):
-    return tables.load(device, corner, folder, kit_name)
+def table(device, corner, finger_width=FINGER_UM, folder=str(FOLDER), kit_name=kit.KIT):
+    return tables.load(device, corner, finger_width, folder, kit_name)
 
 
 @dataclass(frozen=True)
 class Stage:
-    """What the tables give for the input stage at one corner, per ampere of M1's current where it scales."""
+    """What the tables give for the input stage at one corner, per ampere of M1's current."""
 
     corner: kit.Corner
     vds1: float
     vsg2: float
-    # Current noise at M1's drain per ampere of ID: thermal, and flicker at 1 Hz with its exponent
-    mirror_thermal: float
-    mirror_flicker: tuple
-    # M3's current and the mirror's small-signal gain, per ampere of ID
+    # Current noise of M2 at M1's drain, and of M3 and M5 at v2: thermal, and flicker at 1 Hz with its exponent
+    m2_thermal: float
+    m2_flicker: tuple
+    output_thermal: float
+    output_flicker: tuple
+    # Small-signal figures of M2 and M3, and M3's current
+    gm2: float
+    gds2: float
+    gm3: float
     m3_current: float
-    gain: float
+
+    def gain(self, gds1):
+        """gm3 over the conductance at M1's drain, where M1's own gds (per ampere) loads the diode."""
+        return self.gm3 / (self.gm2 + self.gds2 + gds1)
 
 
 @functools.lru_cache(maxsize=None)
 def stage(corner_name, mirror=Mirror(), folder=str(FOLDER), kit_name=kit.KIT):
     corner = kit.corner(corner_name)
-    pmos, nmos = table("sg13_hv_pmos", corner_name, folder, kit_name), table("sg13_hv_nmos", corner_name, folder,
-                                                                               kit_name)
+    pmos = table("sg13_hv_pmos", corner_name, mirror.finger_width, folder, kit_name)
+    nmos = table("sg13_hv_nmos", corner_name, mirror.finger_width, folder, kit_name)
 
     # M2 is a diode, so VDS = VGS; a few passes settle it
+    m2_width = mirror.width(mirror.m2_fingers)
     vsg2 = 1.0
     for _ in range(6):
-        m2 = tables.lookup(pmos, mirror.m2_length, vsg2, 0.0, id_per_um=mirror.m2_density)
+        m2 = tables.lookup(pmos, mirror.m2_length, vsg2, 0.0, id_per_um=1.0 / m2_width)
         vsg2 = m2["vgs"]
     m3 = tables.lookup(pmos, mirror.m2_length, mirror.m3_vds, 0.0, vgs=vsg2)
-    m5 = tables.lookup(nmos, mirror.m5_length, mirror.m5_vds, 0.0, id_per_um=mirror.m5_density)
 
-    # Per ampere of ID. M3 is k times M2 but sits at a lower VDS, so its current and the mirror's
-    # small-signal gain gm3/gm2 come from its own point. M5 carries M3's current, and both are
-    # referred back to M1's drain through that gain.
-    m2_width = 1.0 / mirror.m2_density
-    m3_width = mirror.k * m2_width
+    # Per ampere of ID. M3 sits at a lower VDS than M2, so its current and gm come from its own
+    # point. M5 carries M3's current.
+    m3_width = mirror.width(mirror.m3_fingers)
     m3_current = m3["id_per_um"] * m3_width
-    gain = m3["gm_id"] * m3_current / m2["gm_id"]
-    m5_width = m3_current / mirror.m5_density
-    parts = (
-        (m2, m2_width, "sg13_hv_pmos"),
-        (m3, m3_width / gain**2, "sg13_hv_pmos"),
-        (m5, m5_width / gain**2, "sg13_hv_nmos"),
+    m5_width = mirror.width(mirror.m5_fingers)
+    m5 = tables.lookup(nmos, mirror.m5_length, mirror.m5_vds, 0.0, id_per_um=m3_current / m5_width)
+    pmos_slope, nmos_slope = (kit.flicker_exponent(device, kit_name) for device in ("sg13_hv_pmos", "sg13_hv_nmos"))
+    return Stage(
+        corner,
+        corner.vdd - vsg2,
+        vsg2,
+        m2["sid_per_um"] * m2_width,
+        ((m2["sfl_per_um"] * m2_width, pmos_slope),),
+        m3["sid_per_um"] * m3_width + m5["sid_per_um"] * m5_width,
+        ((m3["sfl_per_um"] * m3_width, pmos_slope), (m5["sfl_per_um"] * m5_width, nmos_slope)),
+        m2["gm_id"],
+        m2["gds_id"],
+        m3["gm_id"] * m3_current,
+        m3_current,
     )
-    thermal = sum(point["sid_per_um"] * width for point, width, _ in parts)
-    flicker = tuple((point["sfl_per_um"] * width, kit.flicker_exponent(device, kit_name))
-                    for point, width, device in parts)
-    return Stage(corner, corner.vdd - vsg2, vsg2, thermal, flicker, m3_current, gain)
+
+
+def mirror_noise(first, gds1):
+    """Current noise of the mirror at M1's drain per ampere of ID: thermal, and flicker as (density at 1 Hz,
+    exponent). M3 and M5 are referred back from v2 through the mirror's gain."""
+    gain = first.gain(gds1)
+    thermal = first.m2_thermal + first.output_thermal / gain**2
+    flicker = first.m2_flicker + tuple((density / gain**2, slope) for density, slope in first.output_flicker)
+    return thermal, flicker
 
 
 @dataclass
@@ -362,6 +393,9 @@ class Result:
     ctot: float
     vds1: float
     terms: dict = field(default_factory=dict)
+    # Mirror noise at M1's drain, A^2/Hz: thermal, and flicker as (density at 1 Hz, exponent)
+    mirror_thermal: float = 0.0
+    mirror_flicker: tuple = ()
 
     @property
     def total(self):
@@ -369,7 +403,7 @@ class Result:
 
 
 def m1_point(m1, corner_name, vds1, folder=str(FOLDER), kit_name=kit.KIT):
-    nmos = table("sg13_hv_nmos", corner_name, folder, kit_name)
+    nmos = table("sg13_hv_nmos", corner_name, FINGER_UM, folder, kit_name)
     return tables.lookup(nmos, m1.length, vds1, 0.0, id_per_um=m1.current / m1.width)
 
 
@@ -380,20 +414,22 @@ def evaluate(front, m1, corner_name, mirror=Mirror(), shaper=Shaper(), folder=st
     first = stage(corner_name, mirror, folder, kit_name)
     point = m1_point(m1, corner_name, first.vds1, folder, kit_name)
 
+    # The kit's model adds a part of the gate capacitance once per device, not per finger
     gm1 = point["gm_id"] * m1.current
-    cgg1 = point["cgg_per_um"] * m1.width
+    cgg1 = point["cgg_per_um"] * m1.width + point["cgg_device"]
     ctot = front.cdet + front.cf + cgg1 + front.cin_extra
     exponent = kit.flicker_exponent("sg13_hv_nmos", kit_name)
+    thermal, flicker = mirror_noise(first, point["gds_id"])
+    thermal, flicker = thermal * m1.current, tuple((density * m1.current, slope) for density, slope in flicker)
     sources = [
         Source("thermal", "series", point["sid_per_um"] * m1.width / gm1**2 + 4 * front.kt * GATE_NETWORK_OHM),
         Source("flicker", "series", point["sfl_per_um"] * m1.width / gm1**2, exponent),
-        Source("mirror", "series", first.mirror_thermal * m1.current / gm1**2),
+        Source("mirror", "series", thermal / gm1**2),
     ]
-    sources += [Source("mirror", "series", density * m1.current / gm1**2, slope)
-                for density, slope in first.mirror_flicker]
+    sources += [Source("mirror", "series", density / gm1**2, slope) for density, slope in flicker]
     sources += front_sources(front)
     terms = noise(front, ctot, sources, shaper)
-    return Result(corner_name, front, m1, point, gm1, cgg1, ctot, first.vds1, terms)
+    return Result(corner_name, front, m1, point, gm1, cgg1, ctot, first.vds1, terms, thermal, flicker)
 
 
 # The Rf window
@@ -447,11 +483,10 @@ class Choice:
 
 def cox(corner_name, folder=str(FOLDER), kit_name=kit.KIT):
     """Gate capacitance per area in F/um^2, from Cgg of the longest NMOS in strong inversion at low VDS."""
-    nmos = table("sg13_hv_nmos", corner_name, folder, kit_name)
+    nmos = table("sg13_hv_nmos", corner_name, FINGER_UM, folder, kit_name)
     length = float(nmos.lengths[-1])
     vds = float(nmos.vds[0])
-    highest = float(nmos.curves[(length, vds, 0.0)]["vgs"][-1])
-    return tables.lookup(nmos, length, vds, 0.0, vgs=highest)["cgg_per_um"] / length
+    return tables.lookup(nmos, length, vds, 0.0, vgs=vgs_top(vds, 0.0))["cgg_per_um"] / length
 
 
 def square_law_width(front, length, corner_name="tt", folder=str(FOLDER), kit_name=kit.KIT):
@@ -465,7 +500,7 @@ def optimise(front, current, corners=CORNERS, mirror=Mirror(), shaper=Shaper(), 
     current = positive("the current budget", current, "amperes")
     if current < LEAST_CURRENT:
         raise EncError(f"the current budget {current:g} A is below the optimiser's least {LEAST_CURRENT:g} A")
-    nmos = table("sg13_hv_nmos", corners[0], folder, kit_name)
+    nmos = table("sg13_hv_nmos", corners[0], FINGER_UM, folder, kit_name)
     lengths = (float(nmos.lengths[0]), float(nmos.lengths[-1]))
     bounds = [tuple(math.log(v) for v in WIDTH_RANGE_UM), tuple(math.log(v) for v in lengths),
               (math.log(LEAST_CURRENT), math.log(current))]

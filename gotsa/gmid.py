@@ -8,49 +8,17 @@ from pathlib import Path
 import numpy as np
 
 from gotsa import kit, ngspice
+from gotsa.table_format import (DEVICES, FINGER_WIDTHS, FOLDER, LENGTHS, VALUES, VDS, VGS_STEP, VSB,
+                                curves, read_table, table_file, vgs_points, vgs_top, write_table)
 
-DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
-
-# L from each model's least length to the top of its range, in um
-LENGTHS = {
-    "sg13_hv_nmos": (0.45, 0.6, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
-    "sg13_hv_pmos": (0.4, 0.6, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
-}
-VDS = (0.05, 0.3, 0.6, 1.0, 1.5, 2.0, 3.3)
-VSB = (0.0, 0.55)
-VGS_STEP = 0.025
-VGS_MAX = 3.3
-VGS_POINTS = round(VGS_MAX / VGS_STEP) + 1
-WIDTH_UM = 10.0
-
-# Subset that CI sweeps again, one L at each corner
-CHECK_LENGTHS = {"tt": 1.0, "ss_hot": 5.0, "ff_cold": 0.6}
+# Subset that CI sweeps again: one L and one finger width at each corner
+CHECK_SUBSET = {"tt": (1.0, 10.0), "ss_hot": (5.0, 2.0), "ff_cold": (0.6, 10.0)}
 CHECK_TOLERANCE = 1e-3
 
-GRID = ("l_um", "vds", "vsb", "vgs")
-VALUES = (
-    "id_per_um",
-    "gm_id",
-    "gds_id",
-    "cgg_per_um",
-    "cgs_per_um",
-    "cgd_per_um",
-    "ft",
-    "vth",
-    "vdsat",
-    "sid_per_um",
-    "sfl_per_um",
-)
-COLUMNS = GRID + VALUES
-UNITS = (
-    "l_um um, vds vsb vgs V (magnitudes), id_per_um A/um, gm_id 1/V, gds_id 1/V, cgg_per_um cgs_per_um cgd_per_um F/um, "
-    "ft Hz, vth vdsat V, sid_per_um A^2/Hz/um, sfl_per_um A^2/Hz/um at 1 Hz"
-)
+# PSP operating-point values read after each sweep, from the one-finger and the two-finger device
+OPERATING_POINT = ("ide", "gm", "gds", "vth", "vdss", "sid", "sfl")
+CAPACITANCES = ("cgg", "cgs", "cgd", "cgsol", "cgdol", "lp_cgbov")
 
-# PSP operating-point values read after each sweep
-OPERATING_POINT = ("ide", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "lp_cgbov", "vth", "vdss", "sid", "sfl")
-
-FOLDER = Path("tests/cases/gmid")
 RUNS = Path("build/tables")
 
 
@@ -60,72 +28,96 @@ class SweepError(RuntimeError):
 
 @dataclass(frozen=True)
 class Sweep:
-    """One ngspice run: a device at one corner and one L, over VSB, VDS and VGS."""
+    """One ngspice run: a device at one corner, one L and one finger width, over VSB, VDS and VGS.
+
+    The deck holds the device twice, as one finger and as two, on the same nodes. Currents, gm, gds and
+    noise come from the one-finger device. Each capacitance splits into a part per finger, the difference
+    of the two, and a part once per device, which the kit's model adds for the fringe and the gate-bulk
+    overlap.
+    """
 
     device: str
     corner: kit.Corner
     length: float
+    finger_width: float
+    # (VSB, VDS) of each curve, where a test sweeps curves off the tables' grid
+    biases: tuple = None
 
     @property
     def name(self):
-        return f"{self.device}_{self.corner.name}_l{self.length:g}"
+        return f"{self.device}_{self.corner.name}_l{self.length:g}_w{self.finger_width:g}"
 
     @property
     def sign(self):
         """Terminal voltages of a PMOS are the negated magnitudes."""
         return -1 if self.device.endswith("pmos") else 1
 
+    def saved(self):
+        one, two = (f"@n.{name}.n{self.device}" for name in ("xone", "xtwo"))
+        return ([f"{one}[{value}]" for value in OPERATING_POINT + CAPACITANCES]
+                + [f"{two}[{value}]" for value in CAPACITANCES])
+
+    def plan(self):
+        """(VSB, VDS, VGS points) of every curve, in the order the deck runs them."""
+        if self.biases is None:
+            return [(VSB[i], VDS[j], vgs_points(i, j)) for i, j in curves()]
+        return [(vsb, vds, round(vgs_top(vds, vsb) / VGS_STEP) + 1) for vsb, vds in self.biases]
+
     def deck(self):
-        instance = f"n.xm1.n{self.device}"
-        saved = " ".join(f"@{instance}[{name}]" for name in OPERATING_POINT)
+        saved = " ".join(self.saved())
+        width = self.finger_width
         lines = [
-            f"gm/ID sweep of {self.device} at {self.corner.name}, L = {self.length:g} um",
+            f"gm/ID sweep of {self.device} at {self.corner.name}, L = {self.length:g} um, {width:g} um fingers",
             f".lib cornerMOShv.lib mos_{self.corner.process}",
             f".temp {self.corner.temp:g}",
             "Vg g 0 0",
             "Vd d 0 0",
             "Vb b 0 0",
-            f"XM1 d g 0 b {self.device} w={WIDTH_UM:g}u l={self.length:g}u ng=1",
+            f"Xone d g 0 b {self.device} w={width:g}u l={self.length:g}u ng=1",
+            f"Xtwo d g 0 b {self.device} w={2 * width:g}u l={self.length:g}u ng=2",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=8",
             f"save {saved}",
         ]
-        stop = self.sign * VGS_MAX
-        step = self.sign * VGS_STEP
-        for i, vsb in enumerate(VSB):
-            for j, vds in enumerate(VDS):
-                lines += [
-                    f"alter vb dc={-self.sign * vsb:g}",
-                    f"alter vd dc={self.sign * vds:g}",
-                    f"dc vg 0 {stop:g} {step:g}",
-                    f"wrdata {self.curve_file(i, j)} {saved}",
-                ]
+        for number, (vsb, vds, points) in enumerate(self.plan()):
+            stop = self.sign * (points - 1) * VGS_STEP
+            lines += [
+                f"alter vb dc={-self.sign * vsb:g}",
+                f"alter vd dc={self.sign * vds:g}",
+                f"dc vg 0 {stop:.4g} {self.sign * VGS_STEP:g}",
+                f"wrdata {curve_file(number)} {saved}",
+            ]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
-
-    @staticmethod
-    def curve_file(i, j):
-        return f"curve_{i}_{j}.txt"
 
     def rows(self, folder):
         """Table rows from the files that the run wrote."""
         rows = []
-        for i, vsb in enumerate(VSB):
-            for j, vds in enumerate(VDS):
-                path = Path(folder) / self.curve_file(i, j)
-                for k, point in enumerate(read_curve(path)):
-                    rows.append(self.row(vds, vsb, k * VGS_STEP, point))
+        for number, (vsb, vds, points) in enumerate(self.plan()):
+            for k, point in enumerate(read_curve(Path(folder) / curve_file(number), points)):
+                rows.append(self.row(vds, vsb, k * VGS_STEP, point))
         return rows
 
     def row(self, vds, vsb, vgs, point):
-        drain, gm, gds, cgg, cgs, cgd, cgsol, cgdol, cgbov, vth, vdss, sid, sfl = point
-        width = WIDTH_UM
+        count = len(OPERATING_POINT)
+        drain, gm, gds, vth, vdss, sid, sfl = point[:count]
+        one = dict(zip(CAPACITANCES, point[count : count + len(CAPACITANCES)]))
+        two = dict(zip(CAPACITANCES, point[count + len(CAPACITANCES) :]))
+        width = self.finger_width
 
-        # PSP gives intrinsic gate capacitances, so the three overlaps are added here. Its own fT
-        # (fug) leaves out the gate-bulk overlap, so fT is worked out from the total Cgg instead.
-        total = cgg + cgsol + cgdol + cgbov
+        # PSP gives intrinsic gate capacitances, so the overlaps are added here
+        def gate(parts):
+            return {
+                "cgg": parts["cgg"] + parts["cgsol"] + parts["cgdol"] + parts["lp_cgbov"],
+                "cgs": parts["cgs"] + parts["cgsol"],
+                "cgd": parts["cgd"] + parts["cgdol"],
+            }
+
+        single, double = gate(one), gate(two)
+        per_finger = {name: (double[name] - single[name]) / width for name in single}
+        device = {name: 2 * single[name] - double[name] for name in single}
         return (
             self.length,
             vds,
@@ -134,10 +126,12 @@ class Sweep:
             drain / width,
             gm / drain,
             gds / drain,
-            total / width,
-            (cgs + cgsol) / width,
-            (cgd + cgdol) / width,
-            gm / (2 * math.pi * total),
+            per_finger["cgg"],
+            per_finger["cgs"],
+            per_finger["cgd"],
+            device["cgg"],
+            device["cgs"],
+            device["cgd"],
             vth,
             vdss,
             sid / width,
@@ -145,108 +139,115 @@ class Sweep:
         )
 
 
-def read_curve(path):
-    """The VGS points of one wrdata file, each a tuple of OPERATING_POINT values."""
+def curve_file(number):
+    return f"curve_{number}.txt"
+
+
+def read_curve(path, points):
+    """The VGS points of one wrdata file, each a tuple of the saved values."""
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path} was not written")
     lines = path.read_text().splitlines()
-    if len(lines) != VGS_POINTS + 1:
-        raise SweepError(f"{path}: {len(lines) - 1} VGS points, expected {VGS_POINTS}")
-    points = []
+    if len(lines) != points + 1:
+        raise SweepError(f"{path}: {len(lines) - 1} VGS points, expected {points}")
+    expected = len(OPERATING_POINT) + 2 * len(CAPACITANCES) + 1
+    found = []
     for number, line in enumerate(lines[1:], start=2):
         try:
             fields = [float(field) for field in line.split()]
         except ValueError:
             raise SweepError(f"{path}:{number}: not a row of numbers") from None
-        if len(fields) != len(OPERATING_POINT) + 1 or not all(map(math.isfinite, fields)):
-            raise SweepError(f"{path}:{number}: expected {len(OPERATING_POINT) + 1} finite numbers")
-        points.append(tuple(fields[1:]))
-    return points
+        if len(fields) != expected or not all(map(math.isfinite, fields)):
+            raise SweepError(f"{path}:{number}: expected {expected} finite numbers")
+        found.append(tuple(fields[1:]))
+    return found
 
 
-def header(device, corner, kit_name):
+def facts(device, corner, finger_width, kit_name):
     # The kit carries no version number, so a digest of its model files stands for one
-    models = kit.model_fingerprint(kit_name)
-    return (
-        f"# Generated by gotsa tables (make tables) from kit {kit_name}, MOS models sha256 {models}; do not edit.\n"
-        f"# kit={kit_name} models={models} device={device} corner={corner.name} "
-        f"process={corner.process} temp={corner.temp:g} width_um={WIDTH_UM:g} fingers=1\n"
-        f"# units: {UNITS}\n"
-    )
+    return {
+        "kit": kit_name,
+        "models": kit.model_fingerprint(kit_name),
+        "device": device,
+        "corner": corner.name,
+        "process": corner.process,
+        "temp": f"{corner.temp:g}",
+        "finger_um": f"{finger_width:g}",
+    }
 
 
-def write_table(path, device, corner, rows, kit_name):
-    text = [header(device, corner, kit_name), ",".join(COLUMNS) + "\n"]
-    for row in rows:
-        grid = ",".join(f"{value:g}" for value in row[: len(GRID)])
-        values = ",".join(f"{value:.5g}" for value in row[len(GRID) :])
-        text.append(f"{grid},{values}\n")
-    Path(path).write_text("".join(text))
+def sweep(devices, corners, plan, out, runs=RUNS, jobs=None, kit_name=kit.KIT):
+    """Run every sweep and write one table per device, corner and finger width; return the paths.
 
-
-def table_file(folder, device, corner_name):
-    return Path(folder) / f"{device}_{corner_name}.csv"
-
-
-def sweep(devices, corners, lengths, out, runs=RUNS, jobs=None, kit_name=kit.KIT):
-    """Run every sweep and write one table per device and corner; return the paths."""
+    plan(device, corner) gives the (L, finger width) pairs to sweep.
+    """
     for device in devices:
         kit.check_device(device, kit_name)
         if device not in LENGTHS:
             raise SweepError(f"no sweep is set up for {device}; gotsa sweeps {', '.join(LENGTHS)}")
-    plans = [
-        Sweep(device, corner, length)
-        for device in devices
-        for corner in corners
-        for length in lengths(device, corner)
-    ]
+    sweeps = [Sweep(device, corner, length, width)
+              for device in devices
+              for corner in corners
+              for length, width in plan(device, corner)]
 
-    def task(plan):
-        folder = Path(runs) / plan.name
-        ngspice.run(plan.deck(), folder, kit_name=kit_name)
-        return plan.rows(folder)
+    def task(each):
+        folder = Path(runs) / each.name
+        ngspice.run(each.deck(), folder, kit_name=kit_name)
+        return each.rows(folder)
 
-    results = ngspice.run_all([lambda plan=plan: task(plan) for plan in plans], jobs)
+    results = ngspice.run_all([lambda each=each: task(each) for each in sweeps], jobs)
 
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    written = []
-    for device in devices:
-        for corner in corners:
-            rows = [row for plan, result in zip(plans, results) if (plan.device, plan.corner) == (device, corner)
-                    for row in result]
-            path = table_file(out, device, corner.name)
-            write_table(path, device, corner, rows, kit_name)
-            written.append(path)
+    # One table per device, corner and finger width, compressed on the same pool
+    groups = {}
+    for each, result in zip(sweeps, results):
+        groups.setdefault((each.device, each.corner, each.finger_width), []).extend(result)
+    written = [table_file(out, device, corner.name, width) for device, corner, width in groups]
+
+    def write(path, key, rows):
+        device, corner, width = key
+        write_table(path, facts(device, corner, width, kit_name), rows)
+
+    ngspice.run_all([lambda path=path, key=key, rows=rows: write(path, key, rows)
+                     for path, (key, rows) in zip(written, groups.items())], jobs)
     return written
 
 
 def compare(built, committed, tolerance=CHECK_TOLERANCE):
     """Differences between a freshly swept table and the committed one, as messages."""
-    from gotsa.tables import read_table
-
     new = read_table(built)
     old = read_table(committed)
     problems = []
     if new.kit != old.kit or new.models != old.models:
         problems.append(f"{committed}: made from {old.kit} models {old.models}, the kit now gives {new.models}")
-    for key, curve in new.curves.items():
-        if key not in old.curves:
-            problems.append(f"{committed}: no curve at L = {key[0]:g} um, VDS = {key[1]:g} V, VSB = {key[2]:g} V")
+    for a, length in enumerate(new.lengths):
+        if length not in old.lengths:
+            problems.append(f"{committed}: no curves at L = {length:g} um")
             continue
-        reference = old.curves[key]
+        b = int(np.flatnonzero(old.lengths == length)[0])
+        cgg = old.columns["cgg_per_um"][b]
         for column in VALUES:
-            a, b = curve[column], reference[column]
-            # A capacitance that crosses zero is compared against the curve's Cgg
-            floor = tolerance * abs(reference["cgg_per_um"]).max() if column in ("cgs_per_um", "cgd_per_um") else 0.0
-            allowed = np.maximum(tolerance * abs(b), floor)
-            excess = abs(a - b) / np.maximum(allowed, 1e-300)
-            worst = int(excess.argmax())
-            if abs(a[worst] - b[worst]) > allowed[worst]:
+            fresh, reference = new.columns[column][a], old.columns[column][b]
+            present = ~np.isnan(reference)
+            if np.isnan(fresh[present]).any():
+                problems.append(f"{committed}: {column} is missing from the fresh sweep at L = {length:g} um")
+                continue
+
+            # A capacitance that crosses zero is compared against the largest Cgg of its curve, the
+            # per-device parts against the device part of Cgg
+            if column in ("cgs_per_um", "cgd_per_um"):
+                floor = tolerance * np.fmax.reduce(abs(cgg), axis=-1, keepdims=True)
+            elif column in ("cgs_device", "cgd_device", "cgg_device"):
+                floor = tolerance * abs(old.columns["cgg_device"][b])
+            else:
+                floor = np.zeros_like(reference)
+            allowed = np.fmax(tolerance * abs(reference), floor)
+            excess = np.where(present, abs(fresh - reference) / np.maximum(allowed, 1e-300), 0.0)
+            j, i, k = np.unravel_index(int(np.argmax(excess)), excess.shape)
+            if excess[j, i, k] > 1:
                 problems.append(
-                    f"{committed}: {column} at L = {key[0]:g} um, VDS = {key[1]:g} V, VSB = {key[2]:g} V, "
-                    f"VGS = {curve['vgs'][worst]:g} V is {a[worst]:.5g}, committed {b[worst]:.5g}"
+                    f"{committed}: {column} at L = {length:g} um, VDS = {VDS[j]:g} V, VSB = {VSB[i]:g} V, "
+                    f"VGS = {new.vgs[k]:g} V is {fresh[j, i, k]:.5g}, committed {reference[j, i, k]:.5g}"
                 )
     return problems
 
@@ -254,8 +255,8 @@ def compare(built, committed, tolerance=CHECK_TOLERANCE):
 def check(folder=FOLDER, runs=None, jobs=None, kit_name=kit.KIT):
     """Sweep the CI subset again and compare it with the committed tables."""
     runs = Path(runs) if runs else RUNS / "check"
-    corners = [kit.corner(name) for name in CHECK_LENGTHS]
-    built = sweep(DEVICES, corners, lambda device, corner: [CHECK_LENGTHS[corner.name]], runs / "tables",
+    corners = [kit.corner(name) for name in CHECK_SUBSET]
+    built = sweep(DEVICES, corners, lambda device, corner: [CHECK_SUBSET[corner.name]], runs / "tables",
                   runs=runs, jobs=jobs, kit_name=kit_name)
     problems = []
     for path in built:
@@ -280,8 +281,9 @@ def main(args):
 
     corners = [kit.corner(name) for name in args.corner] if args.corner else kit.corners()
     devices = args.device or DEVICES
-    written = sweep(devices, corners, lambda device, corner: LENGTHS[device], args.out,
-                    jobs=args.jobs, kit_name=args.kit)
+    written = sweep(devices, corners, lambda device, corner: [(length, width) for width in FINGER_WIDTHS
+                                                              for length in LENGTHS[device]],
+                    args.out, jobs=args.jobs, kit_name=args.kit)
     for path in written:
         print(f"tables: wrote {path}")
     print(f"tables: {len(written)} tables in {time.monotonic() - started:.1f} s on {args.jobs or ngspice.workers()} workers")

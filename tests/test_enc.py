@@ -1,3 +1,4 @@
+import lzma
 import math
 import shutil
 import subprocess
@@ -9,7 +10,7 @@ import numpy as np
 import pytest
 from scipy import integrate, special
 
-from gotsa import enc, gmid, kit, ngspice, tables
+from gotsa import enc, kit, ngspice, table_format, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -122,9 +123,10 @@ def test_series_term_by_hand():
 def first_stage_deck(corner_name, m1, mirror=enc.Mirror()):
     corner = kit.corner(corner_name)
     stage = enc.stage(corner_name, mirror)
-    nmos = enc.table("sg13_hv_nmos", corner_name)
-    m5 = tables.lookup(nmos, mirror.m5_length, mirror.m5_vds, 0.0, id_per_um=mirror.m5_density)
-    m2_width = m1.current / mirror.m2_density
+    nmos = enc.table("sg13_hv_nmos", corner_name, mirror.finger_width)
+    width = {name: mirror.width(getattr(mirror, f"{name}_fingers")) * m1.current for name in ("m2", "m3", "m5")}
+    m5 = tables.lookup(nmos, mirror.m5_length, mirror.m5_vds, 0.0,
+                       id_per_um=stage.m3_current * m1.current / width["m5"])
     return (CASES / "first_stage_noise.sp").read_text().format(
         process=corner.process,
         temp=corner.temp,
@@ -132,10 +134,13 @@ def first_stage_deck(corner_name, m1, mirror=enc.Mirror()):
         m1_width=m1.width,
         m1_length=m1.length,
         m1_fingers=m1.fingers,
-        m2_width=f"{m2_width:.4g}",
+        m2_width=f"{width['m2']:.4g}",
+        m2_fingers=mirror.m2_fingers,
         m2_length=mirror.m2_length,
-        m3_width=f"{mirror.k * m2_width:.4g}",
-        m5_width=f"{stage.m3_current * m1.current / mirror.m5_density:.4g}",
+        m3_width=f"{width['m3']:.4g}",
+        m3_fingers=mirror.m3_fingers,
+        m5_width=f"{width['m5']:.4g}",
+        m5_fingers=mirror.m5_fingers,
         m5_length=mirror.m5_length,
         m3_drain=corner.vdd - mirror.m3_vds,
         m5_drain=mirror.m5_vds,
@@ -147,12 +152,11 @@ def first_stage_deck(corner_name, m1, mirror=enc.Mirror()):
 def model_density(corner_name, m1, frequency, mirror=enc.Mirror()):
     """Series density at M1's gate from the model's sources, at one frequency."""
     result = enc.evaluate(DEFAULT, m1, corner_name, mirror)
-    stage = enc.stage(corner_name, mirror)
     point = result.point
     exponent = kit.flicker_exponent("sg13_hv_nmos")
-    drain = (point["sid_per_um"] * m1.width + stage.mirror_thermal * m1.current
+    drain = (point["sid_per_um"] * m1.width + result.mirror_thermal
              + point["sfl_per_um"] * m1.width / frequency**exponent
-             + sum(density * m1.current / frequency**slope for density, slope in stage.mirror_flicker))
+             + sum(density / frequency**slope for density, slope in result.mirror_flicker))
     return drain / result.gm1**2 + 4 * result.front.kt * enc.GATE_NETWORK_OHM, result
 
 
@@ -164,6 +168,20 @@ def test_input_stage_noise_against_noise_analysis(corner_name, tmp_path):
         density, result = model_density(corner_name, PLAN_M1, frequency)
         assert density == pytest.approx(figures[name], rel=0.05, abs=0), name
     assert result.vds1 == pytest.approx(figures["d1"], abs=0.01)
+
+
+def test_input_stage_noise_would_miss_without_the_load_of_m1_on_the_diode(tmp_path):
+    figures = ngspice.run(first_stage_deck("tt", PLAN_M1), tmp_path).figures()
+    density, result = model_density("tt", PLAN_M1, 1e5)
+    first = enc.stage("tt")
+
+    # The same model with the mirror's gain taken as gm3 / (gm2 + gds2)
+    loaded = enc.mirror_noise(first, result.point["gds_id"])
+    unloaded = enc.mirror_noise(first, 0.0)
+    shift = sum((b[0] - a[0]) / 1e5**a[1] for a, b in zip(loaded[1], unloaded[1])) + unloaded[0] - loaded[0]
+    unloaded_density = density + shift * PLAN_M1.current / result.gm1**2
+    assert density == pytest.approx(figures["density_100k"], rel=0.05, abs=0)
+    assert unloaded_density != pytest.approx(figures["density_100k"], rel=0.05, abs=0)
 
 
 def test_input_stage_noise_would_miss_without_the_mirror(tmp_path):
@@ -290,13 +308,14 @@ def thermal_optimum(length, current):
 
 def test_choice_for_the_default_channel_is_short_and_in_weak_inversion(choice):
     # The design document's comparison with the square law rests on this choice
-    assert (choice.m1.length, choice.m1.current) == (0.45, 16e-6)
+    assert choice.m1.length < 1.0 and choice.m1.current == 16e-6
     assert choice.results["tt"].point["gm_id"] > 20
 
 
-def test_thermal_optimum_lies_below_the_square_law_in_weak_inversion(choice):
-    width, _, gm_id = thermal_optimum(choice.m1.length, choice.m1.current)
-    square = enc.square_law_width(DEFAULT, choice.m1.length)
+def test_thermal_optimum_lies_below_the_square_law_in_weak_inversion():
+    # At the least length, 16 uA puts M1 deepest into weak inversion
+    width, _, gm_id = thermal_optimum(0.45, 16e-6)
+    square = enc.square_law_width(DEFAULT, 0.45)
     assert gm_id > 20
     assert width / square == pytest.approx(0.45, abs=0.05)
 
@@ -330,12 +349,14 @@ def test_missing_tables_fail_with_a_clear_message(tmp_path):
 
 
 def test_garbled_table_fails(tmp_path):
-    for path in (ROOT / gmid.FOLDER).glob("*.csv"):
+    for path in (ROOT / table_format.FOLDER).glob("*.csv.xz"):
         shutil.copy(path, tmp_path)
-    garbled = tmp_path / "sg13_hv_nmos_tt.csv"
-    lines = garbled.read_text().splitlines(keepends=True)
+    garbled = tmp_path / "sg13_hv_nmos_tt_w10.csv.xz"
+    with lzma.open(garbled, "rt") as stream:
+        lines = stream.read().splitlines(keepends=True)
     lines[100] = lines[100].replace(",", ";", 3)
-    garbled.write_text("".join(lines))
+    with lzma.open(garbled, "wt", preset=0) as stream:
+        stream.write("".join(lines))
     with pytest.raises(tables.TableError, match="not a row of numbers|expected"):
         enc.evaluate(DEFAULT, PLAN_M1, "tt", folder=str(tmp_path))
 

@@ -6,7 +6,7 @@ Vg g 0 {vg}
 Vd d 0 {vd}
 Vs s 0 0
 Vb b 0 {vb}
-XM1 d g s b {device} w=10u l={length}u ng=1
+XM1 d g s b {device} w={width}u l={length}u ng=1
 
 * The drain current as a voltage, for the noise output
 Hsense sense 0 Vd 1

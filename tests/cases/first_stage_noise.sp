@@ -6,9 +6,9 @@
 Vdd vdd 0 {vdd}
 Vg g 0 dc 0.6 ac 1
 XM1 d1 g 0 0 sg13_hv_nmos w={m1_width}u l={m1_length}u ng={m1_fingers}
-XM2 d1 d1 vdd vdd sg13_hv_pmos w={m2_width}u l={m2_length}u ng=1
-XM3 d3 d1 vdd vdd sg13_hv_pmos w={m3_width}u l={m2_length}u ng=1
-XM5 d5 g5 0 0 sg13_hv_nmos w={m5_width}u l={m5_length}u ng=1
+XM2 d1 d1 vdd vdd sg13_hv_pmos w={m2_width}u l={m2_length}u ng={m2_fingers}
+XM3 d3 d1 vdd vdd sg13_hv_pmos w={m3_width}u l={m2_length}u ng={m3_fingers}
+XM5 d5 g5 0 0 sg13_hv_nmos w={m5_width}u l={m5_length}u ng={m5_fingers}
 V3 d3 0 {m3_drain}
 V5 d5 0 {m5_drain}
 V5g g5 0 {m5_gate}

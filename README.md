@@ -2,7 +2,7 @@
 
 GOTSA sizes, draws and checks a low-noise charge-sensitive channel on IHP SG13G2: a three-stage charge-sensitive amplifier and a CR-RC shaper for an X-ray strip readout, built only from the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cap_cmim capacitors at 3.3 V and under 150 µW. The Python package `gotsa` writes one SPICE netlist per cell, draws every cell with klayout.db on the kit's SG13_dev PCells, runs its own layout checks, and hands the result to `signoff`.
 
-GOTSA takes every device figure from gm/ID tables that it sweeps itself (tests/cases/gmid), and predicts the channel's noise from them with its ENC model. So far two cells are built: `csa_input` (the input device M1 in its guard ring) and `csa_feedback` (Cf as a unit array in a ring of dummies, the feedback device Mf and its replica Mr). Everything that is not built or not met yet is listed in signoff/pending.
+GOTSA takes every device figure from gm/ID tables that it sweeps itself (tests/cases/gmid, one per device, corner and finger width of 2 or 10 µm), and predicts the channel's noise from them with its ENC model. So far two cells are built: `csa_input` (the input device M1 in its guard ring) and `csa_feedback` (Cf as a unit array in a ring of dummies, the feedback device Mf and its replica Mr). Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Commands
 
@@ -14,7 +14,7 @@ GOTSA takes every device figure from gm/ID tables that it sweeps itself (tests/c
 | `gotsa rules` | our own layout checks: the guard ring around M1 and latch-up rule LU.b |
 | `make tables` | sweeps the gm/ID tables in tests/cases/gmid again (`gotsa tables`) |
 | `make bench-tables` | sweeps the whole set into build/tables-bench and prints how long it took |
-| `gotsa tables lookup` | prints every table column at one bias, such as `--device sg13_hv_nmos --corner tt --l 1u --vds 1.6 --vsb 0 --id-per-um 8e-8` |
+| `gotsa tables lookup` | prints every table column at one bias and the figures of a device of whole fingers, such as `--device sg13_hv_nmos --corner tt --l 1u --vds 1.6 --vsb 0 --id-per-um 8e-8 --fingers 20`; `--finger-width 2u` reads the tables of 2 µm fingers |
 | `gotsa enc` | prints each ENC term and the Rf window, such as `--cdet 1p --tp 1u --ileak 100p --cf 200f --rf 50meg --temp 27`; without `--w`, `--l` and `--id` the optimiser picks M1 |
 
 ## Tools

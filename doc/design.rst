@@ -92,7 +92,7 @@ gm/ID tables
 
 The sizer and the ENC model take every device figure from tables that we sweep ourselves with ngspice and the kit's models (cornerMOShv.lib, PSP 103). ``gotsa tables`` (``make tables``) writes one table per device, corner of the specification and finger width into tests/cases/gmid, named after all three, such as ``sg13_hv_nmos_tt_w10.csv.xz``. Each ngspice run sweeps one L at one corner and finger width in its own folder under build/tables on one thread, and the runs are spread over one worker per core. The whole sweep, 96 runs and 12 tables, took 62 s in a run of ``make tables`` on an 8-core machine, most of it in compressing the tables.
 
-Every device of the channel is drawn from fingers of one of the tables' two widths, 2 µm and 10 µm. A finger's width changes its threshold, so at L = 1 µm near threshold a 2 µm finger carries about a quarter more current per µm than a 10 µm one, and the lookup never mixes the two. Each run holds the device twice on the same nodes, as one finger and as two fingers of the same width. Currents, gm, gds, VT, Vdsat and noise come from the one-finger device. Each gate capacitance is split into a part per finger, the difference of the two, and a part once per device. The kit's model adds the second part for the fringe (about 0.12 fF per µm of finger width on each of the gate-source and gate-drain sides) and for the gate-bulk overlap, whatever the number of fingers. A 10 µm finger at L = 1 µm carries 2.7 fF of it, so multiplying the one-finger Cgg by 30 reads a 30-finger device about 11% high.
+Every device of the channel is drawn from fingers of one of the tables' two widths, 2 µm and 10 µm. A finger's width changes its threshold, so at L = 1 µm near threshold a 2 µm finger carries about a quarter more current per µm than a 10 µm one, and the lookup never mixes the two. Each run holds the device twice on the same nodes, as one finger and as two fingers of the same width. Currents, gm, gds, VT, Vdsat and noise come from the one-finger device. Each gate capacitance is split into a part per finger, the difference of the two, and a part once per device. The kit's model adds the second part for the fringe (about 0.12 fF per µm of finger width on each of the gate-source and gate-drain sides) and for the gate-bulk overlap, whatever the number of fingers. A 10 µm finger at L = 1 µm carries 2.7 fF of it, so multiplying the one-finger Cgg by 30 reads a 30-finger device about 11% high. The PMOS model adds no such part, and its device part reads zero within 0.11 aF.
 
 .. list-table::
    :header-rows: 1

@@ -16,6 +16,7 @@ PRINTED = ("id_per_um", "gm_id", "cgg_per_um", "vdsat", "vgs", "gds_id", "cgs_pe
 DEVICE_PRINTED = ("width_um", "id", "gm", "gds", "cgg", "cgs", "cgd", "ft_device", "sid", "sfl")
 
 BISECTIONS = 32
+ITERATIONS = 60
 
 
 def load(device, corner, finger_width=10.0, folder=FOLDER, kit_name=kit.KIT):
@@ -247,8 +248,6 @@ class Around:
             low, high, exact = brackets(logs, self.counts, "id_per_um", target, words, self.where)
             return np.where(exact, high * VGS_STEP, solve(logs, self.counts, low, high, target, False))
 
-
-ITERATIONS = 60
 
 
 def lookup(table, l, vds, vsb, vgs=None, gm_id=None, id_per_um=None):

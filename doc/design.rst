@@ -171,7 +171,7 @@ That is the plan's M1 (16 µA in 20 fingers of 10 µm), and it gives gm/ID = 23.
 Between grid points the lookup takes the curves around the bias: two lengths, linear in log L, and up to four VDS and four VSB, by a cubic through two grid points on each side (fewer at the ends), in log VDS and in VSB itself. Along each curve it reads every column by a cubic through the four nearest VGS points. ID/W, gds/ID, Cgg and both noise densities are mixed on a log scale, the other columns linearly. How the curves are lined up depends on what is given:
 
 * Given gm/ID, each curve is read where it has that gm/ID, on the stretch above its peak where gm/ID falls with VGS. Curves of different L, VDS and VSB then sit at the same level of inversion. This is how the sizer looks devices up.
-* Given VGS or ID/W, the curves are lined up at one overdrive VGS − VT, with VT from the ``vth`` column, and the overdrive is solved for so that the mixed VGS, or the mixed current, is the one given. Read at one VGS instead, curves of higher VSB or other L sit nearer their threshold or further from it, and in a scratch run on the held-out curves below the lookup missed ID/W by up to 29% from L = 1 µm up.
+* Given VGS or ID/W, the curves are lined up at one overdrive VGS − VT, with VT from the ``vth`` column, and the overdrive is solved for so that the mixed VGS, or the mixed current, is the one given. Read at one VGS instead, curves of higher VSB or other L sit nearer their threshold or further from it, and in a scratch run on the curves off the grid below the lookup missed ID/W by up to 29% from L = 1 µm up.
 * Where lining up would take a curve past the end of its VGS span (near VGS = 0, or at the top of a switch's range), each curve is read at the given VGS, or solved for the given current on its own.
 
 A bias outside the grid or its limits, a gm/ID above a curve's peak, a current that a curve does not reach, a result whose VGS lies past the top, and a table that is not whole are errors.
@@ -181,7 +181,7 @@ Accuracy
 
 The tests simulate eight table points again, one for each device and corner with 10 µm fingers and two with 2 µm fingers, with a deck of their own (tests/cases/device_op.sp): ID and the voltages from an .op, gm and gds from 1 mV steps either side, the capacitances from the gate current at 1 MHz with one terminal driven at a time, and the noise from ``.noise``. Every column agrees within 1%, the capacitances taken as one finger's part plus the device part. The channel noise does not at one point, where ``.noise`` gives 1.8% more than ``sid`` (the PMOS at ff_cold, L = 0.4 µm, 0.84 µA/µm). The extra noise is that of a resistance of 75 to 155 Ω in series with the gate of the 10 µm finger, which stands for the model's gate and bulk networks. The table column stays the channel noise alone, so signoff/pending lists this point as a known miss of our test, and the ENC model carries the resistance as a series term of its own (see "ENC model"). A run of the same decks found a flicker slope of 1.0 for the NMOS and 1.15 for the PMOS between 1 and 10 Hz.
 
-Between grid points the tests sweep held-out curves at every device, corner and finger width and look each point up (tests/test_table_accuracy.py). The lengths are 0.5, 0.8, 1.2, 2.5, 4 and 7 µm, none on the grid, at ten pairs of VDS and VSB, every VDS between grid points and VSB either between them or at 0. The points run from weak to strong inversion (gm/ID from 0.85 of its peak down to 3 /V, ID/W from 1 nA/µm to 10 µA/µm) below the top of the VGS span, every second VGS step. gds/ID is compared only in saturation, where VDS ≥ Vdsat + 0.1 V. These are the bounds the tests hold and the worst errors that a run of the tests' own comparison found:
+Between grid points the tests sweep curves off the grid at every device, corner and finger width and look each point up (tests/test_table_accuracy.py). The lengths are 0.5, 0.8, 1.2, 2.5, 4 and 7 µm, none on the grid, at ten pairs of VDS and VSB, every VDS between grid points and VSB either between them or at 0. The grid itself was chosen on a denser scratch sweep, but we looked at these same curves while choosing how to interpolate in L (linear or cubic in log L, or linear in 1/L) and while mending the lookup near the ends of its VGS span, so they are not an independent check of those choices. The points run from weak to strong inversion (gm/ID from 0.85 of its peak down to 3 /V, ID/W from 1 nA/µm to 10 µA/µm) below the top of the VGS span, every second VGS step. gds/ID is compared only in saturation, where VDS ≥ Vdsat + 0.1 V. These are the bounds the tests hold and the worst errors that a run of the tests' own comparison found:
 
 .. list-table::
    :header-rows: 1

@@ -298,10 +298,6 @@ class Mirror:
     m5_length: float = 10.0
     m5_vds: float = 0.7
 
-    @property
-    def k(self):
-        return self.m3_fingers / self.m2_fingers
-
     def width(self, fingers):
         """Width in um per ampere of M1's current."""
         return fingers * self.finger_width / self.reference

@@ -5,13 +5,13 @@ import pytest
 
 from gotsa import gmid, kit, ngspice, table_format, tables
 
-# Held-out curves: every L lies between the grid's lengths, every VDS between its points, and VSB
+# Curves off the grid: every L lies between the grid's lengths, every VDS between its points, and VSB
 # either between its points or at 0, where most devices sit. (VSB, VDS) pairs.
-HELD_LENGTHS = (0.5, 0.8, 1.2, 2.5, 4.0, 7.0)
-HELD_BIASES = ((0.0, 0.33), (0.2, 0.22), (0.2, 2.6), (0.65, 0.45), (0.65, 1.9), (1.25, 0.78), (1.25, 1.33),
+OFF_GRID_LENGTHS = (0.5, 0.8, 1.2, 2.5, 4.0, 7.0)
+OFF_GRID_BIASES = ((0.0, 0.33), (0.2, 0.22), (0.2, 2.6), (0.65, 0.45), (0.65, 1.9), (1.25, 0.78), (1.25, 1.33),
                (2.0, 0.55), (2.0, 1.1), (0.0, 3.4))
 
-# Points of a held-out curve that are compared: from weak to strong inversion, below the top of the
+# Points of such a curve that are compared: from weak to strong inversion, below the top of the
 # lookup's VGS span, and every other VGS step to keep the run short
 GM_ID_LEAST = 3.0
 GM_ID_SHARE_OF_PEAK = 0.85
@@ -40,11 +40,11 @@ def table_id(case):
 
 
 @pytest.fixture(scope="module")
-def held_out(tmp_path_factory):
-    """Every held-out curve of every table, swept once."""
-    folder = tmp_path_factory.mktemp("held_out")
-    sweeps = [gmid.Sweep(device, kit.corner(corner), length, width, biases=HELD_BIASES)
-              for device, corner, width in TABLES for length in HELD_LENGTHS]
+def off_grid(tmp_path_factory):
+    """Every curve off the grid of every table, swept once."""
+    folder = tmp_path_factory.mktemp("off_grid")
+    sweeps = [gmid.Sweep(device, kit.corner(corner), length, width, biases=OFF_GRID_BIASES)
+              for device, corner, width in TABLES for length in OFF_GRID_LENGTHS]
 
     def task(sweep):
         ngspice.run(sweep.deck(), folder / sweep.name)
@@ -57,7 +57,7 @@ def held_out(tmp_path_factory):
     return {key: np.array(rows) for key, rows in found.items()}
 
 
-def held_points(rows):
+def compared_points(rows):
     """(group, L, VDS, VSB, simulated columns) of every compared point."""
     columns = {name: index for index, name in enumerate(table_format.COLUMNS)}
     for length, vds, vsb in sorted({tuple(row[:3]) for row in rows}):
@@ -80,7 +80,7 @@ def held_points(rows):
 def worst_errors(table, rows, given, bounds):
     """Worst error of each bounded column in each length group, with the point where it occurs."""
     worst = {(group, name): (0.0, None) for group in bounds for name in bounds[group]}
-    for group, length, vds, vsb, point in held_points(rows):
+    for group, length, vds, vsb, point in compared_points(rows):
         found = tables.lookup(table, length, vds, vsb, **{given: point[given]})
         errors = {}
         for name in bounds[group]:
@@ -121,21 +121,21 @@ def cases(mode):
 
 
 @pytest.mark.parametrize("case", cases("gm_id"), ids=table_id)
-def test_lookup_by_gm_id_between_grid_points(held_out, case):
+def test_lookup_by_gm_id_between_grid_points(off_grid, case):
     table = tables.load(*case)
-    assert misses(worst_errors(table, held_out[case], "gm_id", BY_GM_ID), BY_GM_ID) == []
+    assert misses(worst_errors(table, off_grid[case], "gm_id", BY_GM_ID), BY_GM_ID) == []
 
 
 @pytest.mark.parametrize("case", cases("id_per_um"), ids=table_id)
-def test_lookup_by_current_between_grid_points(held_out, case):
+def test_lookup_by_current_between_grid_points(off_grid, case):
     table = tables.load(*case)
-    assert misses(worst_errors(table, held_out[case], "id_per_um", BY_CURRENT), BY_CURRENT) == []
+    assert misses(worst_errors(table, off_grid[case], "id_per_um", BY_CURRENT), BY_CURRENT) == []
 
 
 @pytest.mark.parametrize("case", cases("vgs"), ids=table_id)
-def test_lookup_by_vgs_between_grid_points(held_out, case):
+def test_lookup_by_vgs_between_grid_points(off_grid, case):
     table = tables.load(*case)
-    assert misses(worst_errors(table, held_out[case], "vgs", BY_VGS), BY_VGS) == []
+    assert misses(worst_errors(table, off_grid[case], "vgs", BY_VGS), BY_VGS) == []
 
 
 # The measure of error itself
@@ -146,14 +146,27 @@ def test_misses_name_a_bound_just_past_and_not_one_just_inside():
     assert misses({("long", "id_per_um"): (0.0399, "here")}, bounds) == []
 
 
-def test_held_points_skip_the_triode_for_gds_and_keep_weak_to_strong_inversion():
+def curve_rows(gm_ids, vdsat=0.3):
     names = table_format.COLUMNS
     rows = []
-    for k, gm_id in enumerate((20.0, 30.0, 25.0, 12.0, 2.5)):
+    for k, gm_id in enumerate(gm_ids):
         row = dict.fromkeys(names, 1.0) | {"l_um": 1.2, "vds": 0.33, "vsb": 0.0, "vgs": k * 0.025, "gm_id": gm_id,
-                                           "id_per_um": 1e-7, "vdsat": 0.3}
+                                           "id_per_um": 1e-7, "vdsat": vdsat, "gds_id": 2.0}
         rows.append([row[name] for name in names])
-    kept = [point["gm_id"] for *_, point in held_points(np.array(rows))]
+    return np.array(rows)
+
+
+def test_compared_points_run_from_the_peak_down_to_three_per_volt():
+    kept = [point["gm_id"] for *_, point in compared_points(curve_rows((20.0, 30.0, 25.0, 12.0, 2.5)))]
 
     # Above the peak of 30 /V, every other step: 25 /V passes, 2.5 /V is below 3 /V
     assert kept == [25.0]
+
+
+@pytest.mark.parametrize("vdsat, counted", [(0.22, True), (0.24, False)])
+def test_gds_is_compared_only_in_saturation(monkeypatch, vdsat, counted):
+    # VDS is 0.33 V, so saturation begins at Vdsat = 0.23 V
+    monkeypatch.setattr(tables, "lookup", lambda *args, **given: {"gds_id": 3.0, "vgs": 0.05, "gm_id": 25.0})
+    rows = curve_rows((20.0, 30.0, 25.0, 12.0), vdsat=vdsat)
+    worst = worst_errors(None, rows, "gm_id", {"long": {"gds_id": 0.1}})
+    assert worst[("long", "gds_id")][0] == (pytest.approx(0.5, rel=1e-12, abs=0) if counted else 0.0)

@@ -11,15 +11,13 @@ GOTSA = $(PYTHON) -m gotsa
 
 # Targets that make the environment first run from it
 OURS = $(VENV)/bin/python
-CELLS = csa_input csa_feedback
-NETLISTS = $(CELLS:%=cells/%.spice)
 
 # Run a step and print how long it took
 timed = @start=$$(date +%s); $(2); status=$$?; echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv netlists gds rules tables bench-tables test signoff check clean
+.PHONY: all venv size netlists gds rules tables bench-tables test signoff check clean
 
-all: venv netlists gds
+all: venv size gds
 
 # Python environment, made when it is missing
 venv: $(VENV)/bin/gotsa
@@ -29,10 +27,13 @@ $(VENV)/bin/gotsa: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
-netlists: $(NETLISTS)
+# Sizes, netlists and build/predicted.json from the specification of record
+size: venv
+	$(GOTSA) size
 
-$(NETLISTS) &: cells/generate.py gotsa/sizes.py
-	$(PYTHON) cells/generate.py
+# Netlists from cells/sizes.toml alone, as a fault's build needs
+netlists:
+	$(GOTSA) netlist
 
 gds:
 	$(GOTSA) layout
@@ -57,7 +58,8 @@ signoff: all
 check: venv
 	$(call timed,tests,$(OURS) -m pytest -q)
 	$(call timed,tables,$(OURS) -m gotsa tables --check)
-	$(call timed,build,$(MAKE) --no-print-directory all)
+	$(call timed,size,$(MAKE) --no-print-directory size)
+	$(call timed,layout,$(MAKE) --no-print-directory gds)
 	$(call timed,rules,$(OURS) -m gotsa rules)
 	$(call timed,signoff,signoff run signoff/csa.toml)
 

@@ -87,6 +87,45 @@ def add_enc(commands):
     noise.set_defaults(run=enc)
 
 
+def size(args):
+    from gotsa import sizer
+
+    return sizer.main(args)
+
+
+def netlists(args):
+    from gotsa import netlist
+
+    return netlist.main(args)
+
+
+def loop(args):
+    from gotsa import loop as model
+
+    return model.main(args)
+
+
+def add_design(commands):
+    from gotsa import netlist, table_format
+
+    sizing = commands.add_parser("size", help="size the channel, write cells/sizes.toml, the netlists and "
+                                              "build/predicted.json")
+    sizing.add_argument("--folder", default=str(table_format.FOLDER), help="folder of the gm/ID tables")
+    sizing.add_argument("--kit", default=KIT)
+    sizing.set_defaults(run=size)
+
+    written = commands.add_parser("netlist", help="write the netlists in cells/ from cells/sizes.toml")
+    written.add_argument("--cell", action="append", choices=list(netlist.CELLS))
+    written.set_defaults(run=netlists)
+
+    model = commands.add_parser("loop", help="phase margin, crossing and poles of the loop from loop.py")
+    model.add_argument("--cdet", default="1p", help="detector capacitance, such as 0.2p")
+    model.add_argument("--corner", default="tt")
+    model.add_argument("--folder", default=str(table_format.FOLDER), help="folder of the gm/ID tables")
+    model.add_argument("--kit", default=KIT)
+    model.set_defaults(run=loop)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gotsa")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -99,6 +138,7 @@ def main(argv=None):
 
     add_tables(commands)
     add_enc(commands)
+    add_design(commands)
     commands.add_parser("rules", help="own layout checks: guard ring and LU.b", add_help=False)
 
     # gotsa rules keeps its own options
@@ -111,12 +151,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     from gotsa.enc import EncError
     from gotsa.gmid import SweepError
+    from gotsa.loop import LoopError
+    from gotsa.netlist import NetlistError
     from gotsa.ngspice import SimulationError
+    from gotsa.operating import OperatingError
+    from gotsa.sizer import SizerError
+    from gotsa.sizes import SizesError
     from gotsa.table_format import TableError
 
     try:
         return args.run(args)
-    except (EncError, KitError, SweepError, SimulationError, TableError) as error:
+    except (EncError, KitError, LoopError, NetlistError, OperatingError, SimulationError, SizerError, SizesError,
+            SweepError, TableError) as error:
         print(f"gotsa {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -297,6 +297,10 @@ class Mirror:
     m5_fingers: int = 2
     m5_length: float = 10.0
     m5_vds: float = 0.7
+    # gm/ID of M1's cascode M8, or 0 where M1's drain sits on the diode
+    cascode_gm_id: float = 0.0
+    # Fingers of M5's diode master in the bias cell, whose noise reaches M5's gate unfiltered; 0 leaves it out
+    m5_master_fingers: int = 0
 
     def width(self, fingers):
         """Width in um per ampere of M1's current."""
@@ -352,14 +356,18 @@ def stage(corner_name, mirror=Mirror(), folder=str(FOLDER), kit_name=kit.KIT):
     m5_width = mirror.width(mirror.m5_fingers)
     m5 = tables.lookup(nmos, mirror.m5_length, mirror.m5_vds, 0.0, id_per_um=m3_current / m5_width)
     pmos_slope, nmos_slope = (kit.flicker_exponent(device, kit_name) for device in ("sg13_hv_pmos", "sg13_hv_nmos"))
+
+    # A master of equal density carries M5's noise current times its share of the fingers, which M5
+    # copies back with the gain m5_fingers / master
+    master = 1 + mirror.m5_fingers / mirror.m5_master_fingers if mirror.m5_master_fingers else 1.0
     return Stage(
         corner,
         corner.vdd - vsg2,
         vsg2,
         m2["sid_per_um"] * m2_width,
         ((m2["sfl_per_um"] * m2_width, pmos_slope),),
-        m3["sid_per_um"] * m3_width + m5["sid_per_um"] * m5_width,
-        ((m3["sfl_per_um"] * m3_width, pmos_slope), (m5["sfl_per_um"] * m5_width, nmos_slope)),
+        m3["sid_per_um"] * m3_width + master * m5["sid_per_um"] * m5_width,
+        ((m3["sfl_per_um"] * m3_width, pmos_slope), (master * m5["sfl_per_um"] * m5_width, nmos_slope)),
         m2["gm_id"],
         m2["gds_id"],
         m3["gm_id"] * m3_current,
@@ -403,19 +411,39 @@ def m1_point(m1, corner_name, vds1, folder=str(FOLDER), kit_name=kit.KIT):
     return tables.lookup(nmos, m1.length, vds1, 0.0, id_per_um=m1.current / m1.width)
 
 
+def cascoded_point(m1, corner_name, folder=str(FOLDER), kit_name=kit.KIT):
+    """M1 under its cascode, whose gate bias puts M1's drain at M1's own VGS."""
+    vds1 = 0.6
+    for _ in range(8):
+        point = m1_point(m1, corner_name, vds1, folder, kit_name)
+        if abs(point["vgs"] - vds1) < 1e-6:
+            break
+        vds1 = point["vgs"]
+    return point, vds1
+
+
 def evaluate(front, m1, corner_name, mirror=Mirror(), shaper=Shaper(), folder=str(FOLDER), kit_name=kit.KIT):
     """Every ENC term at one corner, with M1 and the mirror from the tables."""
     corner = kit.corner(corner_name)
     front = replace(front, temp=corner.temp)
     first = stage(corner_name, mirror, folder, kit_name)
-    point = m1_point(m1, corner_name, first.vds1, folder, kit_name)
+    if mirror.cascode_gm_id:
+        point, vds1 = cascoded_point(m1, corner_name, folder, kit_name)
+        gds1 = 0.0
+        miller = point["gm_id"] / mirror.cascode_gm_id
+    else:
+        point, vds1 = m1_point(m1, corner_name, first.vds1, folder, kit_name), first.vds1
+        gds1 = point["gds_id"]
+        miller = 0.0
 
-    # The kit's model adds a part of the gate capacitance once per device, not per finger
+    # The kit's model adds a part of the gate capacitance once per device, not per finger. Under the
+    # cascode, Cgd of M1 sees the gain gm1/gm8 to its drain.
     gm1 = point["gm_id"] * m1.current
     cgg1 = point["cgg_per_um"] * m1.width + point["cgg_device"]
-    ctot = front.cdet + front.cf + cgg1 + front.cin_extra
+    cgd1 = point["cgd_per_um"] * m1.width + point["cgd_device"]
+    ctot = front.cdet + front.cf + cgg1 + miller * cgd1 + front.cin_extra
     exponent = kit.flicker_exponent("sg13_hv_nmos", kit_name)
-    thermal, flicker = mirror_noise(first, point["gds_id"])
+    thermal, flicker = mirror_noise(first, gds1)
     thermal, flicker = thermal * m1.current, tuple((density * m1.current, slope) for density, slope in flicker)
     sources = [
         Source("thermal", "series", point["sid_per_um"] * m1.width / gm1**2 + 4 * front.kt * GATE_NETWORK_OHM),
@@ -425,7 +453,7 @@ def evaluate(front, m1, corner_name, mirror=Mirror(), shaper=Shaper(), folder=st
     sources += [Source("mirror", "series", density / gm1**2, slope) for density, slope in flicker]
     sources += front_sources(front)
     terms = noise(front, ctot, sources, shaper)
-    return Result(corner_name, front, m1, point, gm1, cgg1, ctot, first.vds1, terms, thermal, flicker)
+    return Result(corner_name, front, m1, point, gm1, cgg1, ctot, vds1, terms, thermal, flicker)
 
 
 # The Rf window

@@ -15,9 +15,11 @@ from gotsa.table_format import (DEVICES, FINGER_WIDTHS, FOLDER, LENGTHS, VALUES,
 CHECK_SUBSET = {"tt": (1.0, 10.0), "ss_hot": (5.0, 2.0), "ff_cold": (0.6, 10.0)}
 CHECK_TOLERANCE = 1e-3
 
-# PSP operating-point values read after each sweep, from the one-finger and the two-finger device
+# PSP operating-point values read after each sweep, from the one-finger device and, for the capacitances,
+# from the two- and three-finger devices
 OPERATING_POINT = ("ide", "gm", "gds", "vth", "vdss", "sid", "sfl")
 CAPACITANCES = ("cgg", "cgs", "cgd", "cgsol", "cgdol", "lp_cgbov")
+JUNCTIONS = ("cjd", "cjs")
 
 RUNS = Path("build/tables")
 
@@ -30,10 +32,10 @@ class SweepError(RuntimeError):
 class Sweep:
     """One ngspice run: a device at one corner, one L and one finger width, over VSB, VDS and VGS.
 
-    The deck holds the device twice, as one finger and as two, on the same nodes. Currents, gm, gds and
-    noise come from the one-finger device. Each capacitance splits into a part per finger, the difference
-    of the two, and a part once per device, which the kit's model adds for the fringe and the gate-bulk
-    overlap.
+    The deck holds the device three times, as one, two and three fingers, on the same nodes. Currents, gm,
+    gds and noise come from the one-finger device. Each gate capacitance splits into a part per finger, the
+    difference of one and two fingers, and a part once per device, which the kit's model adds for the fringe
+    and the gate-bulk overlap. The junction capacitances split the same way between one and three fingers.
     """
 
     device: str
@@ -53,9 +55,10 @@ class Sweep:
         return -1 if self.device.endswith("pmos") else 1
 
     def saved(self):
-        one, two = (f"@n.{name}.n{self.device}" for name in ("xone", "xtwo"))
-        return ([f"{one}[{value}]" for value in OPERATING_POINT + CAPACITANCES]
-                + [f"{two}[{value}]" for value in CAPACITANCES])
+        one, two, three = (f"@n.{name}.n{self.device}" for name in ("xone", "xtwo", "xthree"))
+        return ([f"{one}[{value}]" for value in OPERATING_POINT + CAPACITANCES + JUNCTIONS]
+                + [f"{two}[{value}]" for value in CAPACITANCES]
+                + [f"{three}[{value}]" for value in JUNCTIONS])
 
     def plan(self):
         """(VSB, VDS, VGS points) of every curve, in the order the deck runs them."""
@@ -75,6 +78,7 @@ class Sweep:
             "Vb b 0 0",
             f"Xone d g 0 b {self.device} w={width:g}u l={self.length:g}u ng=1",
             f"Xtwo d g 0 b {self.device} w={2 * width:g}u l={self.length:g}u ng=2",
+            f"Xthree d g 0 b {self.device} w={3 * width:g}u l={self.length:g}u ng=3",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -101,10 +105,13 @@ class Sweep:
         return rows
 
     def row(self, vds, vsb, vgs, point):
-        count = len(OPERATING_POINT)
-        drain, gm, gds, vth, vdss, sid, sfl = point[:count]
-        one = dict(zip(CAPACITANCES, point[count : count + len(CAPACITANCES)]))
-        two = dict(zip(CAPACITANCES, point[count + len(CAPACITANCES) :]))
+        start = len(OPERATING_POINT)
+        middle = start + len(CAPACITANCES) + len(JUNCTIONS)
+        end = middle + len(CAPACITANCES)
+        drain, gm, gds, vth, vdss, sid, sfl = point[:start]
+        one = dict(zip(CAPACITANCES + JUNCTIONS, point[start:middle]))
+        two = dict(zip(CAPACITANCES, point[middle:end]))
+        three = dict(zip(JUNCTIONS, point[end:]))
         width = self.finger_width
 
         # PSP gives intrinsic gate capacitances, so the overlaps are added here
@@ -118,25 +125,26 @@ class Sweep:
         single, double = gate(one), gate(two)
         per_finger = {name: (double[name] - single[name]) / width for name in single}
         device = {name: 2 * single[name] - double[name] for name in single}
-        return (
-            self.length,
-            vds,
-            vsb,
-            round(vgs, 4),
-            drain / width,
-            gm / drain,
-            gds / drain,
-            per_finger["cgg"],
-            per_finger["cgs"],
-            per_finger["cgd"],
-            device["cgg"],
-            device["cgs"],
-            device["cgd"],
-            vth,
-            vdss,
-            sid / width,
-            sfl / width,
-        )
+
+        # The kit makes both outer diffusions of an even count sources, so the junctions are split between
+        # one and three fingers. A split between one and two would miss cjd and cjs at 17 fingers by 80%.
+        # The device part is that of an odd count, and tables.device() derives an even count's from it.
+        for name in JUNCTIONS:
+            per_finger[name] = (three[name] - one[name]) / (2 * width)
+            device[name] = (3 * one[name] - three[name]) / 2
+
+        values = {
+            "id_per_um": drain / width,
+            "gm_id": gm / drain,
+            "gds_id": gds / drain,
+            "vth": vth,
+            "vdsat": vdss,
+            "sid_per_um": sid / width,
+            "sfl_per_um": sfl / width,
+        }
+        values |= {f"{name}_per_um": value for name, value in per_finger.items()}
+        values |= {f"{name}_device": value for name, value in device.items()}
+        return (self.length, vds, vsb, round(vgs, 4), *(values[name] for name in VALUES))
 
 
 def curve_file(number):
@@ -151,7 +159,7 @@ def read_curve(path, points):
     lines = path.read_text().splitlines()
     if len(lines) != points + 1:
         raise SweepError(f"{path}: {len(lines) - 1} VGS points, expected {points}")
-    expected = len(OPERATING_POINT) + 2 * len(CAPACITANCES) + 1
+    expected = len(OPERATING_POINT) + 2 * len(CAPACITANCES) + 2 * len(JUNCTIONS) + 1
     found = []
     for number, line in enumerate(lines[1:], start=2):
         try:

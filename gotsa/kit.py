@@ -107,6 +107,14 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    # Sections of cornerRES.lib and cornerCAP.lib: typ, wcs or bcs
+    res: str = "typ"
+    cap: str = "typ"
+
+    def sections(self):
+        """The .lib lines of the corner's MOS, resistor and capacitor models."""
+        return (f".lib cornerMOShv.lib mos_{self.process}\n.lib cornerRES.lib res_{self.res}\n"
+                f".lib cornerCAP.lib cap_{self.cap}\n")
 
 
 def corners(limits=LIMITS):
@@ -116,7 +124,8 @@ def corners(limits=LIMITS):
         table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise KitError(f"can't read the corners from {path}: {error}") from None
-    return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in table.get("corner", [])]
+    return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]), c.get("res", "typ"), c.get("cap", "typ"))
+            for c in table.get("corner", [])]
 
 
 def corner(name, limits=LIMITS):

@@ -43,9 +43,13 @@ VALUES = (
     "cgg_per_um",
     "cgs_per_um",
     "cgd_per_um",
+    "cjd_per_um",
+    "cjs_per_um",
     "cgg_device",
     "cgs_device",
     "cgd_device",
+    "cjd_device",
+    "cjs_device",
     "vth",
     "vdsat",
     "sid_per_um",
@@ -55,15 +59,18 @@ COLUMNS = GRID + VALUES
 
 # Figures written to 0.1 mV or four digits where that is plenty, to keep the files small
 FORMATS = {name: ".5g" for name in VALUES} | {"vth": ".4f", "vdsat": ".4f"} | {
-    name: ".4g" for name in ("gds_id", "cgs_per_um", "cgd_per_um", "sid_per_um", "sfl_per_um")}
+    name: ".4g" for name in ("gds_id", "cgs_per_um", "cgd_per_um", "cjd_per_um", "cjs_per_um", "cjd_device",
+                             "cjs_device", "sid_per_um", "sfl_per_um")}
 
 # Positive everywhere, and interpolated on a log scale
-POSITIVE = ("id_per_um", "gds_id", "cgg_per_um", "sid_per_um", "sfl_per_um")
+POSITIVE = ("id_per_um", "gds_id", "cgg_per_um", "cjd_per_um", "cjs_per_um", "cjd_device", "cjs_device", "sid_per_um",
+            "sfl_per_um")
 
 UNITS = (
-    "l_um um, vds vsb vgs V (magnitudes), id_per_um A/um, gm_id gds_id 1/V, cgg_per_um cgs_per_um cgd_per_um F/um "
-    "of finger width, cgg_device cgs_device cgd_device F once per device, vth vdsat V, sid_per_um A^2/Hz/um, "
-    "sfl_per_um A^2/Hz/um at 1 Hz"
+    "l_um um, vds vsb vgs V (magnitudes), id_per_um A/um, gm_id gds_id 1/V, cgg_per_um cgs_per_um cgd_per_um "
+    "cjd_per_um cjs_per_um F/um of finger width, cgg_device cgs_device cgd_device F once per device, cjd_device "
+    "cjs_device F once per device of an odd finger count (an even count has no drain part and twice the source "
+    "part), vth vdsat V, sid_per_um A^2/Hz/um, sfl_per_um A^2/Hz/um at 1 Hz"
 )
 
 FOLDER = Path("tests/cases/gmid")
@@ -193,8 +200,11 @@ def read_table(path):
     missing = [key for key in ("kit", "models", "device", "corner", "temp", "finger_um", "vmax") if key not in facts]
     if missing:
         raise TableError(f"{path}:2: header lacks {', '.join(missing)}")
-    if lines[3].split(",") != list(COLUMNS):
-        raise TableError(f"{path}:4: columns are not {','.join(COLUMNS)}")
+    found = lines[3].split(",")
+    if found != list(COLUMNS):
+        missing = [name for name in COLUMNS if name not in found]
+        lacks = f" (it lacks {', '.join(missing)}, which make tables writes)" if missing else ""
+        raise TableError(f"{path}:4: columns are not {','.join(COLUMNS)}{lacks}")
     try:
         temp, width, vmax = (float(facts[key]) for key in ("temp", "finger_um", "vmax"))
     except ValueError:

@@ -11,9 +11,10 @@ from gotsa.table_format import (FINGER_WIDTHS, FOLDER, LENGTHS, POSITIVE, SWITCH
                                 vgs_top)
 
 # Order of the lookup's printout: the figures per um of width, then the device's own
-PRINTED = ("id_per_um", "gm_id", "cgg_per_um", "vdsat", "vgs", "gds_id", "cgs_per_um", "cgd_per_um", "cgg_device",
-           "cgs_device", "cgd_device", "ft", "vth", "sid_per_um", "sfl_per_um")
-DEVICE_PRINTED = ("width_um", "id", "gm", "gds", "cgg", "cgs", "cgd", "ft_device", "sid", "sfl")
+PRINTED = ("id_per_um", "gm_id", "cgg_per_um", "vdsat", "vgs", "gds_id", "cgs_per_um", "cgd_per_um", "cjd_per_um",
+           "cjs_per_um", "cgg_device", "cgs_device", "cgd_device", "cjd_device", "cjs_device", "ft", "vth",
+           "sid_per_um", "sfl_per_um")
+DEVICE_PRINTED = ("width_um", "id", "gm", "gds", "cgg", "cgs", "cgd", "cjd", "cjs", "ft_device", "sid", "sfl")
 
 BISECTIONS = 32
 ITERATIONS = 60
@@ -288,8 +289,13 @@ def device(table, fingers, l, vds, vsb, vgs=None, gm_id=None, id_per_um=None):
     width = fingers * table.finger_width
     current = point["id_per_um"] * width
     gate = {part: point[f"{part}_per_um"] * width + point[f"{part}_device"] for part in ("cgg", "cgs", "cgd")}
+
+    # The table's junction parts per device are those of an odd count. Both outer diffusions of an even
+    # count are sources, so it has no drain part and twice the source part.
+    ends = {"cjd": fingers % 2, "cjs": 2 - fingers % 2}
+    junction = {part: point[f"{part}_per_um"] * width + ends[part] * point[f"{part}_device"] for part in ends}
     gm = point["gm_id"] * current
-    return point | gate | {
+    return point | gate | junction | {
         "width_um": width,
         "fingers": fingers,
         "id": current,

@@ -6,7 +6,7 @@ import pytest
 
 from gotsa.extracted import ExtractedError, capacitance_between, check_cf
 from gotsa.layout.feedback import csa_feedback
-from gotsa.sizes import FeedbackSizes
+from gotsa.sizes import FeedbackSizes, feedback_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = ROOT / "tests" / "cases" / "extracted" / "feedback_small.spice"
@@ -43,7 +43,7 @@ def extracted(tmp_path_factory):
 
 
 def test_extracted_cf_is_what_the_sizes_ask_for(extracted):
-    sizes = FeedbackSizes()
+    sizes = feedback_sizes()
     found = check_cf(extracted, sizes)
     assert found.device_count == sizes.cf_units
     assert found.wiring_count >= 1
@@ -52,14 +52,14 @@ def test_extracted_cf_is_what_the_sizes_ask_for(extracted):
 def test_extracted_parasitics_against_the_sizes(extracted):
     # The part beside the units, which the sizes carry as fixed figures
     found = capacitance_between(extracted, "fb", "in")
-    assert found.wiring == pytest.approx(FeedbackSizes().cf_parasitic, rel=0.1, abs=0)
+    assert found.wiring == pytest.approx(feedback_sizes().cf_parasitic, rel=0.1, abs=0)
 
 
 def test_extracted_without_its_wiring_capacitor_fails(extracted):
     lines = [line for line in extracted.splitlines() if not (line.startswith("C") and set(line.split()[1:3]) == {"fb", "in"})]
     assert len(lines) < len(extracted.splitlines())
     with pytest.raises(ExtractedError, match="fF of wiring"):
-        check_cf("\n".join(lines), FeedbackSizes())
+        check_cf("\n".join(lines), feedback_sizes())
 
 
 def test_extracted_with_a_garbled_capacitor_fails(extracted):
@@ -68,7 +68,7 @@ def test_extracted_with_a_garbled_capacitor_fails(extracted):
         for line in extracted.splitlines()
     ]
     with pytest.raises(ExtractedError, match="8.9e-15x"):
-        check_cf("\n".join(garbled), FeedbackSizes())
+        check_cf("\n".join(garbled), feedback_sizes())
 
 
 def test_small_case_by_hand():
@@ -81,7 +81,7 @@ def test_small_case_by_hand():
 
 @pytest.mark.parametrize("error, taken", [(0.021, False), (0.019, True), (-0.019, True), (-0.021, False)])
 def test_cf_just_inside_and_past_two_percent(error, taken):
-    sizes = FeedbackSizes(cf=(SMALL_UNITS + SMALL_WIRING) / (1 + error))
+    sizes = FeedbackSizes(2.0, 10.0, 90.0, 9, cf=(SMALL_UNITS + SMALL_WIRING) / (1 + error))
     if taken:
         check_cf(SMALL.read_text(), sizes)
     else:

@@ -96,3 +96,48 @@ def test_current_from_the_wide_finger_table_misses_narrow_fingers(operating_poin
     wide = per_um(device, corner_name, 10.0)["id_per_um"] * fingers * finger_width
     measured = operating_point(device, corner_name, *NARROW)
     assert wide != pytest.approx(measured["drain"], rel=0.02, abs=0)
+
+
+# Junction capacitances, with odd and even counts
+
+JUNCTION_DECK = """* A device of several fingers at one bias: junction capacitances
+.lib cornerMOShv.lib mos_{process}
+.temp {temp}
+
+Vg g 0 {vg}
+Vd d 0 {vd}
+Vb b 0 {vb}
+XM1 d g 0 b {device} w={width}u l={length}u ng={fingers}
+
+.control
+option numdgt=10
+save @n.xm1.n{device}[cjd] @n.xm1.n{device}[cjs]
+op
+let cjd = @n.xm1.n{device}[cjd]
+let cjs = @n.xm1.n{device}[cjs]
+print cjd cjs
+.endc
+.end
+"""
+
+# L, VDS and VSB off the grid. The drain junction sits at 1.9 V and the source junction at 0.6 V, so a
+# swapped drain and source would miss by far more than the bound.
+JUNCTION_BIAS = {"l": 1.2, "vds": 1.3, "vsb": 0.6, "vgs": 0.9}
+JUNCTION_SHAPES = [(1, 10.0), (6, 10.0), (17, 10.0), (5, 2.0)]
+
+
+@pytest.mark.parametrize("shape", JUNCTION_SHAPES, ids=shape_id)
+@pytest.mark.parametrize("corner_name", CORNERS)
+@pytest.mark.parametrize("device", DEVICES)
+def test_junction_capacitances_equal_the_operating_point(tmp_path, device, corner_name, shape):
+    fingers, finger_width = shape
+    corner = kit.corner(corner_name)
+    sign = -1 if device.endswith("pmos") else 1
+    deck = JUNCTION_DECK.format(process=corner.process, temp=corner.temp, device=device, width=fingers * finger_width,
+                                length=JUNCTION_BIAS["l"], fingers=fingers, vg=sign * JUNCTION_BIAS["vgs"],
+                                vd=sign * JUNCTION_BIAS["vds"], vb=-sign * JUNCTION_BIAS["vsb"])
+    measured = ngspice.run(deck, tmp_path / "op").figures()
+    found = tables.device(tables.load(device, corner_name, finger_width), fingers, **JUNCTION_BIAS)
+    assert measured["cjd"] != pytest.approx(measured["cjs"], rel=0.1, abs=0)
+    assert {part: found[part] for part in ("cjd", "cjs")} == pytest.approx(
+        {part: measured[part] for part in ("cjd", "cjs")}, rel=0.02, abs=0)

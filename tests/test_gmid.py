@@ -307,6 +307,7 @@ def test_pmos_deck_drives_negated_voltages():
     deck = gmid.Sweep("sg13_hv_pmos", kit.corner("ss_hot"), 0.4, 10.0).deck()
     assert "Xone d g 0 b sg13_hv_pmos w=10u l=0.4u ng=1" in deck
     assert "Xtwo d g 0 b sg13_hv_pmos w=20u l=0.4u ng=2" in deck
+    assert "Xthree d g 0 b sg13_hv_pmos w=30u l=0.4u ng=3" in deck
     assert "alter vb dc=0.4\nalter vd dc=-2\ndc vg 0 -2.25 -0.025" in deck
     assert "alter vb dc=0\nalter vd dc=-0.05\ndc vg 0 -3.6 -0.025" in deck
     assert ".lib cornerMOShv.lib mos_ss" in deck and ".temp 85" in deck
@@ -339,7 +340,7 @@ def test_sweep_at_an_unknown_corner_fails(tmp_path, capsys):
     assert "corner fs is not one of tt, ss_hot, ff_cold" in capsys.readouterr().err
 
 
-SAVED = len(gmid.OPERATING_POINT) + 2 * len(gmid.CAPACITANCES)
+SAVED = len(gmid.OPERATING_POINT) + 2 * len(gmid.CAPACITANCES) + 2 * len(gmid.JUNCTIONS)
 POINTS_OF_CURVE = 81
 
 
@@ -383,10 +384,12 @@ def test_read_curve_refuses_a_missing_file(tmp_path):
 def test_row_splits_each_capacitance_into_finger_and_device_parts():
     sweep = gmid.Sweep("sg13_hv_nmos", kit.corner("tt"), 1.0, 10.0)
     point = dict(zip(gmid.OPERATING_POINT, (2e-6, 5e-5, 1e-7, 0.6, 0.1, 1e-24, 1e-20)))
-    one = {"cgg": 10e-15, "cgs": 6e-15, "cgd": 1e-15, "cgsol": 4e-15, "cgdol": 3.5e-15, "lp_cgbov": 0.3e-15}
+    one = {"cgg": 10e-15, "cgs": 6e-15, "cgd": 1e-15, "cgsol": 4e-15, "cgdol": 3.5e-15, "lp_cgbov": 0.3e-15,
+           "cjd": 2.5e-15, "cjs": 3e-15}
     two = {"cgg": 20e-15, "cgs": 12e-15, "cgd": 2e-15, "cgsol": 6.8e-15, "cgdol": 5.8e-15, "lp_cgbov": 0.3e-15}
-    values = (tuple(point.values()) + tuple(one[name] for name in gmid.CAPACITANCES)
-              + tuple(two[name] for name in gmid.CAPACITANCES))
+    three = {"cjd": 5.1e-15, "cjs": 6.2e-15}
+    values = (tuple(point.values()) + tuple(one[name] for name in gmid.CAPACITANCES + gmid.JUNCTIONS)
+              + tuple(two[name] for name in gmid.CAPACITANCES) + tuple(three[name] for name in gmid.JUNCTIONS))
     row = dict(zip(table_format.COLUMNS, sweep.row(1.45, 0.0, 0.7, values)))
 
     # By hand: one finger totals 17.8 fF, two fingers 32.9 fF
@@ -398,3 +401,9 @@ def test_row_splits_each_capacitance_into_finger_and_device_parts():
     assert row["id_per_um"] == pytest.approx(2e-7, rel=1e-9, abs=0)
     assert row["gm_id"] == pytest.approx(25.0, rel=1e-9, abs=0)
     assert row["gds_id"] == pytest.approx(0.05, rel=1e-9, abs=0)
+
+    # Junctions between one and three fingers
+    assert row["cjd_per_um"] == pytest.approx(1.3e-15 / 10, rel=1e-9, abs=0)
+    assert row["cjd_device"] == pytest.approx(1.2e-15, rel=1e-9, abs=0)
+    assert row["cjs_per_um"] == pytest.approx(1.6e-15 / 10, rel=1e-9, abs=0)
+    assert row["cjs_device"] == pytest.approx(1.4e-15, rel=1e-9, abs=0)

@@ -19,16 +19,19 @@ CURRENT_RANGE = (1e-9, 1e-5)
 STRIDE = 2
 
 # Bounds for L from 1 um up and below it. gds/ID is held where VDS >= Vdsat + 0.1 V.
+JUNCTIONS = {"cjd_per_um": 0.01, "cjs_per_um": 0.01, "cjd_device": 0.01, "cjs_device": 0.01}
 BY_GM_ID = {
-    "long": {"id_per_um": 0.04, "sid_per_um": 0.04, "cgg_per_um": 0.01, "vdsat": 0.01, "gds_id": 0.10},
-    "short": {"id_per_um": 0.06, "sid_per_um": 0.06, "cgg_per_um": 0.01, "vdsat": 0.01, "gds_id": 0.10},
+    "long": {"id_per_um": 0.04, "sid_per_um": 0.04, "cgg_per_um": 0.01, "vdsat": 0.01, "gds_id": 0.10} | JUNCTIONS,
+    "short": {"id_per_um": 0.06, "sid_per_um": 0.06, "cgg_per_um": 0.01, "vdsat": 0.01, "gds_id": 0.10} | JUNCTIONS,
 }
 BY_CURRENT = {
-    "long": {"vgs": 0.005, "gm_id": 0.04, "sid_per_um": 0.04, "cgg_per_um": 0.01, "vdsat": 0.01, "gds_id": 0.10},
-    "short": {"vgs": 0.015, "gm_id": 0.06, "sid_per_um": 0.06, "cgg_per_um": 0.01, "vdsat": 0.01, "gds_id": 0.10},
+    "long": {"vgs": 0.005, "gm_id": 0.04, "sid_per_um": 0.04, "cgg_per_um": 0.01, "vdsat": 0.01, "gds_id": 0.10}
+    | JUNCTIONS,
+    "short": {"vgs": 0.015, "gm_id": 0.06, "sid_per_um": 0.06, "cgg_per_um": 0.01, "vdsat": 0.01, "gds_id": 0.10}
+    | JUNCTIONS,
 }
 # Given VGS, the error in ID/W as the gate voltage that would make it up, (ln ratio)/(gm/ID)
-BY_VGS = {"long": {"vgs": 0.005}, "short": {"vgs": 0.015}}
+BY_VGS = {"long": {"vgs": 0.005} | JUNCTIONS, "short": {"vgs": 0.015} | JUNCTIONS}
 
 TABLES = [(device, corner, width) for device in table_format.DEVICES for corner in ("tt", "ss_hot", "ff_cold")
           for width in table_format.FINGER_WIDTHS]

@@ -122,13 +122,15 @@ def printed(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
-def check_totals(values, width):
+def check_totals(values, width, fingers):
     # Each figure is printed to five digits
     assert values["width_um"] == width
     current = values["id_per_um"] * width
     gate = {part: values[f"{part}_per_um"] * width + values[f"{part}_device"] for part in ("cgg", "cgs", "cgd")}
+    ends = {"cjd": 1, "cjs": 1} if fingers % 2 else {"cjd": 0, "cjs": 2}
+    junction = {part: values[f"{part}_per_um"] * width + ends[part] * values[f"{part}_device"] for part in ends}
     gm = values["gm_id"] * current
-    expected = gate | {
+    expected = gate | junction | {
         "id": current,
         "gm": gm,
         "gds": values["gds_id"] * current,
@@ -177,7 +179,7 @@ def test_command_prints_the_grid_point(rows):
     for name in VALUES:
         assert values[name] == pytest.approx(row[name], rel=1e-9, abs=0), name
     assert values["vgs"] == VGS
-    check_totals(values, 10.0)
+    check_totals(values, 10.0, 1)
 
 
 @pytest.mark.parametrize("option, name", [("--gm-id", "gm_id"), ("--id-per-um", "id_per_um")])
@@ -189,7 +191,7 @@ def test_command_round_trip_gives_back_vgs(capsys, option, name):
     assert printed(out)["vgs"] == pytest.approx(VGS, abs=0.003)
 
 
-@pytest.mark.parametrize("fingers", [1, 3])
+@pytest.mark.parametrize("fingers", [1, 3, 4])
 def test_command_sums_a_device_of_narrow_fingers(capsys, narrow_rows, fingers):
     status, out, err = command(capsys, "--device", "sg13_hv_nmos", "--corner", "tt", *BIAS, "--vgs", str(VGS),
                                "--finger-width", "2u", "--fingers", str(fingers), "--folder", str(FOLDER))
@@ -198,7 +200,7 @@ def test_command_sums_a_device_of_narrow_fingers(capsys, narrow_rows, fingers):
     row = narrow_rows[(*POINT.values(), VGS)]
     for name in VALUES:
         assert values[name] == pytest.approx(row[name], rel=1e-9, abs=0), name
-    check_totals(values, 2.0 * fingers)
+    check_totals(values, 2.0 * fingers, fingers)
 
 
 # Between grid points
@@ -493,6 +495,17 @@ def edit_grid(grid):
     return lambda lines, index: replace(lines, index, lines[index].replace("1,1.2,0,0.7,", grid))
 
 
+def without_column(*names):
+    """The table as written before it had these columns: the header and every row without them."""
+    kept = [index for index, name in enumerate(COLUMNS) if name not in names]
+
+    def edit(lines, index):
+        rows = [",".join(line.split(",")[k] for k in kept) for line in lines[4:]]
+        return lines[:3] + [",".join(COLUMNS[k] for k in kept)] + rows
+
+    return edit
+
+
 def add_row(grid, vgs=VGS):
     return lambda lines, index: lines + [lines[row_index(lines, vgs=vgs)].replace(f"1,1.2,0,{vgs:g},", grid)]
 
@@ -510,12 +523,12 @@ GARBLED = {
                       ":4: columns are not"),
     "not a number": (edit_field("gm_id", "x13.8"), ":{line}: not a row of numbers"),
     "field too few": (lambda lines, index: replace(lines, index, lines[index].rsplit(",", 1)[0]),
-                      ":{line}: expected 17 finite numbers, found 16"),
+                      ":{line}: expected 21 finite numbers, found 20"),
     "field too many": (lambda lines, index: replace(lines, index, lines[index] + ",1"),
-                       ":{line}: expected 17 finite numbers, found 18"),
-    "NaN": (edit_field("gm_id", "nan"), ":{line}: expected 17 finite numbers, found 17"),
+                       ":{line}: expected 21 finite numbers, found 22"),
+    "NaN": (edit_field("gm_id", "nan"), ":{line}: expected 21 finite numbers, found 21"),
     "cgg_device not a number": (edit_field("cgg_device", "n/a"), ":{line}: not a row of numbers"),
-    "cgs_device NaN": (edit_field("cgs_device", "nan"), ":{line}: expected 17 finite numbers, found 17"),
+    "cgs_device NaN": (edit_field("cgs_device", "nan"), ":{line}: expected 21 finite numbers, found 21"),
     "VGS point deleted": (lambda lines, index: lines[:index] + lines[index + 1:],
                           "82 of 83 VGS points at L = 1 um, VDS = 1.2 V, VSB = 0 V"),
     "VGS point repeated": (lambda lines, index: replace(lines, index + 1, lines[index]),
@@ -531,6 +544,19 @@ GARBLED = {
                         "0 of 111 VGS points at L = 1 um, VDS = 0.05 V, VSB = 2.4 V"),
     "current not positive": (edit_field("id_per_um", "0"), "id_per_um is not positive everywhere "
                              "(L = 1 um, VDS = 1.2 V, VSB = 0 V, VGS = 0.7 V)"),
+    "cjd_per_um not a number": (edit_field("cjd_per_um", "1.3e-16f"), ":{line}: not a row of numbers"),
+    "cjd_device NaN": (edit_field("cjd_device", "nan"), ":{line}: expected 21 finite numbers, found 21"),
+    "cjd_per_um negative": (edit_field("cjd_per_um", "-1.3e-16"), "cjd_per_um is not positive everywhere "
+                            "(L = 1 um, VDS = 1.2 V, VSB = 0 V, VGS = 0.7 V)"),
+    "cjs_device zero": (edit_field("cjs_device", "0"), "cjs_device is not positive everywhere"),
+    "cjd_per_um column missing": (without_column("cjd_per_um"), ":4: columns are not l_um,vds,vsb,vgs,id_per_um,"),
+    "cjd_per_um column named": (without_column("cjd_per_um"), "sfl_per_um (it lacks cjd_per_um, which make tables "
+                                "writes)"),
+    "table without junctions": (without_column("cjd_per_um", "cjs_per_um", "cjd_device", "cjs_device"),
+                                ":4: columns are not l_um,vds,vsb,vgs,id_per_um,gm_id,gds_id,cgg_per_um,cgs_per_um,"
+                                "cgd_per_um,cjd_per_um,cjs_per_um,cgg_device,cgs_device,cgd_device,cjd_device,"
+                                "cjs_device,vth,vdsat,sid_per_um,sfl_per_um (it lacks cjd_per_um, cjs_per_um, "
+                                "cjd_device, cjs_device, which make tables writes)"),
     "empty text": (lambda lines, index: [], ":1: not a table written by gotsa tables"),
 }
 
@@ -646,6 +672,18 @@ def test_device_has_a_part_per_finger_and_one_per_device(request, table):
                                           rel=1e-12, abs=0)
     for name in ("id", "gm", "gds", "sid", "sfl"):
         assert five[name] == pytest.approx(5 * one[name], rel=1e-12, abs=0), name
+
+    # Junctions: an even count has no drain end part and two source end parts
+    six = tables.device(table, 6, **POINT, vgs=VGS)
+    for part in ("cjd", "cjs"):
+        per_finger = point[f"{part}_per_um"] * table.finger_width
+        device_part = point[f"{part}_device"]
+        assert device_part > 0
+        assert one[part] == pytest.approx(per_finger + device_part, rel=1e-12, abs=0)
+        assert five[part] == pytest.approx(5 * per_finger + device_part, rel=1e-12, abs=0)
+    assert six["cjd"] == pytest.approx(6 * point["cjd_per_um"] * table.finger_width, rel=1e-12, abs=0)
+    assert six["cjs"] == pytest.approx(6 * point["cjs_per_um"] * table.finger_width + 2 * point["cjs_device"],
+                                       rel=1e-12, abs=0)
     assert one["id"] == pytest.approx(point["id_per_um"] * table.finger_width, rel=1e-12, abs=0)
     assert five["ft_device"] == pytest.approx(five["gm"] / (2 * math.pi * five["cgg"]), rel=1e-12, abs=0)
     assert one["ft_device"] < five["ft_device"] < point["ft"]
@@ -711,7 +749,7 @@ def test_command_fails_on_garbled_table(capsys, excerpt, tmp_path):
     index = row_index(excerpt)
     path = write(table_file(tmp_path, "sg13_hv_nmos", "tt", 10.0),
                  replace(excerpt, index, with_field(excerpt[index], "cgd_device", "nan")))
-    assert f"{path}:{index + 1}: expected 17 finite numbers" in fails(capsys, folder=tmp_path)
+    assert f"{path}:{index + 1}: expected 21 finite numbers" in fails(capsys, folder=tmp_path)
 
 
 def test_command_refuses_fingers_that_are_not_whole(capsys):

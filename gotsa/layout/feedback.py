@@ -2,7 +2,7 @@
 
 from gotsa.kit import KIT
 from gotsa.layout import STRAP, Drawing, gate_strap, via_column
-from gotsa.sizes import FeedbackSizes
+from gotsa.sizes import feedback_sizes
 
 MIM_SPACE = 2.2
 # TopVia1 of a dummy, centred this far outside its MIM, clear of the plate margin
@@ -97,7 +97,8 @@ def mim_array(drawing, sizes, x0, y0):
     return route_x, route_bottom, stack_x, stack_y
 
 
-def csa_feedback(sizes=FeedbackSizes(), kit_name=KIT):
+def csa_feedback(sizes=None, kit_name=KIT):
+    sizes = sizes or feedback_sizes()
     drawing = Drawing("csa_feedback", kit_name)
     replica_height = sizes.mr_width / sizes.mr_fingers
 
@@ -121,13 +122,13 @@ def csa_feedback(sizes=FeedbackSizes(), kit_name=KIT):
     replica = drawing.pcell("nmosHV", mr_params, mr_x, base)
     mr_right = max(b[2] for b in drawing.bbox(replica, "Activ", mr_x, base))
 
-    # Gates of Mf and Mr on one strap
+    # Mf and Mr gates side by side, each on its own strap
     gates = sorted(drawing.bbox(feedback, "GatPoly", mf_x, mf_y), key=lambda b: b[0])
     replica_gates = sorted(drawing.bbox(replica, "GatPoly", mr_x, base), key=lambda b: b[0])
     gate_top = max(b[3] for b in gates)
-    gate_strap(drawing, gates, gate_top)
-    gate_strap(drawing, replica_gates, gate_top)
-    drawing.box("Metal1", gates[0][0], gate_top + 0.09, replica_gates[-1][2], gate_top + 0.35)
+    for row in (gates, replica_gates):
+        gate_strap(drawing, row, gate_top)
+        drawing.box("Metal1", row[0][0], gate_top + 0.09, row[-1][2], gate_top + 0.35)
     oxide_left = min(b[0] for b in drawing.bbox(feedback, "ThickGateOx", mf_x, mf_y))
     oxide_right = max(b[2] for b in drawing.bbox(replica, "ThickGateOx", mr_x, base))
     drawing.box("ThickGateOx", oxide_left, base - 0.52, oxide_right, gate_top + STRAP + 0.35)
@@ -173,7 +174,8 @@ def csa_feedback(sizes=FeedbackSizes(), kit_name=KIT):
     # Ports
     drawing.label("Metal2", "in", source_x, via_y + 0.5)
     drawing.label("Metal2", "fb", drain_x, via_y + 0.5)
-    drawing.label("Metal1", "gate", (gates[0][0] + replica_gates[-1][2]) / 2, gate_top + 0.22)
+    drawing.label("Metal1", "gate", (gates[0][0] + gates[-1][2]) / 2, gate_top + 0.22)
+    drawing.label("Metal1", "rgate", (replica_gates[0][0] + replica_gates[-1][2]) / 2, gate_top + 0.22)
     drawing.label("Metal2", "rdrain", (mr_left_strip + mr_right_strip) / 2, (middle + top) / 2)
     drawing.label("Metal2", "vref", (mr_left_strip + mr_right_strip) / 2, (base + middle) / 2)
     drawing.label("Metal1", "vss", (tie_left + tie_right) / 2, tie_bottom + TIE_WIDTH / 2)

@@ -2,7 +2,7 @@
 
 from gotsa.kit import KIT
 from gotsa.layout import STRAP, Drawing, gate_strap, via_column
-from gotsa.sizes import InputSizes
+from gotsa.sizes import input_sizes
 
 RING_WIDTH = 0.78
 RING_GAP = 1.0
@@ -27,7 +27,8 @@ def guard_ring(drawing, left, bottom, right, top, width=RING_WIDTH):
     drawing.box("Metal1", right - width, bottom, right, top)
 
 
-def csa_input(sizes=InputSizes(), kit_name=KIT):
+def csa_input(sizes=None, kit_name=KIT):
+    sizes = sizes or input_sizes()
     drawing = Drawing("csa_input", kit_name)
     device = drawing.pcell(
         "nmosHV",

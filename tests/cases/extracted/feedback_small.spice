@@ -4,7 +4,7 @@ X0 fb in cap_cmim l=4u w=4u
 X1 fb fb cap_cmim l=4u w=4u
 X2 in fb cap_cmim l=4u
 + w=4u
-X3 fb gate in vss sg13_hv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=5u pre_layout=0
+X3 fb gate in vss sg13_hv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=10u pre_layout=0
 Cw0 fb gate 2.4e-16
 Cw1 fb in 1e-15
 Cw2 in fb 0.5f

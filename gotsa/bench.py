@@ -1,0 +1,125 @@
+"""Our own ngspice runs of the channel's schematic at a corner, beside the sign-off's benches."""
+
+from pathlib import Path
+
+from gotsa import kit, ngspice
+from gotsa.netlist import CELLS, FOLDER
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+# The channel's detector and its load at out, as every bench draws them
+DETECTOR = """Cdet in vss {cdet}
+Vdetector in cathode 0
+Ddetector vss cathode detector
+.model detector d is={ileak} eg=0 xti=0
+C1 out vss 1.8p
+"""
+
+
+def header(corner_name, cdet="1p", ileak="100p", vdd=None):
+    """Models, temperature and parameters of one corner."""
+    corner = kit.corner(corner_name)
+    supply = corner.vdd if vdd is None else vdd
+    return (corner.sections() + f".temp {corner.temp:g}\n"
+            + f".param vdd={supply:g} cdet={cdet} ileak={ileak}\n")
+
+
+def cells(folder=FOLDER, replace=None):
+    """The netlists of every cell, with replace (cell -> text) standing in for some."""
+    replace = replace or {}
+    return "".join(replace.get(name) or (Path(folder) / f"{name}.spice").read_text() for name in CELLS)
+
+
+def run(title, body, corner_name, folder, cdet="1p", ileak="100p", vdd=None, replace=None):
+    """Run a deck of the channel at a corner and return its figures."""
+    text = f"* {title}\n" + header(corner_name, cdet, ileak, vdd) + cells(replace=replace) + body
+    return ngspice.run(text, folder).figures()
+
+
+def operating_point(corner_name, folder, probes, cdet="1p", ileak="100p", replace=None):
+    """An .op of the closed channel, printing each probe (name -> ngspice expression) as a figure."""
+    lines = ["Vsupply vdd 0 {vdd}", "Vground vss 0 0", "Xdut vdd vss in out fb csa", "Vfeedback out fb 0",
+             DETECTOR, ".control", "op"]
+    for name, expression in probes.items():
+        lines += [f"let {name} = {expression}", f"print {name}"]
+    lines += [".endc", ".end", ""]
+    return run("operating point of the channel", "\n".join(lines), corner_name, folder, cdet, ileak, replace=replace)
+
+
+def feedback_probed(folder=FOLDER):
+    """csa_feedback with a zero-volt source between Mf's source and in, to read Mf's current."""
+    text = (Path(folder) / "csa_feedback.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("XMF "):
+            words = line.split()
+            words[3] = "mf_source"
+            line = " ".join(words) + "\nVmf mf_source in 0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def edge(corner_name, folder, charge="200f", cdet="1p", replace=None):
+    """Transient of a hit: the 10 to 90% rise of out, and the charge Mf returns above its rest current up to
+    the edge's end."""
+    body = f"""Vsupply vdd 0 {{vdd}}
+Vground vss 0 0
+Xdut vdd vss in out fb csa
+Vfeedback out fb 0
+{DETECTOR}
+* A 1 ns pulse of -Q into in
+Iinject in vss pulse(0 {{{charge}/1n}} 1u 10p 10p 1n 1)
+.options reltol=1e-4 abstol=1e-14 chgtol=1e-18
+.control
+tran 0.5n 3u 0 0.5n
+let rest = v(out)[0]
+let step = {charge} / 200f
+meas tran start find v(out) at=0.99u
+meas tran top max v(out) from=1u to=3u
+let low = start + 0.1 * (top - start)
+let high = start + 0.9 * (top - start)
+meas tran t10 when v(out)=low rise=1
+meas tran t90 when v(out)=high rise=1
+let rise_ns = (t90 - t10) * 1e9
+print rise_ns
+meas tran idle find i(v.xdut.xfeedback.vmf) at=0.99u
+let excess = i(v.xdut.xfeedback.vmf) - idle
+meas tran returned integ excess from=1u to=t90
+let returned_fc = returned * 1e15
+print returned_fc
+meas tran dip min v(in) from=1u to=3u
+meas tran level find v(in) at=0.99u
+let dip_mv = (level - dip) * 1e3
+print dip_mv
+.endc
+.end
+"""
+    replace = replace or {"csa_feedback": feedback_probed()}
+    return run("edge of out for a hit", body, corner_name, folder, cdet, replace=replace)
+
+
+# Instances of the top cell and the cell each one is
+TOP = {"xinput": "csa_input", "xamp": "csa_amp", "xfeedback": "csa_feedback", "xbias": "csa_bias"}
+
+
+def transistors(folder=FOLDER):
+    """(probe path, device) of every MOS in the channel, as ngspice names it under Xdut."""
+    found = []
+    for instance, cell in TOP.items():
+        for line in (Path(folder) / f"{cell}.spice").read_text().splitlines():
+            words = line.split()
+            if words and words[0].upper().startswith("XM") and len(words) > 5 and words[5].startswith("sg13_hv_"):
+                found.append((f"xdut.{instance}.{words[0].lower()}", words[5]))
+    return found
+
+
+def headroom(corner_name, folder):
+    """VDS - Vdsat of every MOS at an .op of the channel, in volts, keyed by its path."""
+    devices = transistors()
+    probes = {}
+    for number, (path, device) in enumerate(devices):
+        point = f"@n.{path}.n{device}"
+        probes[f"headroom{number}"] = f"abs({point}[vds]) - abs({point}[vdss])"
+    found = operating_point(corner_name, folder, probes)
+    return {path: found[f"headroom{number}"] for number, (path, _) in enumerate(devices)}

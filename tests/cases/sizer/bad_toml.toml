@@ -1,0 +1,3 @@
+[csa_amp.M5]
+kind = "mos
+device = "sg13_hv_nmos"

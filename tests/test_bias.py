@@ -1,0 +1,232 @@
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from gotsa import bias, kit, ngspice, sizer, sizes
+from gotsa.bias import BiasError, Needs, Slave
+from gotsa.table_format import TableError
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "tests" / "cases" / "gmid"
+CELL = ROOT / "cells" / "csa_bias.spice"
+FAULT = ROOT / "tests" / "cases" / "bias" / "startup_removed.txt"
+SLAVES = ("i_m5", "i_m6")
+CASES = [case.name for case in bias.cases()]
+
+
+@pytest.fixture(scope="module")
+def channel():
+    return sizes.load()
+
+
+@pytest.fixture(scope="module")
+def needs(channel):
+    return sizer.needs_of(channel, str(TABLES))
+
+
+@pytest.fixture(scope="module")
+def cell(channel, needs):
+    """The committed csa_bias, with the tables' figures of its own devices."""
+    devices = channel["csa_bias"]
+    needs = replace(needs, follower_fingers=devices["MFP"].fingers)
+    predicted = bias.predict(needs, devices, TABLES)
+    return bias.Bias(needs, bias.plan_of(devices), devices, dict(predicted["tt"]), predicted)
+
+
+@pytest.fixture(scope="module")
+def figures(cell, tmp_path_factory):
+    return bias.characterise(cell, tmp_path_factory.mktemp("bias"))
+
+
+@pytest.fixture(scope="module")
+def startups(cell, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("startup")
+
+    def task(case):
+        return lambda: bias.startup(cell, folder / case.name, case)
+
+    return dict(zip(CASES, ngspice.run_all([task(case) for case in bias.cases()])))
+
+
+def without_startup(text):
+    """The netlist with the lines that the fault file deletes, under a first line that names the fault."""
+    lines = FAULT.read_text().splitlines()
+    for rule in lines[1:]:
+        if not rule.startswith("-"):
+            raise AssertionError(f"{FAULT}: can't read the rule {rule!r}")
+        text, count = re.subn(rf"^{re.escape(rule[1:])}.*\n", "", text, flags=re.M)
+        if count != 1:
+            raise AssertionError(f"{FAULT}: {rule!r} matches {count} lines of the netlist, not one")
+    return f"* {lines[0]}\n{text}"
+
+
+# Netlist
+
+def test_committed_netlist_is_the_committed_devices(cell):
+    body = [line for line in CELL.read_text().splitlines() if not line.startswith("*")]
+    assert body == bias.netlist(cell).splitlines()
+
+
+def test_size_gives_the_committed_devices(cell, needs):
+    assert bias.size(needs, TABLES).devices == cell.devices
+
+
+def test_netlist_has_the_ports_and_only_kit_devices(cell):
+    text = bias.netlist(cell)
+    assert text.splitlines()[0] == ".subckt csa_bias vdd vss vbn vbp vcasc vbc vref rdrain in gate rgate"
+    assert text.splitlines()[-1] == ".ends csa_bias"
+    body = text.splitlines()[1:-1]
+    assert all(line.startswith("X") for line in body)
+    assert all(re.search(r" (sg13_hv_nmos|sg13_hv_pmos|rppd|cap_cmim) ", line) for line in body)
+    assert not any(re.search(r"\bm=", line) for line in body)
+    for name in ("MP1", "MN1", "MN2", "RB1", "MS1", "MPR", "MBN", "MBP", "MRF", "MFP", "MRP", "MCC", "CR"):
+        assert re.search(rf"^X{name} ", text, re.M)
+
+
+def test_followers_are_matched(cell):
+    devices = cell.devices
+    assert devices["MFP"] == devices["MRP"]
+    assert devices["MFS"] == devices["MRS"]
+    assert re.search(r"^XMFP vss in gate gate ", bias.netlist(cell), re.M)
+    assert re.search(r"^XMRP vss vref rgate rgate ", bias.netlist(cell), re.M)
+
+
+def test_pair_ratio_and_masters_follow_the_slaves(cell):
+    needs, devices = cell.needs, cell.devices
+    assert devices["MN2"].fingers == bias.RATIO * devices["MN1"].fingers
+    assert devices["MN2"].finger_width == devices["MN1"].finger_width
+    for master, slave in (("MBN", needs.m5), ("MBP", needs.m6), ("MCA", needs.m2), ("MCB", needs.m4)):
+        device = devices[master]
+        assert (device.device, device.length, device.finger_width) == (slave.device, slave.length, slave.finger_width)
+    assert devices["MPR"].fingers == 1
+
+
+@pytest.mark.xfail(strict=True, raises=TableError, reason="the default Needs hold Mr as 25.6/5 um in 4 fingers, "
+                                                        "and no table has 6.4 um fingers")
+def test_size_of_the_default_needs_keeps_the_pair_ratio():
+    devices = bias.size(Needs(), TABLES).devices
+    assert devices["MN2"].fingers == bias.RATIO * devices["MN1"].fingers
+    assert devices["MFP"] == devices["MRP"]
+
+
+def test_rppd_model_equals_ngspice(cell, tmp_path):
+    rb = cell.devices["RB"]
+    deck = "\n".join([
+        "RB alone",
+        ".lib cornerRES.lib res_wcs",
+        ".temp 85",
+        "V1 a 0 1",
+        rb.spice("RB", "a", "0", "0"),
+        ".control", "op", "let ohms = -1 / i(v1)", 'echo "ohms = $&ohms"', ".endc", ".end", "",
+    ])
+    ohms = ngspice.run(deck, tmp_path / "rb").figure("ohms")
+    assert bias.resistance(rb, "wcs", 85.0) == pytest.approx(ohms, rel=1e-3)
+
+
+# Tables against ngspice
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_tables_agree_with_the_op(cell, figures, corner):
+    predicted, found = cell.predicted[corner], figures[corner]
+    assert predicted["i_ptat"] == pytest.approx(found["i_ptat"], rel=0.10)
+    assert predicted["vref_error"] == pytest.approx(found["vref_error"], abs=3e-3)
+    assert predicted["i_z"] == pytest.approx(found["i_z"], rel=0.10)
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_follower_current_of_the_tables_holds(cell, figures, corner):
+    assert cell.predicted[corner]["i_follower"] == pytest.approx(figures[corner]["i_follower"], rel=0.20)
+
+
+@pytest.mark.parametrize("slave", SLAVES)
+def test_slave_carries_its_current_at_tt(cell, figures, slave):
+    asked = {"i_m5": cell.needs.m5.current, "i_m6": cell.needs.m6.current}[slave]
+    assert figures["tt"][slave] == pytest.approx(asked, rel=0.02)
+
+
+def test_supply_at_tt_equals_the_tables(cell, figures):
+    assert figures["tt"]["supply"] == pytest.approx(cell.currents["supply"], rel=0.05)
+
+
+# Corners
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+@pytest.mark.parametrize("slave", SLAVES)
+def test_slave_current_holds_at_locked_corners(figures, corner, slave):
+    assert figures[corner][slave] == pytest.approx(figures["tt"][slave], rel=0.12)
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_vref_sits_on_m1_gate(cell, figures, corner):
+    assert abs(figures[corner]["vref_error"]) <= cell.needs.vref_tolerance
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_followers_give_mf_the_vgs_of_mr(figures, corner):
+    found = figures[corner]
+    assert found["vgs_f"] - found["vgs_r"] == pytest.approx(found["follower_error"], abs=1e-6)
+    assert abs(found["follower_error"]) <= 1e-3
+
+
+@pytest.mark.parametrize("corner", CASES)
+def test_mr_stays_saturated(figures, corner):
+    assert figures[corner]["vds_r"] >= 0.1
+
+
+def test_i_z_holds_over_temperature(cell, tmp_path):
+    sweep = bias.temperature(cell, tmp_path / "temperature")
+    middle = sweep[27]["i_z"]
+    for temp, found in sweep.items():
+        assert found["i_z"] == pytest.approx(middle, rel=0.05), f"{temp} C"
+    assert sweep[85]["i_ptat"] > 1.3 * sweep[-40]["i_ptat"]
+
+
+@pytest.mark.xfail(strict=True, reason="the masters MBN and MBP and the cascode and replica feeds alone draw "
+                                       "7.0 uA of the 10.0 uA at tt")
+def test_supply_at_tt_under_6_ua(figures):
+    assert figures["tt"]["supply"] < 6e-6
+
+
+# Start-up
+
+@pytest.mark.parametrize("corner", CASES)
+def test_core_starts_from_a_ramp(startups, corner):
+    found = startups[corner]
+    assert found["settle"] is not None and found["settle"] <= bias.CHECK
+    assert found["i_z_check"] == pytest.approx(found["i_z_op"], rel=bias.SETTLE_BAND)
+
+
+@pytest.mark.parametrize("corner", CASES)
+def test_follower_loop_starts_from_a_ramp(startups, corner):
+    found = startups[corner]
+    assert found["follower_settle"] is not None and found["follower_settle"] <= bias.CHECK
+
+
+@pytest.mark.parametrize("name", bias.LOCKED)
+def test_core_stays_off_without_its_startup_device(cell, startups, tmp_path, name):
+    reference = startups[name]["i_z_op"]
+    found = bias.startup(cell, tmp_path / "fault", kit.corner(name), cell=without_startup(bias.netlist(cell)),
+                         reference=reference)
+    assert found["settle"] is None
+    assert found["i_z_check"] < 0.01 * reference
+
+
+# Needs
+
+@pytest.mark.parametrize("current", [0.0, -3.2e-6])
+def test_slave_without_a_positive_current_fails(current):
+    with pytest.raises(BiasError, match="positive current"):
+        Slave("sg13_hv_nmos", 5.0, 2.0, 1, current, vds=0.7)
+
+
+@pytest.mark.parametrize("current", [0.0, -40e-9])
+def test_needs_without_a_positive_mr_current_fail(current):
+    with pytest.raises(BiasError, match="I_Mr must be positive"):
+        Needs(mr_current=current)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(BiasError, match="kit nokit is not installed"):
+        bias.size(Needs(), TABLES, kit_name="nokit")

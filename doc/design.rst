@@ -1,12 +1,12 @@
 Design
 ======
 
-The channel is the three-stage charge-sensitive amplifier and CR-RC shaper of the plan ("GOTSA architecture", sections "The channel" and "Feedback resistor"). Two of its cells are drawn so far: the input device and the feedback network. Their sizes are the plan's placeholders, kept in ``gotsa/sizes.py``, until the sizer of step 3 replaces them. The netlists in cells/ and the layouts in build/gds/ are both generated from those sizes, so a change of size moves both. The layout generators, ``gotsa rules`` and the tests take every GDS layer and datatype from the kit's KLayout layer properties, by the kit's own layer names.
+The channel is the three-stage charge-sensitive amplifier and CR-RC shaper of the plan ("GOTSA architecture", sections "The channel" and "Feedback resistor"). ``gotsa size`` sizes every device of the amplifier, its bias and its feedback network from the specification of record and writes the sizes into cells/sizes.toml, the one place that both the netlist writer (gotsa/netlist.py) and the layout generators read. The input device and the feedback network are drawn so far. The amplifier, the bias cell and the top cell exist as netlists, and the shaper is not built. The layout generators, ``gotsa rules`` and the tests take every GDS layer and datatype from the kit's KLayout layer properties, by the kit's own layer names.
 
 csa_input
 ---------
 
-M1 is an sg13_hv_nmos of W = 200 µm in 20 fingers of 10 µm, L = 1 µm, with its source and bulk on ``vss``. The 11 outer and even diffusion strips are sources and the 10 odd ones are drains, so the ends of the device are sources. The strips carry on in Metal1 past the upper end of the fingers, where the drains meet a Metal2 bus and, further up, the sources meet a second Metal2 bus that runs on to the guard ring. Keeping both buses off the gates keeps wiring out of Cgd, which the loop multiplies by the gain at the drain of M1. The kit's nmosHV draws no gate contact, so we draw a poly strap across the fingers' lower ends with two contacts per finger and a Metal1 bar over it.
+M1 is an sg13_hv_nmos drawn from 10 µm fingers as cells/sizes.toml gives it (160 µm in 16 fingers, L = 0.45 µm), with its source and bulk on ``vss``. The outer and even diffusion strips are sources and the odd ones are drains. The strips carry on in Metal1 past the upper end of the fingers, where the drains meet a Metal2 bus and, further up, the sources meet a second Metal2 bus that runs on to the guard ring. Keeping both buses off the gates keeps wiring out of Cgd, which the loop multiplies by the gain at the drain of M1. The kit's nmosHV draws no gate contact, so we draw a poly strap across the fingers' lower ends with two contacts per finger and a Metal1 bar over it.
 
 The guard ring is a closed ring of four ptap1 bars, 0.78 µm wide, 1 µm outside the thick-oxide area, with Metal1 over its whole length.
 
@@ -33,7 +33,7 @@ Cf is 200 fF between ``fb`` and ``in`` as the extracted layout gives it. It is m
 
 Any ``fb`` metal near the ``in`` plate adds to Cf, so the top plates are joined with as little TopMetal1 over that plate as we could manage. The dummies are strapped all round the ring, and each active unit is strapped only up or down its column to the nearest dummy, never sideways or between the two middle rows. ``in`` drops to Metal2 through a via stack between two active units and leaves under the gap between two bottom dummies. ``fb`` leaves through the bottom plate of the next dummy. In signoff's extraction of this layout, 8.9 fF lies between ``fb`` and ``in`` beside the units themselves. The first layout of the cell, with straps over the whole array and ``in`` leaving on Metal5, gave 13.3 fF in the same check. In a scratch variant extracted the same way, moving the dummies 1 µm further from the active units took off another 1.7 fF for 7% more area. We have not adopted it.
 
-Mf is an sg13_hv_nmos of W = 0.3 µm and L = 5 µm, from ``fb`` (drain) to ``in`` (source). L is 5 µm rather than the least 4.5 µm, so that the planted tenfold cut of L lands on 0.5 µm, inside the model's range. Its replica Mr has the same L and W = 25.6 µm in four fingers, with its source on ``vref`` and its drain on ``rdrain``. The bias cell will join ``rdrain`` to ``gate`` and feed it with the PTAT current. With 50 nA in Mr, Mf would carry Isat = 0.59 nA in saturation, and the plan's UT/(0.81·Isat) puts Rf at 54 MΩ. An .op of the netlist at tt with 1 mV across Mf (tests/cases/feedback_rf.sp, run by the tests) gives 50.6 MΩ, with the gates at 1.18 V. The gates of Mf and Mr share one poly strap and Metal1 bar, and a ptap1 tie runs under both devices.
+Mf is an sg13_hv_nmos of W = 2 µm and L = 10 µm, from ``fb`` (drain) to ``in`` (source), and its replica Mr has the same L and nine 10 µm fingers, with its source on ``vref``, its drain on ``rdrain`` and a gate of its own, ``rgate``. Mf and Mr sit side by side, each with its own poly strap and Metal1 bar, over one ptap1 tie. How they are sized is in "Feedback devices" below.
 
 .. list-table::
    :header-rows: 1
@@ -59,6 +59,137 @@ Mf is an sg13_hv_nmos of W = 0.3 µm and L = 5 µm, from ``fb`` (drain) to ``in`
    * - ``vss``
      - Metal1 on the tie
      - bulk of Mf and Mr, substrate tie
+
+Amplifier
+---------
+
+The amplifier is the plan's, with two changes. M1 carries an NMOS cascode M8 whose gate comes from a stack of replicas of M8 and M1 in csa_bias. That holds M1's drain at its own VGS, so the replica of M1 that makes ``vref`` sits at the same VDS as M1 whatever the supply. Without it, the DIBL of M1 at L = 0.45 µm moves VGS1 by about 15 mV per volt of VDS, and ``vref`` would miss ``in`` by about 4 mV between ss_hot and ff_cold. M4 sits in a well of its own with its bulk on its source. With its bulk on vdd its VSG reached 1.5 V at VSB = 1.6 V, and M2's VSG plus M4's then filled the 3.0 V supply at ss_hot.
+
+The sizer takes M1 from the optimiser, and sizes M2 to M8 from the tables for the gm/ID written in gotsa/sizer.py. It chooses the least stage-2 current (M2's fingers for M3's one) and then the least Cm, with the Rm that gives it the most margin, that hold 62° in loop.py at every corner and at Cdet 0.2 and 2 pF. Cm, Cf and Rm are taken at each corner's own passives. M6 runs in fingers of 1 µA, as few as give a 200 fC edge within 0.85 of 250 ns at every corner. M5 takes the fewest fingers that keep it out of triode at every corner, because more fingers raise its gm and its noise. The figures below come from ``gotsa size`` on the committed sizes (build/predicted.json).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (µm)
+     - L (µm)
+     - Fingers
+     - Current at tt (µA)
+     - VDS − Vdsat at ss_hot (mV)
+   * - M1
+     - nmos
+     - 160
+     - 0.45
+     - 16
+     - 16.0
+     - 454
+   * - M8
+     - nmos
+     - 30
+     - 1
+     - 3
+     - 16.0
+     - 853
+   * - M2
+     - pmos
+     - 12
+     - 5
+     - 6
+     - 16.0
+     - 913
+   * - M3
+     - pmos
+     - 2
+     - 5
+     - 1
+     - 2.67
+     - 682
+   * - M4
+     - pmos
+     - 4
+     - 1
+     - 2
+     - 2.67
+     - 930
+   * - M5
+     - nmos
+     - 2
+     - 10
+     - 1
+     - 2.67
+     - 243
+   * - M7
+     - nmos
+     - 20
+     - 1
+     - 2
+     - 12.0
+     - 424
+   * - M6
+     - pmos
+     - 24
+     - 2
+     - 12
+     - 12.0
+     - 2188
+
+Cm is ten 5 µm cap_cmim units (383 fF) and Rm one rppd of 98.2 µm (50 kΩ). An .op of the schematic at ss_hot gives at least 100 mV above Vdsat for every transistor of the channel except Mf, which is the feedback resistor in triode, and MS2, the start-up device that holds its node low once the bias runs (tests/test_channel.py).
+
+The phase margin of loop.py against Tian's probe of the schematic (``signoff sim signoff/csa.toml loop --corner CORNER --schematic`` on the committed sizes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cdet
+     - loop.py
+     - Probe
+     - Difference
+   * - tt
+     - 0.2 pF
+     - 70.5°
+     - 66.3°
+     - +4.2°
+   * - tt
+     - 2 pF
+     - 85.7°
+     - 85.4°
+     - +0.3°
+   * - ss_hot
+     - 0.2 pF
+     - 73.5°
+     - 69.8°
+     - +3.7°
+   * - ss_hot
+     - 2 pF
+     - 86.2°
+     - 85.9°
+     - +0.3°
+   * - ff_cold
+     - 0.2 pF
+     - 66.3°
+     - 61.5°
+     - +4.8°
+   * - ff_cold
+     - 2 pF
+     - 84.8°
+     - 84.6°
+     - +0.2°
+
+loop.py holds every bias net at AC ground and the tables hold no drain-side transcapacitance of the mirror. On the scratch amplifier of tests/cases/loop with ideal bias, where only the second applies, the model lies within 1° of the probe. The bias nets' own impedance (``vbc`` alone is worth about 2° at ff_cold) makes up most of the rest, so the model reads 4 to 5° high at 0.2 pF and the sizer's 62° is about 57° on the schematic. signoff/pending lists this as gotsa:known:loop_model_bias_nets. The 30 mismatch samples at tt keep at least 59.2° in a ``signoff sim`` run.
+
+Feedback devices
+----------------
+
+Mf is one 2 by 10 µm finger, sized for matching (σ(VT) of 1.6 mV from the kit's 7 mV·µm). Isat is set by the larger of four times the leakage at ff_cold and the start-up rule: Cf·(3.6 V − 0.55 V) gone within 1.5 ms with the resistors at wcs and the worst of 30 samples 2σ out. The rule asks for 698 pA at ff_cold, and the sizer sets Mr's fingers and its PTAT feed (44 nA) to give it. Rf is UT/(Isat − Ileak) at rest. An .op of the channel gives it within 15% of the sizer at every corner, and puts ``vref`` within 2 mV of ``in``.
+
+With Mf's gate held, ``in`` dips by 150 mV during a 200 fC hit at Cdet 1 pF, and a transient of the schematic at ff_cold finds 6.8 fC (3.4%) returned by Mf before ``out`` has risen, against the 0.8% allowed. So the gates of Mf and Mr are driven by matched PMOS source followers in csa_bias, from ``in`` and from ``vref``, each in a well of its own. Their current is set by a small loop (MCC and MCD) that makes Mr carry its feed, so Mf's VGS stays that of Mr. With them the same transient gives 0.41 fC (0.21%). The sizer's figure takes the follower's lag behind ``in`` into account and gives 0.19%. With the gate held it gives 4.8 fC, 29% low, just inside the 30% that the test holds. The sizer's 10 to 90% edge, 161 ns at tt, is 16% below the transient's 192 ns.
+
+Bias
+----
+
+csa_bias holds a PTAT beta multiplier (K = 8, 0.48 µA) with a start-up device kicked by a MIM capacitor from vdd, a CTAT current of one VGS across an rppd, and their sum I_Z of nearly zero temperature coefficient (within 1.2% from −40 to 85 °C at typical resistors). I_Z feeds the masters of M5 and M6 and the cascode stack. The PTAT current feeds Mr. The cell draws 10.0 µA at tt, above the 6 µA aimed for, which signoff/pending lists. The startup bench settles ``out`` within 0.6 to 0.9 ms at tt in the 30 samples of a ``signoff sim`` run. Taking the start-up device out, by a deliberate-bug patch in a test, leaves the bench with no operating point.
 
 Extraction of the MIM units
 ---------------------------
@@ -298,7 +429,7 @@ The feedback network is Rf in parallel with Cf, so the step at ``out`` decays wi
 
 M1 is drawn from 10 µm fingers. gm, gds, Cgg and both noise densities come from the 10 µm tables at its own bias, and its Cgg is the per-finger part times its width plus the part that the kit's model adds once per device. Its VDS is vdd − VSG2, where VSG2 is the diode voltage of M2 at its current density, found by looking M2 up again at the VDS it gives until the two agree. The tables' sid leaves out the noise of the PSP gate and bulk resistances, so the model adds a resistance of 70 Ω in series with the gate. The tests measure it with ``.noise`` at 2 MHz and find 74 Ω for the plan's M1 (200/1 µm in 20 fingers) and 62 Ω for 180/0.45 µm in 18 fingers, about 4% of M1's white noise. With 30 fingers the resistance is lower, which leaves the model 1 to 2% high there (see "Accuracy of the model"). The flicker slope of each device is the model's EF, read from the kit (1.0 for sg13_hv_nmos, 1.152 for sg13_hv_pmos).
 
-M2 is the diode load of M1, so its noise current adds to M1's directly. M3 copies the current at M1's drain into ``v2``, and M5 adds its own noise at ``v2``, so both are referred back to M1's drain through the mirror's gain. That gain is g = gm3/(gm2 + gds2 + gds1), because the output conductance of M1 loads the diode as well. For a short M1 gds1 is a fair share of gm2 (22% for the optimiser's M1 below), so g falls from about k = 0.2 to 0.16 and the share of M3 and M5 grows by half. A first form of the model left gds1 out, and it read 6 to 9% below ``.noise`` of the same input stage. M3 sits at a lower VDS than M2, so its current and gm come from its own point in the tables at M2's VSG. Until the sizer of step 3 sets them, M2 to M5 are placeholders drawn from 2 µm fingers, and they scale with M1's current: at 16 µA M2 is the plan's 10/10 µm in five fingers, M3 one such finger with 1 V across it, and M5 two fingers, L = 10 µm, at 0.7 V.
+M2 is the diode load of M1, so its noise current adds to M1's directly. M3 copies the current at M1's drain into ``v2``, and M5 adds its own noise at ``v2``, so both are referred back to M1's drain through the mirror's gain. That gain is g = gm3/(gm2 + gds2 + gds1), because the output conductance of M1 loads the diode as well. For a short M1 gds1 is a fair share of gm2 (22% for the optimiser's M1 below), so g falls from about k = 0.2 to 0.16 and the share of M3 and M5 grows by half. A first form of the model left gds1 out, and it read 6 to 9% below ``.noise`` of the same input stage. M3 sits at a lower VDS than M2, so its current and gm come from its own point in the tables at M2's VSG. M2, M3 and M5 come from the sizer (see "Amplifier"), drawn from 2 µm fingers. With the cascode M8 over M1, M1's drain sits at its own VGS, the output conductance of M1 no longer loads the diode, and Cgd1 sees the gain gm1/gm8 (about 1.5) rather than that of the diode. The noise of M5's master in csa_bias reaches M5's gate unfiltered, so M5's term is taken once more for each finger of M5 per finger of its master. The noise of the PMOS copies that feed the master is left out.
 
 Mf runs in weak inversion and carries the leakage, so its channel noise is 2q·(IF + IR). With Rf = UT/IR, the small-signal resistance at that point, this is 4kT/Rf plus the shot noise of the leakage once more. The shaper term takes the amplifier as ideal, with R2 = τ/C2 and R3 = τ/(C3 + the load at ``shout``), which leaves kT/C3 + kT/(2·C2) at ``shout`` when τf is far above τ. Its own amplifier and bias network are the seventh term, which comes with the shaper.
 

@@ -18,12 +18,12 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Loop at Cdet 0.2 pF, tt. With the third stage outside the Miller loop, its gain and its pole at ``out`` sat inside the loop, and no practical Cm gave 55°.
      - high
      - The first two stages form one transconductor into ``v2`` (M2 is M1's diode load and M3 mirrors it), and Cm with Rm runs from ``out`` to ``v2`` around M7, so the amplifier is a two-stage Miller OTA.
-     - Loop bench at 0.2 and 2 pF at every corner, loop.py against the probe at one point, an open-loop .ac printing the three poles. Steps 3 and 4, not built.
+     - The loop bench at 0.2 and 2 pF at every corner in every signoff run, on the schematic until the channel is drawn. loop.py against the probe at the three corners and both Cdet (tests/test_channel.py, table in Design, "Amplifier"), and its three poles against hand analysis (tests/test_loop.py).
    * - R1a
      - Saturation at ss_hot. With M2 as a diode load the drain of M1 sits near 1.3 V at 3.0 V, so a device can leave saturation at the low supply.
      - medium
      - The sizer reads VDS − Vdsat of every device from the gm/ID tables in tests/cases/gmid (column ``vdsat``) at every corner, now at any source-bulk voltage up to 2.4 V and for fingers of 2 or 10 µm.
-     - The tables' Vdsat equals a direct .op within 1% at each corner (tests/test_gmid.py), and between grid points in L, VDS and VSB within 1% from L = 1 µm up (tests/test_table_accuracy.py). An .op at ss_hot printing every margin waits for step 3.
+     - The tables' Vdsat equals a direct .op within 1% at each corner (tests/test_gmid.py), and between grid points in L, VDS and VSB within 1% from L = 1 µm up (tests/test_table_accuracy.py). An .op of the channel at ss_hot reads VDS − Vdsat of every transistor back from ngspice and holds 100 mV (tests/test_channel.py).
    * - R1b
      - Noise of M2 and M3. Both sit in the signal path and add about 22% to the thermal term.
      - medium
@@ -33,7 +33,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - cm_quarter could not be caught. With the first currents the loop kept 85° with Cm at a quarter.
      - medium
      - The sizer takes the least stage-2 and stage-3 current and the least Cm that hold 62° at the worst corner and sample. If the fault is still not caught it stays listed, and the design is not weakened.
-     - signoff with the cm_quarter fault. Step 3 and csa_amp, not built.
+     - signoff with the cm_quarter fault, which cuts each Cm unit to a quarter in cells/sizes.toml. The whole run of Design, "Amplifier" reports it caught.
    * - R2
      - ENC at ss_hot with a passive shaper. Its resistors put about 240 e- of noise on ``shout``.
      - high
@@ -48,7 +48,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Rf at tt. The M1 replica also carried Mr's current, so ``vref`` sat 23 to 29 mV above ``in`` and Rf moved by a factor of 2 to 3.
      - high
      - The replica is sized for its total current, Mr runs at 50 nA, nothing else returns to ``vref``, and the sizer holds v(in) − v(vref) within 2 mV.
-     - An .op at every corner and in 30 samples printing v(in) − v(vref) and Rf. csa_bias, not built. csa_feedback brings out Mr's source (``vref``) and drain (``rdrain``) as ports for it.
+     - An .op of the channel at every corner holds v(in) − v(vref) within 2 mV and Rf within 15% of the sizer (tests/test_channel.py). The 30 samples wait for ``make mc``.
    * - R5
      - The rf_length_cut fault. With τf near τ the parallel noise is filtered, and a patch to a shared L would leave Rf alone.
      - high
@@ -63,7 +63,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Power-up. ``out`` starts high while Mf waits for its gate, and the PTAT core has a zero-current state.
      - medium
      - A locked row holds settling within 2 ms, and the bias gets a start-up circuit.
-     - The startup bench at every corner with no initial conditions. csa_bias, not built. See also S2 and S3.
+     - The startup bench at every corner with no initial conditions, in every signoff run. See also S2 and S3.
    * - R7
      - CI time on 2 cores. About 150 bench runs and the layout checks of every cell did not fit 60 minutes.
      - medium
@@ -83,7 +83,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - A start-up bench that passes a dead channel. If the PTAT core stays at zero current, ``out`` rests at a wrong level and the bench, which measures settling to its own final value, reports a short time and passes. The other benches start from an operating point that can find the conducting state.
      - high
      - Not built yet. The rule for the startup bench: settling is measured against the ``out`` level of the conducting operating point at the same corner, and the bench fails unless the final supply current matches that point too.
-     - The startup bench, and a case with the start-up device removed that must fail it. csa_bias and the startup bench, not built.
+     - The startup bench, and a deliberate-bug patch that takes the start-up device out and must fail it (tests/test_channel.py).
    * - S3
      - Start-up time under mismatch. ``out`` falls at (Isat − leakage)/Cf after power-up. At ff_cold that is 300 pA into 180 fF over about 3 V, or 1.8 ms. Lower Isat from replica offset (about 20% less for 5 mV at −40 °C) and the opposite passives push it to 2.5 to 2.9 ms, and no planned run samples start-up.
      - medium
@@ -103,12 +103,12 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Mf during a large hit. ``in`` dips by 100 to 135 mV while ``out`` slews, Mf's VGS grows with it, and at ff_cold Mf returns 3 to 7% of 200 fC before the peak.
      - high
      - A fast edge (T2), and the sizer's figure of the charge that Mf returns during the edge held below 0.8% of 200 fC at Cdet 1 pF. Where that is not met, Mf's gate follows ``in`` through a DC-coupled PMOS follower (U3).
-     - The linearity bench at ff_cold, and the sizer's figure against a transient at one point. The sizer and the linearity bench, not built.
+     - The sizer's figure against a transient at ff_cold within 30%, with the follower and with the gate held (tests/test_channel.py). The linearity bench at ff_cold waits for the shaper.
    * - T4
      - Mismatch of Mf and Mr. The 0.3 by 5 µm Mf has σ(VT) near 5.8 mV, so the worst of 30 samples cuts Isat to 0.64 of nominal at −40 °C and start-up takes 2.5 ms with the passives at wcs. The startup row had no samples.
      - high
      - Mf sized for matching first (about 24 µm² at the same W/L), Mr from units of Mf's size beside it, and Isat from the start-up rule with the measured spread. The locked row startup_mismatch holds the start-up time in 30 samples at ff_cold.
-     - The startup bench in 30 samples at ff_cold in every signoff run. The sizer, csa_bias and the startup bench, not built.
+     - The startup bench in 30 samples at ff_cold in every signoff run, on the schematic until the channel is drawn.
    * - U1
      - Power and edge at the crossings. Every stage mirrors a PTAT current set by an rppd, so the channel draws 164 µW at 85 °C with res_bcs, and at −40 °C with res_wcs M6 falls to 8.6 µA and the edge passes 250 ns.
      - high

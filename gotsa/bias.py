@@ -128,8 +128,8 @@ class Needs:
     vref_tolerance: float = 2e-3
 
     # Replica of Mf, its PTAT current and the voltage of rdrain
-    mr: Mos = Mos(NMOS, 25.6, 5.0, 4)
-    mr_current: float = 40e-9
+    mr: Mos = Mos(NMOS, 90.0, 10.0, 9)
+    mr_current: float = 44e-9
     rdrain: float = 1.2
     # Fingers of each gate follower; 0 lets size() choose them at tt
     follower_fingers: int = 0

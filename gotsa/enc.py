@@ -524,6 +524,12 @@ def optimise(front, current, corners=CORNERS, mirror=Mirror(), shaper=Shaper(), 
     current = positive("the current budget", current, "amperes")
     if current < LEAST_CURRENT:
         raise EncError(f"the current budget {current:g} A is below the optimiser's least {LEAST_CURRENT:g} A")
+    # Every table the search reads, loaded first, so that a missing or garbled one is named rather than taken
+    # for a bias outside the tables' span
+    for name in corners:
+        table("sg13_hv_nmos", name, FINGER_UM, folder, kit_name)
+        for device in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            table(device, name, mirror.finger_width, folder, kit_name)
     nmos = table("sg13_hv_nmos", corners[0], FINGER_UM, folder, kit_name)
     lengths = (float(nmos.lengths[0]), float(nmos.lengths[-1]))
     bounds = [tuple(math.log(v) for v in WIDTH_RANGE_UM), tuple(math.log(v) for v in lengths),

@@ -9,21 +9,14 @@ import numpy as np
 from scipy import linalg, optimize
 
 from gotsa import ngspice
+from gotsa.netlist import AMPLIFIER, INPUT
 
 # Node "0" is any AC ground: vss, vdd and the fixed bias nets
 NODES = ("in", "d1", "a1", "c3", "v2", "m", "out")
 
-# Drain, gate, source and bulk of each device
-DEVICES = {
-    "M1": ("d1", "in", "0", "0"),
-    "M8": ("a1", "0", "d1", "0"),
-    "M2": ("a1", "a1", "0", "0"),
-    "M3": ("c3", "a1", "0", "0"),
-    "M4": ("v2", "0", "c3", "0"),
-    "M5": ("v2", "0", "0", "0"),
-    "M7": ("out", "v2", "0", "0"),
-    "M6": ("out", "0", "0", "0"),
-}
+# Drain, gate, source and bulk of each device, as the netlists join them
+DEVICES = {name: tuple(net if net in NODES else "0" for net in nets)
+           for name, nets in {"M1": INPUT, **AMPLIFIER}.items()}
 
 # Whole-device figures of tables.device(). The tables hold no gmb, so M8 and M4 go without it.
 FIGURES = ("gm", "gds", "cgg", "cgs", "cgd", "cjd", "cjs")
@@ -316,14 +309,14 @@ def lines(loop):
 
 def main(args):
     """gotsa loop."""
-    from gotsa import operating
+    from gotsa import sizer
 
     try:
         cdet = ngspice.spice_number(args.cdet, "F")
     except ValueError as error:
         raise LoopError(str(error)) from None
-    devices = operating.figures(args.corner, args.folder, args.kit)
-    loop = analyse(Network(devices, cdet=cdet, **operating.passives()))
+    capacitance("Cdet", cdet)
+    loop = analyse(sizer.corner_network(args.corner, cdet, args.folder, args.kit))
     print(lines(loop), end="")
     if not holds(loop.pm_deg):
         print(f"gotsa loop: the phase margin of {loop.pm_deg:.1f} deg is below the sizer's {LEAST_MARGIN_DEG:g} deg",

@@ -33,8 +33,12 @@ def subcircuit(cell, lines):
     return HEADER + f".subckt {cell} {PORTS[cell]}\n" + "\n".join(lines) + f"\n.ends {cell}\n"
 
 
+# Drain, gate, source and bulk of M1
+INPUT = ("d1", "in", "vss", "vss")
+
+
 def csa_input(cells):
-    return subcircuit("csa_input", [element(cells, "csa_input", "M1").spice("M1", "d1", "in", "vss", "vss")])
+    return subcircuit("csa_input", [element(cells, "csa_input", "M1").spice("M1", *INPUT)])
 
 
 def csa_feedback(cells):
@@ -46,7 +50,7 @@ def csa_feedback(cells):
     ])
 
 
-# Drain, gate, source and bulk of each device of the amplifier
+# Drain, gate, source and bulk of each device of the amplifier. M4 sits in a well of its own.
 AMPLIFIER = {
     "M8": ("a1", "vbc", "d1", "vss"),
     "M2": ("a1", "a1", "vdd", "vdd"),

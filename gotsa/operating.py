@@ -3,11 +3,9 @@
 import functools
 from dataclasses import dataclass, field
 
-from gotsa import kit, sizes, tables
+from gotsa import kit, tables
+from gotsa.bias import SHEET
 from gotsa.table_format import FOLDER, TableError
-
-# Sheet resistance of rppd at each resistor corner; the bias currents of the large branches follow 1/R
-RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 
 PASSES = 8
 
@@ -32,7 +30,7 @@ class Currents:
         given = dict(self.corners)
         if corner.name in given:
             return given[corner.name][:2]
-        scale = RPPD_SHEET["typ"] / RPPD_SHEET[corner.res]
+        scale = SHEET["typ"] / SHEET[corner.res]
         return self.stage2 * scale, self.stage3 * scale
 
     def vcasc(self, corner):
@@ -139,33 +137,3 @@ def solve(cells, currents, corner_name, folder=str(FOLDER), kit_name=kit.KIT):
     point.bias = {"vbn": devices["M5"]["vgs"], "vbp": vdd - devices["M6"]["vgs"],
                   "vcasc": c3 - devices["M4"]["vgs"], "vbc": level + devices["M8"]["vgs"]}
     return point
-
-
-def figures(corner_name, folder=str(FOLDER), kit_name=kit.KIT, path=sizes.FILE):
-    """Each device's whole-device figures at a corner, from the committed sizes."""
-    cells = sizes.load(path)
-    return solve(cells, design_currents(cells, folder, kit_name), corner_name, folder, kit_name).devices
-
-
-def design_currents(cells, folder=str(FOLDER), kit_name=kit.KIT):
-    """The stage currents at tt, and at each corner what csa_bias gives once it is sized."""
-    amp = cells["csa_amp"]
-    if "csa_bias" not in cells:
-        return Currents(amp["M5"].current, amp["M6"].current)
-    from gotsa import bias, sizer
-
-    found = bias.predict(sizer.needs_of(cells, folder, kit_name), cells["csa_bias"], folder, kit_name)
-    return Currents(amp["M5"].current, amp["M6"].current,
-                    tuple((name, (each["i_m5"], each["i_m6"], each["vcasc"])) for name, each in found.items()))
-
-
-def passives(path=sizes.FILE):
-    """Cm, Rm, Cf and Rf of the committed sizes at tt, and the bench's C1 and the sizer's wiring."""
-    from gotsa import sizer
-
-    cells = sizes.load(path)
-    amp = cells["csa_amp"]
-    spec = sizer.Specification()
-    return {"cm": amp["CM"].value, "rm": sizer.resistance(amp["RM"]), "cf": spec.cf,
-            "rf": sizer.rf(cells["csa_feedback"], "tt", str(FOLDER), kit.KIT), "c1": spec.c1,
-            "wiring_out": sizer.WIRING_OUT, "wiring_in": sizer.WIRING_IN}

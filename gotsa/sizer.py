@@ -2,14 +2,15 @@
 
 import json
 import math
+import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from gotsa import enc, kit, operating, sizes, tables
+from gotsa import bias, enc, kit, loop, netlist, operating, sizes, tables
 from gotsa.operating import Currents, OperatingError
-from gotsa.sizes import Capacitor, Mos, Resistor
+from gotsa.sizes import Capacitor, Mos
 from gotsa.table_format import FOLDER, TableError
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -78,11 +79,7 @@ HEADROOM = 0.1
 CURRENT_STEP = 0.5e-6
 CM_UNIT = 5.0
 CM_UNITS = range(1, 13)
-RM_STEP = 5e-3
 RM_VALUES = tuple(range(5, 85, 5))
-RPPD_WIDTH = 0.5
-RPPD_OHM_PER_UM = 508.0
-RPPD_HEAD_OHM = 140.0
 
 # Wiring at out and in, until the channel is routed and extracted
 WIRING_OUT = 50e-15
@@ -205,7 +202,7 @@ def edge_time(point, cells, spec, cdet=None):
 
 
 def returned_charge(point, cells, spec, feedback, corner_name, folder, kit_name, cdet=None, follows=True, lag=0.0,
-                    steps=400):
+                    feed=None, steps=400):
     """Charge that Mf returns during the edge, above its rest current, for spec.charge at cdet.
 
     in dips by Q over the capacitance at in and comes back as out ramps at M6's current. With its gate
@@ -221,7 +218,7 @@ def returned_charge(point, cells, spec, feedback, corner_name, folder, kit_name,
     level = point.nodes["in"]
     table = operating.table(NMOS, corner_name, MF_WIDTH, folder, kit_name)
     mf = feedback["MF"]
-    isat = feedback_current(feedback, corner_name, folder, kit_name)
+    isat = feedback_current(feedback, corner_name, folder, kit_name, feed)
     rest = tables.lookup(table, mf.length, 0.3, level, id_per_um=isat / mf.width)["vgs"]
     # The follower's gate lags in by one time constant
     times = np.linspace(0.0, duration, steps + 1)
@@ -271,7 +268,7 @@ def feedback_current(feedback, corner_name, folder, kit_name, feed=None):
 
 def feedback_scale(corner):
     """The PTAT current that feeds Mr, at a corner against tt: T over the rppd sheet."""
-    return ((corner.temp + 273.15) / 300.15) * operating.RPPD_SHEET["typ"] / operating.RPPD_SHEET[corner.res]
+    return ((corner.temp + 273.15) / 300.15) * bias.SHEET["typ"] / bias.SHEET[corner.res]
 
 
 def feedback_devices(spec, folder, kit_name):
@@ -284,7 +281,7 @@ def feedback_devices(spec, folder, kit_name):
 
     # Leakage rule at ff_cold, and start-up with the resistors at the opposite extreme
     leakage = 4 * spec.ileak
-    opposite = operating.RPPD_SHEET["bcs"] / operating.RPPD_SHEET["wcs"]
+    opposite = bias.SHEET["bcs"] / bias.SHEET["wcs"]
     startup = (spec.ileak + spec.cf * (cold.vdd - 0.55) / spec.startup) / (spread * opposite)
     isat_cold = max(leakage, startup)
 
@@ -320,8 +317,6 @@ MIM_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
 def network(point, cells, spec, cdet, rf_value):
     """loop.py's network at the point's corner, with Cm, Cf and Rm at that corner's passives."""
-    from gotsa import bias, loop
-
     amp, corner = cells["csa_amp"], point.corner
     mim = MIM_SCALE[corner.cap]
     rm = bias.resistance(amp["RM"], corner.res, corner.temp)
@@ -331,14 +326,10 @@ def network(point, cells, spec, cdet, rf_value):
 
 def resistance(resistor):
     """Resistance of an rppd at tt from its length."""
-    from gotsa import bias
-
     return bias.resistance(resistor)
 
 
 def rm_resistor(ohms):
-    from gotsa import bias
-
     return bias.rppd(ohms)
 
 
@@ -348,8 +339,6 @@ def cm_capacitor(units):
 
 def margins(cells, points, spec, rf_values):
     """Phase margin from loop.py at every corner and Cdet of the loop row."""
-    from gotsa import loop
-
     found = {}
     for name, point in points.items():
         for cdet in spec.margin_cdet:
@@ -359,8 +348,6 @@ def margins(cells, points, spec, rf_values):
 
 def compensation(cells, points, spec, rf_values):
     """The least Cm, with the Rm that gives it the most margin, that holds spec.least_margin everywhere."""
-    from gotsa import loop
-
     for units in CM_UNITS:
         best = None
         for kilohms in RM_VALUES:
@@ -381,7 +368,6 @@ def compensation(cells, points, spec, rf_values):
 # The whole channel
 
 STAGE2_FINGERS = (6, 5, 4, 3)
-STAGE3_RANGE = (6e-6, 20e-6)
 CURRENT_BUDGET = 16e-6
 CF_UNITS = 8
 
@@ -413,8 +399,26 @@ def placeholder_mirror():
                       m5_fingers=1, m5_vds=0.7, cascode_gm_id=M8[1])
 
 
+def design_currents(cells, folder=str(FOLDER), kit_name=kit.KIT):
+    """The stage currents at tt, and at each corner what csa_bias gives once it is sized."""
+    amp = cells["csa_amp"]
+    if "csa_bias" not in cells:
+        return Currents(amp["M5"].current, amp["M6"].current)
+    found = bias.predict(needs_of(cells, folder, kit_name), cells["csa_bias"], folder, kit_name)
+    return Currents(amp["M5"].current, amp["M6"].current,
+                    tuple((name, (each["i_m5"], each["i_m6"], each["vcasc"])) for name, each in found.items()))
+
+
+def corner_network(corner_name, cdet, folder=str(FOLDER), kit_name=kit.KIT, path=sizes.FILE):
+    """loop.py's network of the committed sizes at one corner, as the sizer holds it to its margin."""
+    cells = sizes.load(path)
+    point = solve_all(cells, folder, kit_name)[corner_name]
+    feed = bias.predict(needs_of(cells, folder, kit_name), cells["csa_bias"], folder, kit_name)[corner_name]["i_mr"]
+    return network(point, cells, Specification(), cdet, rf(cells["csa_feedback"], corner_name, folder, kit_name, feed))
+
+
 def solve_all(cells, folder, kit_name):
-    currents = operating.design_currents(cells, folder, kit_name)
+    currents = design_currents(cells, folder, kit_name)
     return {name: operating.solve(cells, currents, name, folder, kit_name) for name in CORNERS}
 
 
@@ -422,8 +426,6 @@ def solve_all(cells, folder, kit_name):
 
 def needs_of(cells, folder=str(FOLDER), kit_name=kit.KIT):
     """What csa_bias must give the amplifier and the feedback devices, from their sizes at tt."""
-    from gotsa import bias
-
     amp, m1, mr = cells["csa_amp"], cells["csa_input"]["M1"], cells["csa_feedback"]["MR"]
     point = operating.solve(cells, Currents(amp["M5"].current, amp["M6"].current), "tt", folder, kit_name)
 
@@ -445,8 +447,6 @@ def needs_of(cells, folder=str(FOLDER), kit_name=kit.KIT):
 
 
 def bias_cell(cells, folder, kit_name):
-    from gotsa import bias
-
     try:
         sized = bias.size(needs_of(cells, folder, kit_name), folder, kit_name)
     except bias.BiasError as error:
@@ -475,7 +475,7 @@ def size(spec=Specification(), folder=str(FOLDER), kit_name=kit.KIT, log=print):
             amp = amplifier(m1, stage2_fingers, stage3, folder, kit_name)
             cells = {"csa_input": {"M1": m1}, "csa_amp": amp, "csa_feedback": feedback}
             try:
-                headroom(cells, operating.design_currents(cells), folder, kit_name)
+                headroom(cells, design_currents(cells), folder, kit_name)
             except (SizerError, OperatingError) as error:
                 log(f"size: {stage2_fingers} fingers of M2: {error}")
                 break
@@ -515,8 +515,6 @@ PREDICTED = Path("build/predicted.json")
 def predict(design, spec, folder, kit_name):
     """Every figure the sizer relies on, per corner: what gotsa agree and the doc hold against ngspice."""
     cells = design.cells
-    from gotsa import bias
-
     points = solve_all(cells, folder, kit_name)
     bias_figures = bias.predict(needs_of(cells, folder, kit_name), cells["csa_bias"], folder, kit_name)
     feeds = {name: bias_figures[name]["i_mr"] for name in CORNERS}
@@ -533,8 +531,10 @@ def predict(design, spec, folder, kit_name):
                              enc.Shaper(spec.c1, spec.c2, spec.c3), folder, kit_name)
         margins_found = {f"{cdet * 1e12:g}p": results[(name, cdet)] for cdet in spec.margin_cdet}
         lag = follower_lag(cells, point, folder, kit_name)
-        charge = returned_charge(point, cells, spec, cells["csa_feedback"], name, folder, kit_name, lag=lag)
-        fixed = returned_charge(point, cells, spec, cells["csa_feedback"], name, folder, kit_name, follows=False)
+        charge = returned_charge(point, cells, spec, cells["csa_feedback"], name, folder, kit_name, lag=lag,
+                                 feed=feeds[name])
+        fixed = returned_charge(point, cells, spec, cells["csa_feedback"], name, folder, kit_name, follows=False,
+                                feed=feeds[name])
         found["corners"][name] = {
             "gm1_s": point.devices["M1"]["gm"],
             "enc_e": {term: noise.terms[term] for term in enc.TERMS + ("total",)},
@@ -567,8 +567,6 @@ def write_predicted(found, path=PREDICTED):
 
 def main(args):
     """gotsa size."""
-    from gotsa import netlist
-
     spec = Specification()
     design = size(spec, args.folder, args.kit)
     design.cells["csa_bias"] = bias_cell(design.cells, args.folder, args.kit)
@@ -583,4 +581,25 @@ def main(args):
         print(f"size: {name}: ENC {corner['enc_e']['total']:.0f} e-, {margins_text}, edge "
               f"{corner['edge_s'] * 1e9:.0f} ns, Mf returns {corner['returned_fraction']:.2%}, "
               f"least headroom {min(corner['headroom_v'].values()) * 1000:.0f} mV")
-    return 0
+    missed = misses(found, spec)
+    for line in missed:
+        print(f"gotsa size: {line}", file=sys.stderr)
+    return 1 if missed else 0
+
+
+def misses(found, spec):
+    """What the sized channel misses once csa_bias gives its own currents, as messages."""
+    missed = []
+    for name, corner in found["corners"].items():
+        for cdet, value in corner["pm_deg"].items():
+            if not loop.holds(value, spec.least_margin):
+                missed.append(f"{value:.1f} deg at {name} and {cdet} is below {spec.least_margin:g} deg")
+        if corner["edge_s"] > spec.edge * EDGE_MARGIN:
+            missed.append(f"the edge of {corner['edge_s'] * 1e9:.0f} ns at {name} is past "
+                          f"{spec.edge * EDGE_MARGIN * 1e9:.0f} ns")
+        if corner["returned_fraction"] > spec.returned:
+            missed.append(f"Mf returns {corner['returned_fraction']:.2%} of {spec.charge * 1e15:g} fC at {name}, "
+                          f"over {spec.returned:.1%}")
+        if min(corner["headroom_v"].values()) < HEADROOM:
+            missed.append(f"a device has less than {HEADROOM * 1000:.0f} mV above Vdsat at {name}")
+    return missed

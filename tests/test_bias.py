@@ -103,8 +103,6 @@ def test_pair_ratio_and_masters_follow_the_slaves(cell):
     assert devices["MPR"].fingers == 1
 
 
-@pytest.mark.xfail(strict=True, raises=TableError, reason="the default Needs hold Mr as 25.6/5 um in 4 fingers, "
-                                                        "and no table has 6.4 um fingers")
 def test_size_of_the_default_needs_keeps_the_pair_ratio():
     devices = bias.size(Needs(), TABLES).devices
     assert devices["MN2"].fingers == bias.RATIO * devices["MN1"].fingers
@@ -183,8 +181,8 @@ def test_i_z_holds_over_temperature(cell, tmp_path):
     assert sweep[85]["i_ptat"] > 1.3 * sweep[-40]["i_ptat"]
 
 
-@pytest.mark.xfail(strict=True, reason="the masters MBN and MBP and the cascode and replica feeds alone draw "
-                                       "7.0 uA of the 10.0 uA at tt")
+@pytest.mark.xfail(strict=True, reason="known miss gotsa:known:bias_supply: the masters MBN and MBP and the "
+                                       "cascode and replica feeds alone draw 7.0 uA of the 10.0 uA at tt")
 def test_supply_at_tt_under_6_ua(figures):
     assert figures["tt"]["supply"] < 6e-6
 

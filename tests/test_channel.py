@@ -102,8 +102,6 @@ def test_a_held_gate_returns_more_than_the_limit(held, design):
     assert design["corners"]["ff_cold"]["returned_fixed_gate_fraction"] > 0.008
 
 
-@pytest.mark.xfail(strict=True, reason="known miss gotsa:known:held_gate_charge: with the gate held the model "
-                                       "gives 4.7 fC against 6.8 fC in the transient at ff_cold")
 def test_charge_mf_returns_with_its_gate_held_against_a_transient(held, design):
     predicted = design["corners"]["ff_cold"]["returned_fixed_gate_fraction"] * 200
     assert predicted == pytest.approx(held["returned_fc"], rel=0.3)

@@ -291,31 +291,31 @@ def test_lines_are_figures():
 
 
 @pytest.fixture
-def operating(monkeypatch):
-    """A stand-in for gotsa.operating that gives FIGURES and the passives."""
+def committed_network(monkeypatch):
+    """A stand-in for the sizer's network of the committed sizes, built from FIGURES and the passives."""
+    from gotsa import sizer
+
     asked = []
 
-    def figures(corner_name, folder, kit_name):
+    def corner_network(corner_name, cdet, folder, kit_name):
         asked.append((corner_name, folder, kit_name))
-        return {name: dict(values) for name, values in FIGURES.items()}
+        return network(cdet=cdet, wiring_out=0.0, wiring_in=0.0)
 
-    stand_in = SimpleNamespace(figures=figures, passives=lambda: dict(PASSIVES), asked=asked)
-    monkeypatch.setattr(gotsa, "operating", stand_in, raising=False)
-    monkeypatch.setitem(sys.modules, "gotsa.operating", stand_in)
-    return stand_in
+    monkeypatch.setattr(sizer, "corner_network", corner_network)
+    return SimpleNamespace(asked=asked)
 
 
-def test_main_prints_the_loop(operating, capsys):
+def test_main_prints_the_loop(committed_network, capsys):
     args = SimpleNamespace(cdet="0.2p", corner="tt", folder="tables", kit=kit.KIT)
     status = loop.main(args)
     printed = ngspice.Run(Path("."), capsys.readouterr().out).figures()
     expected = loop.analyse(network(wiring_out=0.0, wiring_in=0.0))
-    assert operating.asked == [("tt", "tables", kit.KIT)]
+    assert committed_network.asked == [("tt", "tables", kit.KIT)]
     assert status == (0 if loop.holds(expected.pm_deg) else 1)
     assert printed["pm_deg"] == pytest.approx(expected.pm_deg, rel=1e-4)
 
 
-def test_main_refuses_a_cdet_that_is_not_a_number(operating):
+def test_main_refuses_a_cdet_that_is_not_a_number(committed_network):
     args = SimpleNamespace(cdet="0.2x", corner="tt", folder="tables", kit=kit.KIT)
     with pytest.raises(LoopError, match="0.2x is not a number of F"):
         loop.main(args)

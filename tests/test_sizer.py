@@ -121,27 +121,8 @@ def test_garbled_table_is_named(tmp_path):
         sizer.size(folder=str(path.parent), log=quiet)
 
 
-@pytest.mark.xfail(strict=True, raises=enc.EncError,
-                   reason="enc.optimise reads a TableError from a garbled table as an M1 outside the tables' span, "
-                          "so the sizer stops with 'no M1 within the tables' span carries the current budget' and "
-                          "never names the file")
-def test_garbled_corner_table_is_named(tmp_path, monkeypatch):
+def test_garbled_corner_table_is_named(tmp_path):
     path = garbled_tables(tmp_path / "tables", "sg13_hv_pmos_ss_hot_w2.csv.xz")
-
-    # Failed loads are kept too, because the optimiser retries the table at every start point (45 s otherwise)
-    load, kept = enc.table, {}
-
-    def table(*key):
-        if key not in kept:
-            try:
-                kept[key] = load(*key)
-            except TableError as error:
-                kept[key] = error
-        if isinstance(kept[key], TableError):
-            raise kept[key]
-        return kept[key]
-
-    monkeypatch.setattr(enc, "table", table)
     with pytest.raises((TableError, SizerError), match=re.escape(f"{path}:11: not a row of numbers")):
         sizer.size(folder=str(path.parent), log=quiet)
 
@@ -174,7 +155,7 @@ def test_bad_cdet_is_refused_by_the_loop(cdet):
 @pytest.fixture(scope="module")
 def committed():
     cells = sizes.load()
-    currents = operating.design_currents(cells)
+    currents = sizer.design_currents(cells)
     return cells, {name: operating.solve(cells, currents, name) for name in CORNERS}
 
 

@@ -11,7 +11,7 @@ XM1 d1 in 0 0 sg13_hv_nmos w=170u l=0.55u ng=17
 XM8 a1 vbc d1 0 sg13_hv_nmos w=20u l=1u ng=2
 XM2 a1 a1 vdd vdd sg13_hv_pmos w=8u l=5u ng=4
 XM3 c3 a1 vdd vdd sg13_hv_pmos w=2u l=5u ng=1
-XM4 v2 vcasc c3 vdd sg13_hv_pmos w=4u l=1u ng=2
+XM4 v2 vcasc c3 c3 sg13_hv_pmos w=4u l=1u ng=2
 XM5 v2 vbn 0 0 sg13_hv_nmos w=2u l=5u ng=1
 XM7 out v2 0 0 sg13_hv_nmos w=20u l=1u ng=2
 XM6 out vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=4

@@ -31,13 +31,13 @@ C3gd a1 c3 {M3_cgd}
 C3gb a1 0 {M3_cgb}
 C3jd c3 0 {M3_cjd}
 
-* M4 (v2 vcasc c3)
+* M4 (v2 vcasc c3), its bulk on its source
 G4 v2 c3 0 c3 {M4_gm}
 R4 v2 c3 {M4_rds}
 C4gs c3 0 {M4_cgs}
 C4gd v2 0 {M4_cgd}
-C4jd v2 0 {M4_cjd}
-C4js c3 0 {M4_cjs}
+C4gb c3 0 {M4_cgb}
+C4jd v2 c3 {M4_cjd}
 
 * M5 (v2 vbn vss)
 R5 v2 0 {M5_rds}

@@ -389,7 +389,7 @@ def mirror_model(cells, point):
     m1 = cells["csa_input"]["M1"]
     return enc.Mirror(finger_width=FINGER[PMOS], reference=m1.current, m2_fingers=amp["M2"].fingers,
                       m3_fingers=amp["M3"].fingers, m2_length=amp["M2"].length,
-                      m3_vds=round(point.devices["M2"]["vgs"], 3), m5_fingers=amp["M5"].fingers, m5_length=amp["M5"].length,
+                      m3_vds=round(point.devices["M3"]["vds"], 3), m5_fingers=amp["M5"].fingers, m5_length=amp["M5"].length,
                       m5_vds=round(point.nodes["v2"], 3), cascode_gm_id=round(point.devices["M8"]["gm_id"], 2),
                       m5_master_fingers=cells["csa_bias"]["MBN"].fingers if "csa_bias" in cells else 0)
 

@@ -15,7 +15,7 @@ OURS = $(VENV)/bin/python
 # Run a step and print how long it took
 timed = @start=$$(date +%s); $(2); status=$$?; echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv size netlists gds rules tables bench-tables test signoff check clean
+.PHONY: all venv size netlists gds rules tables bench-tables test signoff check swing clean
 
 all: venv size gds
 
@@ -62,6 +62,11 @@ check: venv
 	$(call timed,layout,$(MAKE) --no-print-directory gds)
 	$(call timed,rules,$(OURS) -m gotsa rules)
 	$(call timed,signoff,signoff run signoff/csa.toml)
+	$(OURS) -m gotsa bench-times
+
+# The charge bench at the worst swing crossing, outside CI
+swing: venv
+	$(OURS) -m gotsa crossing charge ss_low_bcs
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
-Xdut vdd vss in out fb csa
+Xdut vdd vss in out fb shout tp0 tp1 csa
 
 * Detector: Cdet beside a reverse-biased diode whose saturation current is the leakage
 Cdet in vss {cdet}
@@ -11,12 +11,20 @@ Vdetector in cathode 0
 Ddetector vss cathode detector
 .model detector d is={ileak} eg=0 xti=0
 
-* The shaper's C1 into its virtual ground, until the shaper is built
-C1 out vss 1.8p
+* Trim code 1 and the load at shout
+Vtrim0 tp0 vss {vdd}
+Vtrim1 tp1 vss 0
+Cload shout vss 100f
+
 
 * Tian's probe: a voltage and a current injection at out
 Vprobe out fb dc 0 ac 0
 Iprobe vss out dc 0 ac 0
+
+* Newton's first guess for in and out, and room for it to converge. Without them the .op can fall back
+* to a pseudo-transient that stops with out at vdd, where Mf's slow discharge looks settled.
+.nodeset v(in)=0.57 v(out)=0.57
+.options itl1=500
 
 .control
 op

@@ -3,7 +3,7 @@
 
 Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vground vss 0 0
-Xdut vdd vss in out fb csa
+Xdut vdd vss in out fb shout tp0 tp1 csa
 Vfeedback out fb 0
 
 Cdet in vss {cdet}
@@ -11,9 +11,18 @@ Vdetector in cathode 0
 Ddetector vss cathode detector
 .model detector d is={ileak} eg=0 xti=0
 
-C1 out vss 1.8p
+* Trim code 1 and the load at shout
+Vtrim0 tp0 vss {vdd}
+Vtrim1 tp1 vss 0
+Cload shout vss 100f
+
 
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-18
+* Newton's first guess for in and out, and room for it to converge. Without them the .op can fall back
+* to a pseudo-transient that stops with out at vdd, where Mf's slow discharge looks settled.
+.nodeset v(in)=0.57 v(out)=0.57
+.options itl1=500
+
 .control
 * The conducting operating point, with the supply at its final value
 op

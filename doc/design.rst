@@ -65,7 +65,7 @@ Amplifier
 
 The amplifier is the plan's, with two changes. M1 carries an NMOS cascode M8 whose gate comes from a stack of replicas of M8 and M1 in csa_bias. That holds M1's drain at its own VGS, so the replica of M1 that makes ``vref`` sits at the same VDS as M1 whatever the supply. Without it, the DIBL of M1 at L = 0.45 µm moves VGS1 by about 15 mV per volt of VDS, and ``vref`` would miss ``in`` by about 4 mV between ss_hot and ff_cold. M4 sits in a well of its own with its bulk on its source. With its bulk on vdd its VSG reached 1.5 V at VSB = 1.6 V, and M2's VSG plus M4's then filled the 3.0 V supply at ss_hot.
 
-The sizer takes M1 from the optimiser, and sizes M2 to M8 from the tables for the gm/ID written in gotsa/sizer.py. It chooses the least stage-2 current (M2's fingers for M3's one) and then the least Cm, with the Rm that gives it the most margin, that hold 62° in loop.py at every corner and at Cdet 0.2 and 2 pF. Cm, Cf and Rm are taken at each corner's own passives. M6 runs in fingers of 1 µA, as few as give a 200 fC edge within 0.85 of 250 ns at every corner. M5 takes the fewest fingers that keep it out of triode at every corner, because more fingers raise its gm and its noise. The figures below come from ``gotsa size`` on the committed sizes (build/predicted.json).
+The sizer takes M1 from the optimiser, and sizes M2 to M8 from the tables for the gm/ID written in gotsa/sizer.py. It chooses the least stage-2 current (M2's fingers for M3's one) and then the least Cm, with the Rm that gives it the most margin, that hold 62° in loop.py at every corner and at Cdet 0.2 and 2 pF. loop.py loads ``out`` with the shaper's C1 in series with its virtual ground, which at the loop's crossing looks like a conductance of gm·C2/(C2 + Cso) from the amplifier's own feedback, beside the gate capacitance of MSP and MSN (gotsa/shaper.py). A grounded 1.8 pF in its place read about 20° less margin on the probe, because the virtual ground's resistive part adds a zero. Cm, Cf and Rm are taken at each corner's own passives. M6 runs in fingers of 1 µA, as few as give a 200 fC edge within 0.85 of 250 ns at every corner. M5 takes the fewest fingers that keep it out of triode at every corner, because more fingers raise its gm and its noise. The figures below come from ``gotsa size`` on the committed sizes (build/predicted.json).
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The sizer takes M1 from the optimiser, and sizes M2 to M8 from the tables for th
      - 1
      - 3
      - 16.0
-     - 853
+     - 855
    * - M2
      - pmos
      - 12
@@ -104,21 +104,21 @@ The sizer takes M1 from the optimiser, and sizes M2 to M8 from the tables for th
      - 5
      - 1
      - 2.67
-     - 682
+     - 670
    * - M4
      - pmos
      - 4
      - 1
      - 2
      - 2.67
-     - 930
+     - 944
    * - M5
      - nmos
      - 2
      - 10
      - 1
      - 2.67
-     - 243
+     - 244
    * - M7
      - nmos
      - 20
@@ -134,9 +134,9 @@ The sizer takes M1 from the optimiser, and sizes M2 to M8 from the tables for th
      - 12.0
      - 2188
 
-Cm is ten 5 µm cap_cmim units (383 fF) and Rm one rppd of 98.2 µm (50 kΩ). An .op of the schematic at ss_hot gives at least 100 mV above Vdsat for every transistor of the channel except Mf, which is the feedback resistor in triode, and MS2, the start-up device that holds its node low once the bias runs (tests/test_channel.py).
+Cm is five 5 µm cap_cmim units (192 fF) and Rm two rppd segments of 58.8 µm (60 kΩ). An .op of the schematic at ss_hot gives at least 100 mV above Vdsat for every transistor of the amplifier, the feedback network and the bias (tests/test_channel.py). The exceptions run in triode by design: Mf, the feedback resistor, MS2 and MPO, which hold the start-up node and ``por`` low once the bias runs, and the lower units of the stacked masters in csa_bias.
 
-The phase margin of loop.py against Tian's probe of the schematic (``signoff sim signoff/csa.toml loop --corner CORNER --schematic`` on the committed sizes):
+The phase margin of loop.py (``gotsa loop``) against Tian's probe of the schematic in the ``signoff run`` recorded below:
 
 .. list-table::
    :header-rows: 1
@@ -148,36 +148,36 @@ The phase margin of loop.py against Tian's probe of the schematic (``signoff sim
      - Difference
    * - tt
      - 0.2 pF
-     - 70.5°
-     - 66.3°
-     - +4.2°
+     - 69.4°
+     - 63.6°
+     - +5.8°
    * - tt
      - 2 pF
-     - 85.7°
-     - 85.4°
+     - 77.2°
+     - 76.9°
      - +0.3°
    * - ss_hot
      - 0.2 pF
-     - 73.5°
-     - 69.8°
-     - +3.7°
+     - 72.7°
+     - 67.4°
+     - +5.3°
    * - ss_hot
      - 2 pF
-     - 86.2°
-     - 85.9°
-     - +0.3°
+     - 77.5°
+     - 77.4°
+     - +0.1°
    * - ff_cold
      - 0.2 pF
-     - 66.3°
-     - 61.5°
-     - +4.8°
+     - 64.7°
+     - 58.3°
+     - +6.4°
    * - ff_cold
      - 2 pF
-     - 84.8°
-     - 84.6°
-     - +0.2°
+     - 76.5°
+     - 76.0°
+     - +0.5°
 
-loop.py holds every bias net at AC ground and the tables hold no drain-side transcapacitance of the mirror. On the scratch amplifier of tests/cases/loop with ideal bias, where only the second applies, the model lies within 1° of the probe. The bias nets' own impedance (``vbc`` alone is worth about 2° at ff_cold) makes up most of the rest, so the model reads 4 to 5° high at 0.2 pF and the sizer's 62° is about 57° on the schematic. signoff/pending lists this as gotsa:known:loop_model_bias_nets. The 30 mismatch samples at tt keep at least 59.2° in a ``signoff sim`` run.
+loop.py holds every bias net at AC ground and the tables hold no drain-side transcapacitance of the mirror. On the scratch amplifier of tests/cases/loop with ideal bias, where only the second applies, the model lies within 1° of the probe. The bias nets' own impedance (``vbc`` alone is worth about 2° at ff_cold) and the simple model of the shaper's virtual ground make up the rest, so the model reads 5 to 6.5° high at 0.2 pF, and the sizer's 62° is about 58° on the schematic at ff_cold. signoff/pending lists this as gotsa:known:loop_model_bias_nets. The 30 mismatch samples at tt keep at least 63.0°.
 
 Feedback devices
 ----------------
@@ -189,7 +189,253 @@ With Mf's gate held, ``in`` dips by 150 mV during a 200 fC hit at Cdet 1 pF, and
 Bias
 ----
 
-csa_bias holds a PTAT beta multiplier (K = 8, 0.48 µA) with a start-up device kicked by a MIM capacitor from vdd, a CTAT current of one VGS across an rppd, and their sum I_Z of nearly zero temperature coefficient (within 1.2% from −40 to 85 °C at typical resistors). I_Z feeds the masters of M5 and M6 and the cascode stack. The PTAT current feeds Mr. The cell draws 10.0 µA at tt, above the 6 µA aimed for, which signoff/pending lists. The startup bench settles ``out`` within 0.6 to 0.9 ms at tt in the 30 samples of a ``signoff sim`` run. Taking the start-up device out, by a deliberate-bug patch in a test, leaves the bench with no operating point.
+csa_bias holds a PTAT beta multiplier (K = 8) with a start-up device kicked by a MIM capacitor from vdd, a CTAT current of one VGS across an rppd, and their sum I_Z of nearly zero temperature coefficient. I_Z feeds the masters of M5 and M6, the cascode stack and the shaper's feed. The PTAT current feeds Mr. The masters of M5, M6 and the cascode stack are series stacks of single fingers of their slave (2, 3, 4 and 4 units, each stack with its bulk on its own source), so each carries a fraction of its slave's current at the same gate voltage. That and a one-finger replica of M1 bring the cell from 10.0 µA down to 5.56 µA at tt, the shaper's 0.52 µA feed included. The cost is noise. M5's master now carries half of M5's current, so its noise reaches M5 twice as strongly, and the ENC model's mirror term carries that ratio.
+
+The cell also makes ``por``, the shaper's power-on pulse. A MIM capacitor of about 0.4 pF lifts ``por`` with vdd, and a two-unit NMOS stack on the core's gate drains it once the core runs. ``por`` therefore stays high through the supply ramp and falls below 0.5 V 180 to 210 µs after it. At rest it sits at vss and draws nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ngspice, tests/test_bias.py)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Supply (µA)
+     - 5.56
+     - 5.42
+     - 5.64
+   * - Shaper feed (nA)
+     - 519
+     - 479
+     - 558
+   * - ``por`` below 0.5 V after the ramp (µs)
+     - 192
+     - 183
+     - 207
+   * - vref − VGS1 (mV)
+     - 0.42
+     - 0.56
+     - 0.47
+
+Taking the start-up device out, by a deliberate-bug patch in a test, leaves the startup bench with no operating point.
+
+Shaper
+------
+
+The shaper takes ``out`` through C1 into the virtual ground ``vg`` of an amplifier with R2 ∥ C2 in feedback, and then through R3 onto C3 at ``shout``. The first section is the CR with a gain of C1/C2 = 1.8, the second the RC. The amplifier is self-biased. Its input MSP is a PMOS common-source stage with its gate at ``vg``, so R2 holds its output ``so`` at vdd − VSG of MSP and no reference adds noise. Its pull-down MSN is an eight-finger copy of MSB, the lower diode of a stack fed with 0.5 µA from csa_bias, so the amplifier idles at 4 µA. Cc couples ``vg`` onto the gate of MSN. During an edge both devices therefore turn together, and the stage sinks C1·dV/dt (about 10 µA) only while ``out`` rises.
+
+The gate of MSN takes its DC through MRS, an NMOS in weak-inversion triode whose gate sits on MQ, the upper diode of the stack. MRS copies MQ at the ratio of their W/L, so its resistance is UT over about 250 pA, near 100 MΩ. We first tried the plan's pseudo-resistor of two diode-connected PMOS. Its conductance near zero volts is so small that ngspice's operating point did not pin the gate. At ff_cold the transient's own operating point left it at 1.9 V with the stage drawing 450 µA, while a plain ``.op`` put it at the bias. MRS keeps the operating point unique. The price is that the kT/Cc noise of this path lies in the band and not below 1 Hz. We hold it down with Cc = 3.6 pF and an MSN of modest gm, and the ENC model carries it (see below). At power-up MSW ties the gate to its bias while ``por`` is high, so the stage starts at its idle current instead of the 150 µA that Cc's kick would give it.
+
+R2 and R3 are rppd segments. Two segments of each are shorted by sg13_hv_pmos switches from tp0 and tp1, at R2's virtual-ground end and at R3's ``shout`` end, where the signal moves least. A high input opens its switch, so code = tp0 + 2·tp1 runs from the shortest to the longest time constant. The four codes give 0.80, 0.93, 1.06 and 1.19 of the nominal τ. That is a little wider than the plan's 0.82 to 1.18, because the RC product moves 1.52 times from ff_cold to ss_hot. The nominal τ is 0.83 µs rather than 1 µs, because the amplifier's finite gain (about 30 against R2 and R3) and the edge of ``out`` lengthen the peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Type
+     - Size
+     - Value at tt
+   * - C1, C2, C3
+     - cap_cmim
+     - 9, 5 and 10 units of 11.5 µm
+     - 1.80, 1.00 and 2.00 pF
+   * - Cc
+     - cap_cmim
+     - 18 units of 11.5 µm
+     - 3.60 pF
+   * - R2
+     - rppd, 0.5 µm wide
+     - base of 13 segments, switched segments of 3 and 5
+     - 663, 108 and 216 kΩ
+   * - R3
+     - rppd, 0.5 µm wide
+     - base of 7 segments, switched segments of 2 and 3
+     - 332, 54 and 108 kΩ
+   * - MSP
+     - pmos
+     - 60/2 µm, 6 fingers
+     - 4 µA
+   * - MSN
+     - nmos
+     - 16/5 µm, 8 fingers
+     - 4 µA
+   * - MSB, MQ
+     - nmos
+     - 2/5 µm, and 40/1 µm in 4 fingers
+     - 0.5 µA
+   * - MRS
+     - nmos
+     - 0.5/25 µm
+     - about 100 MΩ
+   * - MSW
+     - nmos
+     - 1/1 µm
+     - switch on ``por``
+   * - Trim switches
+     - pmos
+     - 40/0.45 µm, 4 fingers
+     - below 1% of their segment
+
+The sizer checks from the tables that the amplifier's output stays at least 0.3 V inside the rails at 200 fC at the three corners and at the worst swing crossing (ss at 3.0 V with the MIM at cap_bcs). It counts the full C1/C2 step without R2's decay during the edge, so it errs low. tests/test_shaper.py runs the cell by itself. A 1.1 V step at ``out`` gives a peak within 0.29% of a 55 mV step scaled by 20 at ss_hot, so the class-AB stage carries the edge. MSP and MSN keep more than 100 mV above Vdsat at rest at the three corners, and every trim switch stays below 1% of its segment with its far end at the largest signal's level.
+
+Trim and swing
+~~~~~~~~~~~~~~
+
+The charge bench searches the trim code at each corner and sample before it measures. It runs every code at 10 fC and at 200 fC and takes the code whose worse peaking time lies nearest 1 µs, because at full scale the edge of ``out`` moves the peak later by about one trim step. Taking the code from 10 fC alone would take code 2 at tt, whose 200 fC peak lies at 1.122 µs, 28 ns inside the row. The worse of the two keeps both peaks within 0.13 µs of 1 µs at every corner. The table gives the peaking time of every code at 10 fC and then 200 fC, from the ``signoff run`` recorded under "Sign-off run" below, with the chosen code marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (µs)
+     - ss_hot (µs)
+     - ff_cold (µs)
+   * - 0
+     - 0.806 and 0.914
+     - 0.977 and 1.097 (taken)
+     - 0.655 and 0.753
+   * - 1
+     - 0.886 and 1.000 (taken)
+     - 1.071 and 1.207
+     - 0.723 and 0.819
+   * - 2
+     - 0.991 and 1.122
+     - 1.199 and 1.353
+     - 0.810 and 0.917
+   * - 3
+     - 1.065 and 1.208
+     - 1.291 and 1.456
+     - 0.872 and 0.982 (taken)
+
+The shaper amplifier's output keeps well clear of vss at 200 fC, at least 0.91 V at the locked corners in the same run. At the worst swing crossing, ``make swing`` (``gotsa crossing charge ss_low_bcs``) gave 0.52 V, so that case needs no mending.
+
+Noise of the shaper
+~~~~~~~~~~~~~~~~~~~
+
+enc.py carries the shaper in two terms. The resistors' term integrates R2's current noise through the whole CR-RC and R3's voltage noise through the RC. The RC part alone is kT/(C3 + load), which a test holds within 1%. The amplifier's term takes the white and flicker input noise of MSP and MSN from the tables at their bias. It adds the DC path of MSN's gate as r²·4kT·R below the corner 1/(2π·R·Cc·(1 + r)), with r = gm(MSN)/gm(MSP). Both reach ``shout`` through (1 + sτ(1 + C1/C2))/(1 + sτ) and then the RC. The signal carries the amplifier's finite gain, which lowers C1/C2 by about 8% in the model.
+
+The shaper cell by itself, with its bias fed from an ideal source, against the model (tests/test_shaper.py, which holds each within 30%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (trim code)
+     - Resistors, bench (e-)
+     - Resistors, model (e-)
+     - Amplifier, bench (e-)
+     - Amplifier, model (e-)
+   * - tt (1)
+     - 118
+     - 125
+     - 61
+     - 45
+   * - ss_hot (0)
+     - 136
+     - 144
+     - 77
+     - 55
+
+The bench's resistor figure comes from the same cell with MSP and MSN replaced by an ideal amplifier, and its amplifier figure is the rest in quadrature. The model reads the amplifier low by about a quarter, so its total for the channel is optimistic by a few electrons. The noise bench will hold the whole channel.
+
+Power
+-----
+
+The supply bench prints the power at 3.3 V and each block's current, the latter from a second copy of the channel built from its blocks, whose sum equals the total. From the ``signoff run`` recorded below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power at 3.3 V (µW)
+     - Total (µA)
+     - csa_bias (µA)
+     - csa_amp (µA)
+     - shaper (µA)
+   * - tt
+     - 134.1
+     - 40.62
+     - 5.56
+     - 30.77
+     - 4.30
+   * - ss_hot
+     - 126.1
+     - 38.21
+     - 5.46
+     - 28.77
+     - 3.98
+   * - ff_cold
+     - 141.0
+     - 42.71
+     - 5.59
+     - 32.51
+     - 4.61
+
+Sign-off run
+------------
+
+The tables of this document that name "the ``signoff run`` recorded below" come from one ``signoff run signoff/csa.toml`` on the committed sizes, with the netlists of cells/ on the schematic, because csa has no layout yet. It ended SIGNOFF OPEN, with every failing row on the pending list. Its rows, as signoff's spec/table.md gives them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Worst at
+   * - gain (mV/fC)
+     - 4 to 6
+     - 4.79
+     - 5.82
+     - ff_cold
+   * - gain_mismatch, 30 samples (mV/fC)
+     - 4 to 6
+     - 5.24
+     - 5.27
+     - tt, sample 28
+   * - gain_sigma, stretch
+     - at most 0.05
+     - 0.0012
+     - 0.0012
+     - tt
+   * - peaking_time (µs)
+     - 0.85 to 1.15
+     - 0.872
+     - 1.097
+     - ff_cold
+   * - power at 3.3 V (µW)
+     - at most 150
+     - 126.1
+     - 141.0
+     - ff_cold
+   * - phase_margin (°)
+     - at least 55
+     - 58.3
+     - 77.4
+     - ff_cold, 0.2 pF
+   * - phase_margin_mismatch, 30 samples (°)
+     - at least 55
+     - 63.0
+     - 77.6
+     - tt, 0.2 pF, sample 4
+   * - startup (ms)
+     - at most 2
+     - 0.72
+     - 0.87
+     - ff_cold
+   * - startup_mismatch, 30 samples at ff_cold (ms)
+     - at most 2
+     - 0.69
+     - 1.11
+     - sample 19
+   * - shaper_swing, the goal's figure (V)
+     - at least 0.3
+     - 0.91
+     - 0.96
+     - ss_hot
+
+The rise of ``out`` at 200 fC was 178, 187 and 169 ns at tt, ss_hot and ff_cold. ``gotsa bench-times``, which ``make check`` runs after the sign-off, gave the charge bench 779 s of ngspice over its 33 runs, the loop bench 157 s over 66, the startup bench 375 s over 33 and the supply bench 14 s over 3.
+
 
 Extraction of the MIM units
 ---------------------------
@@ -535,6 +781,4 @@ Rules for parts not built yet
 
 These come from a second reading of the plan (rows S1 to S3 of the Design review) and bind the parts when they are built.
 
-* Shaper. The OTA of the first section must hold C1/C2 times the largest step at ``out`` (1 V at 200 fC) inside its rails at ss_hot. The gain therefore comes down to about 2, with the baseline near vdd and trim switches that conduct at that level, and C2 and C3 grow to keep the shaper's noise within the ENC budget. The OTA's swing and output current at 200 fC are budgeted.
-* Startup bench. Settling is measured against the ``out`` level of the conducting operating point at the same corner, and the bench fails unless the final supply current matches that operating point too, so a channel whose bias never starts fails.
 * Sizer. Isat is sized from the start-up charge at −40 °C, with mismatch and the passives at the opposite extreme, which asks for about 700 pA at ff_cold. startup.sp runs in ``make mc`` and in the crossings.

@@ -3,7 +3,7 @@ Design review
 
 This table carries on the review of the plan in "Design review of the architecture". Each row is a case that broke the first plan or a later reading of it, with what we changed and the test or run that shows the change holds. Where that test belongs to a step that is not built yet, the row names the step, and signoff/pending holds a ``gotsa:review`` row for it until the test exists.
 
-Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. We redid the arithmetic of all three, and for S1 we also ran the planned first shaper section with ideal elements. None of the parts they concern is built yet, so the rule each one sets is written into the Design document, section "Rules for parts not built yet". T1 to T4 and U1 to U3 are the third and fourth readings in "Design review of the architecture", section "Later readings", and the plan already carries their fixes. Every part that they concern is still to be built, so each row names the test or run that will cover it and stays on the pending list until then. We have not redone their arithmetic or the scratch runs behind them.
+Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. We redid the arithmetic of all three, and for S1 we also ran the planned first shaper section with ideal elements. T1 to T4 and U1 to U3 are the third and fourth readings in "Design review of the architecture", section "Later readings", and the plan already carries their fixes. We have not redone their arithmetic or the scratch runs behind them. Each row names the test or run that covers it, and a row whose test or run belongs to a later step stays on the pending list until then.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +77,8 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
    * - S1
      - Swing of the first shaper section. A 200 fC hit steps ``out`` by 1 V, and with C1/C2 = 4 the OTA output steps by C1/C2 times that, about 4 V, before R2 discharges C2. The section inverts, so from a baseline of 0.55 V the output clips after about 27 fC. The 1% nonlinearity row is out of reach, and only the swing of ``out`` was budgeted.
      - high
-     - Not built yet. The rule for the shaper: the OTA output must hold C1/C2 times the largest step at ``out`` inside its rails at ss_hot, so the gain comes down to about 2 with a baseline near vdd, trim switches that conduct at that level, and larger C2 and C3 to keep the shaper's noise in budget. Its swing and output current at 200 fC are budgeted.
-     - The planned section with an ideal OTA (tests/cases/review/s1_shaper_swing.sp, run by tests/test_review.py) steps its output by 4.0 V and ``shout`` by 1.47 V for a 1 V step at ``out``. A transient of the built shaper at ss_hot with a 1 V step, and the linearity bench, wait for the shaper.
+     - C1/C2 = 1.8 with the amplifier's output resting about 0.7 V below vdd, C2 = 1 pF and C3 = 2 pF, trim switches at the high ends of R2 and R3 (Design, "Shaper"). The sizer checks the swing from the tables at the three corners and the worst swing crossing.
+     - The planned section with an ideal OTA (tests/cases/review/s1_shaper_swing.sp, run by tests/test_review.py) steps its output by 4.0 V for a 1 V step at ``out``. For the built shaper the charge bench prints the amplifier's least output at 200 fC, and a goal of signoff/csa.toml holds it 0.3 V above vss in every signoff run. ``make swing`` runs the worst swing crossing outside CI. tests/test_shaper.py holds a 1.1 V step against a 55 mV step within 0.5% at ss_hot.
    * - S2
      - A start-up bench that passes a dead channel. If the PTAT core stays at zero current, ``out`` rests at a wrong level and the bench, which measures settling to its own final value, reports a short time and passes. The other benches start from an operating point that can find the conducting state.
      - high
@@ -93,12 +93,12 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Noise of the shaper's reference and amplifier. The amplifier's input noise reaches ``shout`` with a gain of 1 at low frequency and 2.8 in band, so a ``vbase`` from a 600 kΩ rppd adds about 200 e- at tt, and the ENC model had no such term.
      - high
      - A self-biased amplifier whose PMOS input sets the resting level, so no reference adds noise, and the ENC model's seventh term for the amplifier's white and flicker noise with this transfer.
-     - ``.noise`` of the shaper cell alone against the model's shaper terms, and the noise bench at ss_hot. The shaper, its term in enc.py and the noise bench, not built.
+     - tests/test_shaper.py holds ``.noise`` of the shaper cell alone against the model's resistor and amplifier terms within 30% at tt and ss_hot. The noise bench at ss_hot waits for step 4.
    * - T2
      - Edge of ``out`` with C1 = 3.6 pF. M6 at 8 µA rises in 0.55 to 0.85 µs for 200 fC, which moves the peak at full scale to 1.3 to 1.5 µs.
      - high
      - C1 about 1.8 pF, C2 about 1 pF and C3 about 2 pF, M6 sized for a 250 ns edge at every corner with the real load at ``out``, and a class-AB output as the fallback. loop.py loads ``out`` with C1 into the amplifier's virtual ground.
-     - The charge bench judging tpeak_us at 10 fC and at 200 fC and printing the rise time at every corner. The sizer, loop.py, the shaper and the charge bench, not built.
+     - The charge bench judges tpeak_us at 10 fC and at 200 fC and prints the rise time at every corner in every signoff run. loop.py loads ``out`` with C1 into the shaper's virtual ground, and tests/test_channel.py holds it against the probe.
    * - T3
      - Mf during a large hit. ``in`` dips by 100 to 135 mV while ``out`` slews, Mf's VGS grows with it, and at ff_cold Mf returns 3 to 7% of 200 fC before the peak.
      - high
@@ -117,8 +117,8 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
    * - U2
      - Noise of the class-AB shaper amplifier's bias. Its NMOS gate takes its DC through a resistance behind a coupling capacitor, which at Cc = 0.5 pF adds 133 to 178 e- at ss_hot, and a pseudo-resistor leaves the stage far off bias long after power-up.
      - high
-     - A pseudo-resistor behind Cc of about 1 pF, a switch that ties the gate to its bias during a power-on pulse, and the bias network's term in the ENC model.
-     - The noise bench at ss_hot, and the startup bench comparing the final supply current with the operating point's. The shaper, its term in enc.py and both benches, not built.
+     - A triode NMOS in weak inversion, set by a replica, as the DC path behind Cc = 3.6 pF (a two-PMOS pseudo-resistor left the operating point undefined in ngspice), a switch that ties the gate to its bias while ``por`` is high, and the path's term in the ENC model.
+     - The startup bench, which fails unless the final supply current matches the operating point's, with the shaper in every signoff run. tests/test_shaper.py holds the model's amplifier term against the cell alone. The noise bench at ss_hot waits for step 4.
    * - U3
      - A capacitive bootstrap of Mf's gate needs a DC path from Mr's gate. An rppd there injects 4kT/R into ``in`` (about 170 e- for 20 MΩ), and a pseudo-resistor leaves the gate up to 30 mV off, which at ff_cold stretches start-up to 5 ms.
      - high

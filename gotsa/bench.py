@@ -8,18 +8,22 @@ from gotsa.netlist import CELLS, FOLDER
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-# The channel's detector and its load at out, as every bench draws them
+# The channel's detector, trim code and load at shout, as every bench draws them
 DETECTOR = """Cdet in vss {cdet}
 Vdetector in cathode 0
 Ddetector vss cathode detector
 .model detector d is={ileak} eg=0 xti=0
-C1 out vss 1.8p
+Vtrim0 tp0 vss {vdd}
+Vtrim1 tp1 vss 0
+Cload shout vss 100f
+.nodeset v(in)=0.57 v(out)=0.57
+.options itl1=500
 """
 
 
 def header(corner_name, cdet="1p", ileak="100p", vdd=None):
-    """Models, temperature and parameters of one corner."""
-    corner = kit.corner(corner_name)
+    """Models, temperature and parameters of one corner, named or given as a kit.Corner."""
+    corner = corner_name if isinstance(corner_name, kit.Corner) else kit.corner(corner_name)
     supply = corner.vdd if vdd is None else vdd
     return (corner.sections() + f".temp {corner.temp:g}\n"
             + f".param vdd={supply:g} cdet={cdet} ileak={ileak}\n")
@@ -39,7 +43,7 @@ def run(title, body, corner_name, folder, cdet="1p", ileak="100p", vdd=None, rep
 
 def operating_point(corner_name, folder, probes, cdet="1p", ileak="100p", replace=None):
     """An .op of the closed channel, printing each probe (name -> ngspice expression) as a figure."""
-    lines = ["Vsupply vdd 0 {vdd}", "Vground vss 0 0", "Xdut vdd vss in out fb csa", "Vfeedback out fb 0",
+    lines = ["Vsupply vdd 0 {vdd}", "Vground vss 0 0", "Xdut vdd vss in out fb shout tp0 tp1 csa", "Vfeedback out fb 0",
              DETECTOR, ".control", "op"]
     for name, expression in probes.items():
         lines += [f"let {name} = {expression}", f"print {name}"]
@@ -65,11 +69,11 @@ def edge(corner_name, folder, charge="200f", cdet="1p", replace=None):
     the edge's end."""
     body = f"""Vsupply vdd 0 {{vdd}}
 Vground vss 0 0
-Xdut vdd vss in out fb csa
+Xdut vdd vss in out fb shout tp0 tp1 csa
 Vfeedback out fb 0
 {DETECTOR}
-* A 1 ns pulse of -Q into in
-Iinject in vss pulse(0 {{{charge}/1n}} 1u 10p 10p 1n 1)
+* A pulse of -Q into in: a 0.99 ns top and 10 ps edges carry exactly Q
+Iinject in vss pulse(0 {{{charge}/1n}} 1u 10p 10p 0.99n 1)
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-18
 .control
 tran 0.5n 3u 0 0.5n
@@ -123,3 +127,58 @@ def headroom(corner_name, folder):
         probes[f"headroom{number}"] = f"abs({point}[vds]) - abs({point}[vdss])"
     found = operating_point(corner_name, folder, probes)
     return {path: found[f"headroom{number}"] for number, (path, _) in enumerate(devices)}
+
+
+# Crossings outside the locked corners: the worst swing of the shaper's amplifier is at ss with 3.0 V and the
+# MIM at its small extreme, where Cf is least and the step at out greatest
+CROSSINGS = {"ss_low_bcs": kit.Corner("ss_low_bcs", "ss", 3.0, 85.0, "typ", "bcs")}
+
+
+def deck_body(name):
+    """benches/NAME.sp without its title and its own parameter defaults."""
+    path = BENCHES / f"{name}.sp"
+    if not path.is_file():
+        raise ngspice.SimulationError(f"there is no bench {path}")
+    lines = path.read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if not line.startswith(".param cdet")) + "\n"
+
+
+def crossing_main(args):
+    """gotsa crossing: a bench at a crossing, printing what it prints."""
+    corner = CROSSINGS[args.case]
+    text = f"* {args.bench} at {corner.name}\n" + header(corner) + cells() + deck_body(args.bench)
+    folder = Path(args.out) / f"{args.bench}_{corner.name}"
+    try:
+        output = ngspice.run(text, folder).output
+    except ngspice.SimulationError as error:
+        # The charge bench's trim search may fail search_back; anything else stands
+        output = (folder / "ngspice.log").read_text()
+        errors = [line for line in output.splitlines() if ngspice.ERROR.search(line)]
+        if not errors or not all("search_back" in line for line in errors):
+            raise error
+    for name, value in ngspice.FIGURE.findall(output):
+        print(f"{args.bench} {corner.name}: {name} = {value}")
+    return 0
+
+
+def times(folder):
+    """Seconds of ngspice of each bench in a signoff run's spec folder: (bench, runs, total, longest)."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ngspice.SimulationError(f"{folder} holds no signoff run")
+    found = []
+    for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
+        # signoff writes each run's deck just before ngspice starts, and ngspice writes its log to the end
+        spans = [(run / "run.log").stat().st_mtime - (run / "run.sp").stat().st_mtime
+                 for run in bench.iterdir() if (run / "run.sp").is_file() and (run / "run.log").is_file()]
+        if not spans:
+            raise ngspice.SimulationError(f"{bench} holds no finished run")
+        found.append((bench.name, len(spans), sum(spans), max(spans)))
+    return found
+
+
+def times_main(args):
+    """gotsa bench-times: the time of each bench of the last signoff run."""
+    for name, runs, total, longest in times(args.folder):
+        print(f"time bench {name}: {runs} runs, {total:.0f} s of ngspice, longest {longest:.0f} s")
+    return 0

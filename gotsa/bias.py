@@ -9,17 +9,17 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from gotsa import kit, ngspice, tables
-from gotsa.sizes import Capacitor, Mos, Resistor
-from gotsa.table_format import FOLDER
+from gotsa.sizes import MIM_AREA_F_PER_UM2, MIM_FRINGE_F_PER_UM, Capacitor, Mos, Resistor
+from gotsa.table_format import FOLDER, VGS_ANALOG
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-PORTS = ("vdd", "vss", "vbn", "vbp", "vcasc", "vbc", "vref", "rdrain", "in", "gate", "rgate")
+PORTS = ("vdd", "vss", "vbn", "vbp", "vcasc", "vbc", "vref", "rdrain", "in", "gate", "rgate", "vbs", "por")
 LOCKED = ("tt", "ss_hot", "ff_cold")
 
 # Beta multiplier: unit NMOS of two 10 um fingers, K units in the source-degenerated side
 RATIO = 8
 CORE_LENGTH, CORE_FINGER, CORE_FINGERS = 2.0, 10.0, 2
-PTAT_TARGET = 0.5e-6
+PTAT_TARGET = 0.3e-6
 
 # PMOS mirrors of the PTAT and CTAT currents. The rdrain source is one finger of the PTAT
 # mirror, so the PTAT current per finger is I_Mr.
@@ -29,11 +29,11 @@ MIRROR_LENGTH, MIRROR_FINGER = 10.0, 2.0
 CTAT_LENGTH, CTAT_FINGER, CTAT_FINGERS = 2.0, 10.0, 2
 CTAT_BIAS_FINGERS = 2
 CTAT_TARGET = 0.45e-6
-CTAT_UNIT = 0.15e-6
+CTAT_UNIT = 75e-9
 
 # NMOS mirror of I_Z, which sinks the PMOS masters' currents
 ZERO_LENGTH, ZERO_FINGER = 5.0, 2.0
-ZERO_TARGET = 0.8e-6
+ZERO_TARGET = 0.3e-6
 ZERO_UNIT_RANGE = (30e-9, 0.4e-6)
 ROUNDING = 0.01
 
@@ -67,6 +67,19 @@ FOLLOWER_TARGET = 0.2e-6
 FOLLOWER_SOURCE = Mos(PMOS, 2.0, 2.0, 1)
 CONTROL = Mos(NMOS, 2.0, 10.0, 1)
 COMPENSATION = Capacitor(25.0, 25.0)
+
+# Masters built as series stacks of single fingers of their slave, each stack with its bulk on its own
+# source, so that a stack of n carries about 1/n of one finger's current at the same gate voltage. MPO
+# is the por sink.
+STACKS = {"MBN": 2, "MBP": 3, "MCA": 4, "MCB": 4, "MPO": 2}
+
+# Power-on pulse. CP lifts por with vdd, and MPO, on MN1's gate, drains CP once the core runs.
+POR_SINK = Mos(NMOS, 2.0, 10.0, 1)
+POR_FALL = 200e-6
+POR_LEVEL = 0.5
+
+# Worst vref error of the tables that the replica may take to save fingers, a quarter of the tolerance
+REPLICA_MARGIN = 0.5e-3
 
 DIODE_STEPS = 12
 SETTLE_BAND = 0.02
@@ -134,8 +147,13 @@ class Needs:
     # Fingers of each gate follower; 0 lets size() choose them at tt
     follower_fingers: int = 0
 
+    # Feed of the shaper's diode stack at vbs, and the voltage of vbs
+    shaper_feed: float = 0.5e-6
+    shaper_drain: float = 1.3
+
     def __post_init__(self):
-        for name, value in (("I_Mr", self.mr_current), ("the replica's current", self.replica_current)):
+        for name, value in (("I_Mr", self.mr_current), ("the replica's current", self.replica_current),
+                            ("the shaper's feed", self.shaper_feed)):
             if not value > 0:
                 raise BiasError(f"{name} must be positive, not {value:g} A")
         for width in (self.replica_finger_width, self.cascode_finger_width):
@@ -150,6 +168,8 @@ class Needs:
         for name in ("m5", "m6", "m8"):
             if getattr(self, name).vds is None:
                 raise BiasError(f"{name.upper()} needs its VDS")
+        if not self.shaper_drain > 0:
+            raise BiasError(f"vbs must sit above vss, not at {self.shaper_drain:g} V")
 
 
 # Corners
@@ -206,9 +226,12 @@ class Tables:
         return table(device, self.case.name, float(finger_width), self.folder, self.kit_name)
 
     def current(self, device, length, finger_width, fingers, vgs, vds, vsb=0.0):
+        # lookup() without its other columns, which the stacks would pay for many times over
         vds = max(vds, 0.05)
-        point = tables.lookup(self.table(device, finger_width), length, vds, vsb, vgs=vgs)
-        return point["id_per_um"] * fingers * finger_width
+        table = self.table(device, finger_width)
+        tables.check_bias(table, length, vds, vsb, vgs)
+        around = tables.Around(table, length, vds, vsb)
+        return around.mix("id_per_um", around.for_vgs(vgs)) * fingers * finger_width
 
     def gate(self, device, length, finger_width, density, vds, vsb=0.0):
         vds = max(vds, 0.05)
@@ -226,6 +249,50 @@ class Tables:
     def mirror(self, vsg, vsd):
         """One finger of the PTAT or CTAT mirror."""
         return self.current(PMOS, MIRROR_LENGTH, MIRROR_FINGER, 1, vsg, vsd)
+
+    def finger(self, slave, vgs, vds, vsb):
+        """One finger of a slave's shape. The tables start at VDS = 50 mV. Below that the current is taken
+        as a(1 - exp(-VDS/Vc)) through the two lowest points, which is linear in strong inversion and
+        saturates within a few UT in weak inversion."""
+        if vgs <= 0 or vds <= 0:
+            return 0.0
+        first, second = tables.VDS[:2]
+        at = self.current(slave.device, slave.length, slave.finger_width, 1, vgs, max(vds, first), vsb)
+        if vds >= first:
+            return at
+        ratio = at / self.current(slave.device, slave.length, slave.finger_width, 1, vgs, second, vsb)
+        decay = min(max(1 / ratio - 1, 1e-6), 1 - 1e-6)
+        return at * (1 - decay ** (vds / first)) / (1 - decay)
+
+    def excess(self, slave, units, vg, current, drain=None):
+        """What the top unit of a stack carries beyond current, with the common gate at vg over the stack's
+        source and the top drain at drain (the gate unless given), when each unit below carries exactly
+        that current."""
+        drain = vg if drain is None else drain
+        node = 0.0
+        for _ in range(units - 1):
+            if self.finger(slave, vg - node, drain - node, node) <= current:
+                return -current
+            node += brentq(lambda vds: self.finger(slave, vg - node, vds, node) - current, 0.0, drain - node,
+                           xtol=1e-7)
+        return self.finger(slave, vg - node, drain - node, node) - current
+
+    def stack_gate(self, slave, units, current):
+        """Gate of a diode-connected stack of single fingers of the slave that carries current."""
+        single = self.diode(slave.device, slave.length, slave.finger_width, current / slave.finger_width)
+        if units == 1:
+            return single
+        return brentq(lambda vg: self.excess(slave, units, vg, current), single, VGS_ANALOG, xtol=1e-6)
+
+    def stack_current(self, slave, units, vg, drain=None):
+        """Current of a stack of single fingers of the slave with its gate at vg, diode-connected unless
+        its top drain is given."""
+        single = self.finger(slave, vg, vg if drain is None else drain, 0.0)
+        if units == 1:
+            return single
+        low = math.log(single / (4 * units))
+        return math.exp(brentq(lambda x: self.excess(slave, units, vg, math.exp(x), drain), low, math.log(single),
+                               xtol=1e-7))
 
 
 # Design
@@ -250,6 +317,10 @@ class Plan:
     replica_fingers: int = 1
     feed_ptat: int = 0
     feed_ctat: int = 0
+    vbs_ptat: int = 0
+    vbs_ctat: int = 0
+    stacks: dict = field(default_factory=lambda: dict(STACKS))
+    por_cap: Capacitor = None
 
 
 @dataclass
@@ -315,11 +386,11 @@ def operate(point, plan, needs):
     def feed(ptat_fingers, ctat_fingers, vsd):
         return ptat_fingers * point.mirror(vsg_p, vsd) + ctat_fingers * point.mirror(vsg_c, vsd)
 
-    def fed_diode(slave, fingers, ptat_fingers, ctat_fingers):
+    def fed_stack(slave, units, ptat_fingers, ctat_fingers):
         vgs = 1.0
         for _ in range(DIODE_STEPS):
             current = feed(ptat_fingers, ctat_fingers, vdd - vgs)
-            vgs = point.diode(slave.device, slave.length, slave.finger_width, current / (fingers * slave.finger_width))
+            vgs = point.stack_gate(slave, units, current)
         return current, vgs
 
     # I_Z and its NMOS mirror
@@ -334,7 +405,7 @@ def operate(point, plan, needs):
 
     # vbn and M5
     m5 = needs.m5
-    found["i_vbn"], found["vbn"] = fed_diode(m5, 1, plan.vbn_ptat, plan.vbn_ctat)
+    found["i_vbn"], found["vbn"] = fed_stack(m5, plan.stacks["MBN"], plan.vbn_ptat, plan.vbn_ctat)
     found["i_m5"] = point.current(NMOS, m5.length, m5.finger_width, m5.fingers, found["vbn"], m5.vds)
 
     # vbp and M6
@@ -342,17 +413,17 @@ def operate(point, plan, needs):
     vsg = 1.0
     for _ in range(DIODE_STEPS):
         current = sink(plan.vbp_sink, vdd - vsg)
-        vsg = point.diode(PMOS, m6.length, m6.finger_width, current / m6.finger_width)
+        vsg = point.stack_gate(m6, plan.stacks["MBP"], current)
     found |= {"i_vbp": current, "vbp": vdd - vsg}
     found["i_m6"] = point.current(PMOS, m6.length, m6.finger_width, m6.fingers, vsg, m6.vds)
 
-    # vcasc: MCA at MCB's current, MCB at M4's density, both with their bulk on their source as M4's is
+    # vcasc from the stacks of M2's and M4's fingers, each with its bulk on its own source as M4's is
     m2, m4 = needs.m2, needs.m4
     vsg_a, vsg_b = 1.2, 1.2
     for _ in range(DIODE_STEPS):
         i_b = sink(plan.casc_sink, vdd - vsg_a - vsg_b)
-        vsg_a = point.diode(PMOS, m2.length, m2.finger_width, i_b / (plan.casc_top * m2.finger_width))
-        vsg_b = point.diode(PMOS, m4.length, m4.finger_width, i_b / m4.finger_width)
+        vsg_a = point.stack_gate(m2, plan.stacks["MCA"], i_b / plan.casc_top)
+        vsg_b = point.stack_gate(m4, plan.stacks["MCB"], i_b)
     i_a = i_b
     vcasc = vdd - vsg_a - vsg_b
     vsg2 = point.diode(PMOS, m2.length, m2.finger_width, m2.density)
@@ -386,9 +457,24 @@ def operate(point, plan, needs):
     fingers = needs.follower_fingers or max(1, round(FOLLOWER_TARGET / (per_um * FOLLOWER_FINGER)))
     found |= {"vgs_r": vgs_r, "follower_fingers": fingers, "i_follower": per_um * FOLLOWER_FINGER * fingers}
 
-    found["supply"] = 3 * found["i_follower"] + (found["i_ptat"] + found["i2"] + found["i_ctat_bias"] + found["i_ctat"] + i_z + found["i_vbn"]
-                       + found["i_vbp"] + i_a + i_feed + i_mr)
+    # Shaper feed into its diode stack
+    found["i_vbs"] = feed(plan.vbs_ptat, plan.vbs_ctat, vdd - needs.shaper_drain)
+
+    # por falls at MPO's current from vdd, and MPO carries nothing once por rests at vss
+    found["i_por"] = point.stack_current(POR_SINK, plan.stacks["MPO"], found["vgs_mn1"], vdd / 2)
+    found["por_fall"] = plan.por_cap.value * (vdd - POR_LEVEL) / found["i_por"]
+
+    found["supply"] = (3 * found["i_follower"] + found["i_ptat"] + found["i2"] + found["i_ctat_bias"]
+                       + found["i_ctat"] + i_z + found["i_vbn"] + found["i_vbp"] + i_a + i_feed + i_mr
+                       + found["i_vbs"])
     return found
+
+
+def square_cap(farads):
+    """A square cap_cmim of about the given value, on a 10 nm grid."""
+    a, b = MIM_AREA_F_PER_UM2, 4 * MIM_FRINGE_F_PER_UM
+    side = round((-b + math.sqrt(b * b + 4 * a * farads)) / (2 * a), 2)
+    return Capacitor(side, side)
 
 
 def size(needs=Needs(), folder=FOLDER, kit_name=kit.KIT):
@@ -448,18 +534,29 @@ def size(needs=Needs(), folder=FOLDER, kit_name=kit.KIT):
 
     # Masters' currents at tt
     m5, m6, m2, m4 = needs.m5, needs.m6, needs.m2, needs.m4
+    stacks = plan.stacks
     vgs5 = tt.gate(NMOS, m5.length, m5.finger_width, m5.density, m5.vds)
-    i_vbn = tt.current(NMOS, m5.length, m5.finger_width, 1, vgs5, vgs5)
+    i_vbn = tt.stack_current(m5, stacks["MBN"], vgs5)
     vsg6 = tt.gate(PMOS, m6.length, m6.finger_width, m6.density, m6.vds)
-    i_vbp = tt.current(PMOS, m6.length, m6.finger_width, 1, vsg6, vsg6)
-    i_casc_b = m4.current / m4.fingers
+    i_vbp = tt.stack_current(m6, stacks["MBP"], vsg6)
+
+    # vcasc where one finger each of M2 and M4 at M4's finger current would put it
+    single = m4.current / m4.fingers
     plan.casc_top = 1
-    vsg_a = tt.diode(PMOS, m2.length, m2.finger_width, i_casc_b / m2.finger_width)
-    vsg_b = tt.diode(PMOS, m4.length, m4.finger_width, i_casc_b / m4.finger_width)
+    vsg_a = tt.diode(PMOS, m2.length, m2.finger_width, single / m2.finger_width)
+    vsg_b = tt.diode(PMOS, m4.length, m4.finger_width, single / m4.finger_width)
     vcasc = vdd - vsg_a - vsg_b
     if vcasc < 0.1:
         raise BiasError(f"vcasc = vdd - VSG2 - VSG4 = {vcasc:.3f} V at tt leaves the NMOS below it no room; "
                         "M2 or M4 must run at a lower density")
+
+    # Stack current that keeps it there
+    def casc_miss(x):
+        return tt.stack_gate(m2, stacks["MCA"], math.exp(x)) + tt.stack_gate(m4, stacks["MCB"], math.exp(x)) - (
+            vdd - vcasc)
+
+    deepest = max(stacks["MCA"], stacks["MCB"])
+    i_casc_b = math.exp(brentq(casc_miss, math.log(single / (4 * deepest)), math.log(single), xtol=1e-6))
 
     # NMOS mirror of I_Z with the least rounding of the sinks
     sinks = ((i_vbp, vdd - vsg6), (i_casc_b, vcasc))
@@ -486,10 +583,18 @@ def size(needs=Needs(), folder=FOLDER, kit_name=kit.KIT):
     plan.zero_fingers = best[1]
     plan.vbp_sink, plan.casc_sink = best[2]
 
-    # vbn fed by the same mix as I_Z
-    u_p, u_c = units("tt", vgs5)
-    plan.vbn_ctat = round(i_vbn * ctat_share / u_c)
-    plan.vbn_ptat = max(0, round((i_vbn - plan.vbn_ctat * u_c) / u_p))
+    # vbn and vbs fed by the same mix as I_Z
+    def mix(current, drain):
+        u_p, u_c = units("tt", drain)
+        ctat_fingers = round(current * ctat_share / u_c)
+        return max(0, round((current - ctat_fingers * u_c) / u_p)), ctat_fingers
+
+    plan.vbn_ptat, plan.vbn_ctat = mix(i_vbn, vgs5)
+    plan.vbs_ptat, plan.vbs_ctat = mix(needs.shaper_feed, needs.shaper_drain)
+
+    # CP for POR_FALL at MPO's current
+    i_por = tt.stack_current(POR_SINK, stacks["MPO"], states["tt"]["vgs_mn1"], vdd / 2)
+    plan.por_cap = square_cap(i_por * POR_FALL / (vdd - POR_LEVEL))
 
     # Replica stack: fingers and the PTAT share of its feed that hold vref at every locked corner
     choose_replica(points, states, plan, needs)
@@ -505,25 +610,30 @@ def size(needs=Needs(), folder=FOLDER, kit_name=kit.KIT):
             warnings.append(f"vref misses VGS1 by {figures['vref_error'] * 1e3:.2f} mV at {name}")
     devices = build(plan, needs, predicted["tt"])
     currents = {key: predicted["tt"][key] for key in ("i_ptat", "i2", "i_ctat_bias", "i_ctat", "i_z", "i_vbn",
-                                                         "i_vbp", "i_casc", "i_feed", "i_mr", "supply")}
+                                                         "i_vbp", "i_casc", "i_feed", "i_mr", "i_vbs", "i_por",
+                                                         "supply")}
     return Bias(needs, plan, devices, currents, predicted, warnings)
 
 
 def choose_replica(points, states, plan, needs):
-    """Fingers of the M1 replica and the PTAT and CTAT units of its feed, by the worst vref error over the
-    locked corners. A miss in the replica's density is worth its log over gm/ID in volts."""
+    """Fingers of the M1 replica and the PTAT and CTAT units of its feed: the fewest fingers whose worst
+    vref error over the locked corners stays within REPLICA_MARGIN, or else the least worst error. A miss
+    in the replica's density is worth its log over gm/ID in volts."""
     m1, m8 = needs.m1, needs.m8
     width, cascode = needs.replica_finger_width, needs.cascode_finger_width
     target = {}
 
-    # M1 carries M5's current over the mirror's ratio, and M5 takes the vbn feed's mix
-    def vbn_feed(name):
+    # M1 carries M5's current over the mirror's ratio, and M5 copies the vbn feed through its master
+    def m5_current(name):
         state, point = states[name], points[name]
         vsd = point.case.vdd - 0.9
-        return (plan.vbn_ptat * point.mirror(state["vsg_p"], vsd) + plan.vbn_ctat * point.mirror(state["vsg_c"], vsd))
+        feed = plan.vbn_ptat * point.mirror(state["vsg_p"], vsd) + plan.vbn_ctat * point.mirror(state["vsg_c"], vsd)
+        vbn = point.stack_gate(needs.m5, plan.stacks["MBN"], feed)
+        return point.current(NMOS, needs.m5.length, needs.m5.finger_width, needs.m5.fingers, vbn, needs.m5.vds)
 
+    m5_tt = m5_current("tt")
     for name, point in points.items():
-        density = m1.density * vbn_feed(name) / vbn_feed("tt")
+        density = m1.density * m5_current(name) / m5_tt
         vgs1 = point.diode(NMOS, m1.length, m1.finger_width, density)
         at = tables.lookup(point.table(NMOS, width), m1.length, vgs1, 0.0, vgs=vgs1)
         vbc = vgs1 + point.diode(NMOS, m8.length, cascode, needs.replica_current / cascode, vgs1)
@@ -553,7 +663,8 @@ def choose_replica(points, states, plan, needs):
             feed_ptat = round((feed - feed_ctat * tt["units"][1]) / tt["units"][0])
             if feed_ptat < 0:
                 continue
-            score = (round(worst(fingers, feed_ptat, feed_ctat), 4), abs(feed - needs.replica_current))
+            error = worst(fingers, feed_ptat, feed_ctat)
+            score = (round(max(error, REPLICA_MARGIN), 4), fingers, error)
             if best is None or score < best[0]:
                 best = (score, fingers, feed_ptat, feed_ctat)
     if best is None:
@@ -572,6 +683,8 @@ NODES = {
     "MS1": ("pg", "su", "vss", "vss"),
     "MS2": ("su", "ng", "vss", "vss"),
     "CS": ("vdd", "su"),
+    "MPO": ("por", "ng", "vss", "vss"),
+    "CP": ("vdd", "por"),
     "MPB": ("cb", "pg", "vdd", "vdd"),
     "MC1": ("cb", "ct", "vss", "vss"),
     "MC2": ("pc", "cb", "ct", "vss"),
@@ -588,6 +701,8 @@ NODES = {
     "MCA": ("cmid", "cmid", "vdd", "vdd"),
     "MCB": ("vcasc", "vcasc", "cmid", "cmid"),
     "MZB": ("vcasc", "nz", "vss", "vss"),
+    "MPS": ("vbs", "pg", "vdd", "vdd"),
+    "MQS": ("vbs", "pc", "vdd", "vdd"),
     "MPF": ("vbc", "pg", "vdd", "vdd"),
     "MQF": ("vbc", "pc", "vdd", "vdd"),
     "MRC": ("vbc", "vbc", "vref", "vss"),
@@ -602,6 +717,35 @@ NODES = {
     "MCL": ("cs", "cs", "vss", "vss"),
     "CR": ("rdrain", "vss"),
 }
+
+
+STACKED = re.compile(r"^(\D+)(\d*)$")
+
+
+def unit_names(base, units):
+    """The units of a stack, top first: the named master, then base2, base3 and so on."""
+    return [base] + [f"{base}{n}" for n in range(2, units + 1)]
+
+
+def nodes(name, devices):
+    """Drain, gate, source and bulk of a device, or the two ends of a passive. Units of a stack sit in
+    series between its master's drain and source, on nodes such as mbn_1, and share its gate and bulk."""
+    found = STACKED.match(name)
+    base = found.group(1) if found else None
+    if base not in STACKS:
+        return NODES[name]
+    units = stack_units(devices, base)
+    drain, gate, source, bulk = NODES[base]
+    n = int(found.group(2) or 1)
+    return (drain if n == 1 else f"{base.lower()}_{n - 1}", gate, source if n == units else f"{base.lower()}_{n}",
+            bulk)
+
+
+def stack_units(devices, base):
+    units = 0
+    while unit_names(base, units + 1)[-1] in devices:
+        units += 1
+    return units
 
 
 def mirror(fingers, current):
@@ -624,6 +768,8 @@ def build(plan, needs, at):
         "MN2": nmos(CORE_LENGTH, CORE_FINGER, RATIO * CORE_FINGERS, at["i2"]),
         "RB": plan.rb,
         **STARTUP,
+        **stack("MPO", plan, replace(POR_SINK, current=0.0)),
+        "CP": plan.por_cap,
         "MPB": mirror(plan.ctat_bias_fingers, at["i_ctat_bias"]),
         "MC1": nmos(CTAT_LENGTH, CTAT_FINGER, CTAT_FINGERS, at["i_ctat_bias"]),
         "MC2": nmos(CTAT_LENGTH, CTAT_FINGER, CTAT_FINGERS, at["i_ctat"]),
@@ -634,11 +780,11 @@ def build(plan, needs, at):
         "MZD": nmos(ZERO_LENGTH, ZERO_FINGER, plan.zero_fingers, at["i_z"]),
         "MPN": mirror(plan.vbn_ptat, plan.vbn_ptat * i_p),
         "MQN": mirror(plan.vbn_ctat, plan.vbn_ctat * i_c),
-        "MBN": needs.m5.mos(1, at["i_vbn"]),
-        "MBP": needs.m6.mos(1, at["i_vbp"]),
+        **stack("MBN", plan, needs.m5.mos(1, at["i_vbn"])),
+        **stack("MBP", plan, needs.m6.mos(1, at["i_vbp"])),
         "MZP": nmos(ZERO_LENGTH, ZERO_FINGER, plan.vbp_sink, plan.vbp_sink * i_n),
-        "MCA": needs.m2.mos(plan.casc_top, at["i_casc"]),
-        "MCB": needs.m4.mos(1, plan.casc_sink * i_n),
+        **stack("MCA", plan, needs.m2.mos(plan.casc_top, at["i_casc"])),
+        **stack("MCB", plan, needs.m4.mos(1, plan.casc_sink * i_n)),
         "MZB": nmos(ZERO_LENGTH, ZERO_FINGER, plan.casc_sink, plan.casc_sink * i_n),
         "MPF": mirror(plan.feed_ptat, plan.feed_ptat * i_p),
         "MQF": mirror(plan.feed_ctat, plan.feed_ctat * i_c),
@@ -646,8 +792,14 @@ def build(plan, needs, at):
         "MRF": nmos(needs.m1.length, width, plan.replica_fingers, at["i_feed"] + at["i_mr"]),
         "MPR": mirror(1, at["i_mr"]),
         **followers(needs, at),
+        "MPS": mirror(plan.vbs_ptat, plan.vbs_ptat * i_p),
+        "MQS": mirror(plan.vbs_ctat, plan.vbs_ctat * i_c),
     }
     return {name: device for name, device in found.items() if not isinstance(device, Mos) or device.fingers > 0}
+
+
+def stack(base, plan, unit):
+    return dict.fromkeys(unit_names(base, plan.stacks[base]), unit)
 
 
 def followers(needs, at):
@@ -665,7 +817,7 @@ def netlist(bias):
     devices = getattr(bias, "devices", bias)
     lines = [f".subckt csa_bias {' '.join(PORTS)}"]
     for name, device in devices.items():
-        lines.append(device.spice(name, *NODES[name]))
+        lines.append(device.spice(name, *nodes(name, devices)))
     lines.append(".ends csa_bias")
     return "\n".join(lines) + "\n"
 
@@ -673,6 +825,14 @@ def netlist(bias):
 # ngspice
 
 CELL = "xbias"
+
+# Gate of MN1 that every .op starts from
+CORE_NODESET = 0.5
+
+# Stand-ins of the shaper's devices on vbs and por
+SHAPER_STACK = Mos(NMOS, 40.0, 1.0, 4)
+SHAPER_BOTTOM = Mos(NMOS, 2.0, 5.0, 1)
+SHAPER_SWITCH = Mos(NMOS, 1.0, 1.0, 1)
 PROBE = re.compile(r"@[\w.]+\[\w+\]")
 
 
@@ -705,7 +865,10 @@ def bench(bias, case, cell=None, ramp=None, mf=None):
         cell or netlist(bias),
         f"Vdd vdd 0 {supply}",
         f"Vload vload 0 {supply}",
-        f"{CELL.upper()} vdd 0 vbn vbp vcasc vbc vref rdrain in gate rgate csa_bias",
+        "* The core also rests with no current, and a bare .op may land there. The nodeset steers it to the",
+        "* conducting state. With vdd at 0 V, where the ramp starts, there is no other state to steer to.",
+        f".nodeset v({CELL}.ng)={CORE_NODESET:g}",
+        f"{CELL.upper()} {' '.join('0' if port == 'vss' else port for port in PORTS)} csa_bias",
         "* M5 and M6 at their drain voltages",
         m5.mos().spice("M5", "d5", "vbn", "0", "0"),
         f"V5 d5 0 {m5.vds:g}",
@@ -727,6 +890,11 @@ def bench(bias, case, cell=None, ramp=None, mf=None):
         mf.spice("MF", "fb", "gate", "in", "0"),
         "EF fb 0 in 0 1",
         needs.mr.spice("MR", "rdrain", "rgate", "vref", "0"),
+        "* The shaper's diode stack on vbs, and its preset switch on por",
+        "VS vbs sq 0",
+        SHAPER_STACK.spice("MQ", "sq", "sq", "nb", "0"),
+        SHAPER_BOTTOM.spice("MSB", "nb", "nb", "0", "0"),
+        SHAPER_SWITCH.spice("MW", "0", "por", "0", "0"),
     ]) + "\n"
 
 
@@ -752,6 +920,10 @@ FIGURES = {
     "follower_error": "v(gate) - v(in) - v(rgate) + v(vref)",
     "vds_r": "v(rdrain) - v(vref)",
     "i_follower": probe("MFP", PMOS),
+    "i_vbn": probe("MBN"),
+    "i_vbs": "i(vs)",
+    "vbs": "v(vbs)",
+    "por": "v(por)",
     "supply": "-i(vdd)",
 }
 
@@ -791,36 +963,38 @@ def characterise(bias, folder, which=None, kit_name=kit.KIT, mf=None):
 
 
 def temperature(bias, folder, temps=(-40, -10, 27, 55, 85), kit_name=kit.KIT, mf=None):
-    """I_Z and I_PTAT over temperature at tt models and typical passives, 3.3 V."""
+    """I_Z, I_PTAT, M5's current and the shaper's feed over temperature at tt models and typical passives,
+    3.3 V."""
     case = kit.Corner("tt_sweep", "tt", 3.3, 27.0)
-    i_z, i_ptat = probe("MZD"), probe("MN1")
-    lines = [bench(bias, case, mf=mf), ".control", "option numdgt=8", saved([i_z, i_ptat])]
+    swept = {"i_z": probe("MZD"), "i_ptat": probe("MN1"), "i_m5": "-i(v5)", "i_vbs": "i(vs)"}
+    lines = [bench(bias, case, mf=mf), ".control", "option numdgt=8", saved(swept.values())]
     for temp in temps:
         label = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-        lines += [f"set temp = {temp:g}", "op",
-                  f"let i_z_{label} = {i_z}", f'echo "i_z_{label} = $&i_z_{label}"',
-                  f"let i_ptat_{label} = {i_ptat}", f'echo "i_ptat_{label} = $&i_ptat_{label}"']
+        lines += [f"set temp = {temp:g}", "op"]
+        for name, text in swept.items():
+            lines += [f"let {name}_{label} = {text}", f'echo "{name}_{label} = $&{name}_{label}"']
     lines += [".endc", ".end", ""]
     figures = ngspice.run("\n".join(lines), Path(folder), kit_name=kit_name).figures()
     found = {}
     for temp in temps:
         label = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-        if f"i_z_{label}" not in figures or f"i_ptat_{label}" not in figures:
-            raise ngspice.SimulationError(f"{folder}: ngspice printed no I_Z or I_PTAT at {temp:g} C")
-        found[temp] = {"i_z": figures[f"i_z_{label}"], "i_ptat": figures[f"i_ptat_{label}"]}
+        missing = [name for name in swept if f"{name}_{label}" not in figures]
+        if missing:
+            raise ngspice.SimulationError(f"{folder}: ngspice printed no {', '.join(missing)} at {temp:g} C")
+        found[temp] = {name: figures[f"{name}_{label}"] for name in swept}
     return found
 
 
 # Start-up
 RAMP = 10e-6
 CHECK = 100e-6
-STOP = 200e-6
+STOP = 400e-6
 STEP = 50e-9
 
 
 def startup_deck(bias, case, cell=None, mf=None):
     """vdd rises from 0 V in RAMP. The transient starts from the operating point at vdd = 0, where every node
-    sits at 0 V, so no initial condition or nodeset is given."""
+    sits at 0 V whatever the bench's nodeset, so no initial condition is given."""
     i_z, i_follower = probe("MZD"), probe("MFP", PMOS)
     return "\n".join([
         bench(bias, case, cell, ramp=RAMP, mf=mf),
@@ -833,7 +1007,7 @@ def startup_deck(bias, case, cell=None, mf=None):
         f"let i_follower_op = {i_follower}",
         'echo "i_follower_op = $&i_follower_op"',
         f"tran {STEP / 2:g} {STOP:g} 0 {STEP:g}",
-        f"wrdata startup.txt {i_z} {i_follower}",
+        f"wrdata startup.txt {i_z} {i_follower} v(por)",
         ".endc",
         ".end",
         "",
@@ -852,7 +1026,8 @@ def settling(samples, reference):
 def startup(bias, folder, case, cell=None, reference=None, kit_name=kit.KIT, mf=None):
     """Power-up of the cell: I_Z of its own .op, I_Z at CHECK, and the time after which I_Z stays within
     SETTLE_BAND of the reference (that .op unless given), or None if it never does. The follower current
-    is judged against its own .op."""
+    is judged against its own .op. por is given at the end of the ramp and of the run, with the time from
+    the end of the ramp after which it stays below POR_LEVEL (None if it is still above at the end)."""
     run = ngspice.run(startup_deck(bias, case, cell, mf), Path(folder), kit_name=kit_name)
     i_z_op, i_follower_op = run.figure("i_z_op"), run.figure("i_follower_op")
     reference = i_z_op if reference is None else reference
@@ -861,23 +1036,28 @@ def startup(bias, folder, case, cell=None, reference=None, kit_name=kit.KIT, mf=
         raise ngspice.SimulationError(f"{path}: ngspice wrote no waveform")
 
     # wrdata gives each vector its own time column
-    i_z, i_follower = [], []
+    i_z, i_follower, por = [], [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         try:
-            time, value, again, follower = (float(word) for word in line.split())
+            time, value, again, follower, third, level = (float(word) for word in line.split())
         except ValueError:
-            raise ngspice.SimulationError(f"{path}:{number}: not two pairs of a time and a current") from None
-        if again != time:
-            raise ngspice.SimulationError(f"{path}:{number}: the two currents are at different times")
+            raise ngspice.SimulationError(f"{path}:{number}: not three pairs of a time and a value") from None
+        if not again == third == time:
+            raise ngspice.SimulationError(f"{path}:{number}: the three values are at different times")
         i_z.append((time, value))
         i_follower.append((time, follower))
+        por.append((time, level))
     if len(i_z) < STOP / STEP:
         raise ngspice.SimulationError(f"{path}: {len(i_z)} samples, fewer than the {STOP / STEP:.0f} asked for")
 
     at_check = next(value for time, value in i_z if time >= CHECK)
+    high = next(level for time, level in por if time >= RAMP)
+    last = max(time for time, level in por if level >= POR_LEVEL) if high >= POR_LEVEL else None
+    fall = last - RAMP if last is not None and last < por[-1][0] else None
     return {"i_z_op": i_z_op, "i_z_check": at_check, "i_z_end": i_z[-1][1], "settle": settling(i_z, reference),
             "i_follower_op": i_follower_op, "i_follower_end": i_follower[-1][1],
-            "follower_settle": settling(i_follower, i_follower_op)}
+            "follower_settle": settling(i_follower, i_follower_op),
+            "por_high": high, "por_fall": fall, "por_end": por[-1][1]}
 
 
 def plan_of(devices):
@@ -886,12 +1066,13 @@ def plan_of(devices):
     def count(name):
         return devices[name].fingers if name in devices else 0
 
-    for name in ("MP1", "RB", "MPB", "RC", "MQD", "MZD", "MCA", "MRF"):
+    for name in ("MP1", "RB", "MPB", "RC", "MQD", "MZD", "MCA", "MRF", "MBN", "MBP", "MCB", "CP"):
         if name not in devices:
             raise BiasError(f"csa_bias has no {name}")
     return Plan(count("MP1"), devices["RB"], count("MPB"), devices["RC"], count("MQD"), count("MPZ"), count("MQZ"),
                 count("MZD"), count("MPN"), count("MQN"), count("MZP"), count("MCA"), count("MZB"), count("MRF"),
-                count("MPF"), count("MQF"))
+                count("MPF"), count("MQF"), count("MPS"), count("MQS"),
+                {base: stack_units(devices, base) for base in STACKS}, devices["CP"])
 
 
 def predict(needs, devices, folder=FOLDER, kit_name=kit.KIT):

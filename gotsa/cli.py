@@ -105,8 +105,20 @@ def loop(args):
     return model.main(args)
 
 
+def crossing(args):
+    from gotsa import bench
+
+    return bench.crossing_main(args)
+
+
+def bench_times(args):
+    from gotsa import bench
+
+    return bench.times_main(args)
+
+
 def add_design(commands):
-    from gotsa import netlist, table_format
+    from gotsa import bench, netlist, table_format
 
     sizing = commands.add_parser("size", help="size the channel, write cells/sizes.toml, the netlists and "
                                               "build/predicted.json")
@@ -124,6 +136,16 @@ def add_design(commands):
     model.add_argument("--folder", default=str(table_format.FOLDER), help="folder of the gm/ID tables")
     model.add_argument("--kit", default=KIT)
     model.set_defaults(run=loop)
+
+    crossed = commands.add_parser("crossing", help="one bench of benches/ at a crossing outside the locked corners")
+    crossed.add_argument("bench", help="the deck's name in benches/, such as charge")
+    crossed.add_argument("case", choices=list(bench.CROSSINGS), help="the crossing")
+    crossed.add_argument("--out", default="build/crossings", help="folder of the run")
+    crossed.set_defaults(run=crossing)
+
+    timed = commands.add_parser("bench-times", help="the time of each bench of the last signoff run")
+    timed.add_argument("--folder", default="build/signoff/csa/spec", help="the run's spec folder")
+    timed.set_defaults(run=bench_times)
 
 
 def main(argv=None):

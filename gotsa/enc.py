@@ -28,7 +28,7 @@ BAND_HZ = (1.0, 1e8)
 # of M1's own white noise (tests/test_enc.py).
 GATE_NETWORK_OHM = 70.0
 
-TERMS = ("thermal", "flicker", "mirror", "shot", "rf", "shaper")
+TERMS = ("thermal", "flicker", "mirror", "shot", "rf", "shaper", "amplifier")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # Where the optimiser may put M1: whole 10 um fingers, and the tables' lengths
@@ -90,22 +90,42 @@ class Front:
 
 @dataclass(frozen=True)
 class Shaper:
-    """The active CR (C1 into R2 || C2) and the RC (R3, C3) with its load at shout."""
+    """The active CR (C1 into R2 || C2) and the RC (R3, C3) with its load at shout, and the amplifier.
+
+    The amplifier's input noise is white plus flicker (V^2/Hz at 1 Hz). Its class-AB gate takes its DC
+    through gate_ohm behind Cc, and ratio is gm of the pull-down over gm of the input. loop_gain is the
+    amplifier's gain in band, which lowers the CR's gain; infinite for an ideal amplifier.
+    """
 
     c1: float = 1.8e-12
     c2: float = 1.0e-12
     c3: float = 2.0e-12
     cload: float = 0.0
+    white: float = 0.0
+    flicker: float = 0.0
+    flicker_exponent: float = 1.0
+    ratio: float = 0.0
+    cc: float = 1e-12
+    gate_ohm: float = math.inf
+    loop_gain: float = math.inf
 
     def __post_init__(self):
-        for name in ("c1", "c2", "c3"):
+        for name in ("c1", "c2", "c3", "cc"):
             positive(name.upper(), getattr(self, name), "farads")
-        if not (math.isfinite(self.cload) and self.cload >= 0):
-            raise EncError(f"the load at shout must be zero or positive, not {self.cload}")
+        for name in ("gate_ohm", "loop_gain"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and value > 0):
+                raise EncError(f"{name} of the shaper must be positive (inf for none), not {value}")
+        for name in ("cload", "white", "flicker", "ratio"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0):
+                raise EncError(f"{name} of the shaper must be zero or positive, not {value}")
 
     @property
     def gain(self):
-        return self.c1 / self.c2
+        """C1/C2, lowered by the amplifier's finite gain against the CR's noise gain 1 + C1/C2."""
+        ideal = self.c1 / self.c2
+        return ideal / (1 + (1 + ideal) / self.loop_gain)
 
 
 @dataclass(frozen=True)
@@ -221,14 +241,49 @@ def source_enc2(front, ctot, source):
     raise EncError(f"a source sits at the gate (series) or at in (parallel), not {source.place}")
 
 
+def rc_ohm(front, shaper):
+    """R3, which sets tau with C3 and the load at shout."""
+    return front.tau / (shaper.c3 + shaper.cload)
+
+
 def shaper_enc2(front, shaper):
     """ENC^2 in C^2 of R2 and R3, with the amplifier ideal and tau = R2 C2 = R3 (C3 + load)."""
     shape = shaping(front.tau, front.tau_f)
     r2 = front.tau / shaper.c2
-    r3 = front.tau / (shaper.c3 + shaper.cload)
+    r3 = rc_ohm(front, shaper)
 
     # R2's current noise into the virtual ground, then the RC; R3's voltage noise through the RC
     output = 4 * front.kt * (r2 * shape.integral("crrc") + r3 * shape.integral("rc"))
+    signal = shaper.gain * shape.peak / front.cf
+    return output / signal**2
+
+
+def amplifier_enc2(front, shaper):
+    """ENC^2 in C^2 of the amplifier's input noise and of its class-AB gate's DC path.
+
+    Both reach shout through (1 + s tau (1 + C1/C2)) / (1 + s tau) and then the RC. The gate's path leaves
+    r^2 4kT R at the input below its corner 1 / (2 pi R Cc (1 + r)), so r^2/(1 + r) kT/Cc in all.
+    """
+    shape = shaping(front.tau, front.tau_f)
+    tau = front.tau
+    noise_gain = 1 + shaper.c1 / shaper.c2
+    if shaper.gate_ohm == math.inf:
+        corner = 0.0
+    else:
+        corner = 1 / (2 * math.pi * shaper.gate_ohm * shaper.cc * (1 + shaper.ratio))
+    gate = 0.0 if shaper.gate_ohm == math.inf else shaper.ratio**2 * 4 * front.kt * shaper.gate_ohm
+
+    def density(f):
+        w2 = (2 * math.pi * f * tau) ** 2
+        transfer = (1 + w2 * noise_gain**2) / (1 + w2) ** 2
+        own = shaper.white + shaper.flicker / f**shaper.flicker_exponent
+        lorentz = gate / (1 + (f / corner) ** 2) if corner > 0 else 0.0
+        return (own + lorentz) * transfer
+
+    low, high = (math.log(f) for f in BAND_HZ)
+    points = sorted(math.log(p) for p in (corner, 1 / (2 * math.pi * tau)) if BAND_HZ[0] < p < BAND_HZ[1])
+    output, _ = integrate.quad(lambda u: density(math.exp(u)) * math.exp(u), low, high, points=points or None,
+                               limit=400, epsrel=1e-8, epsabs=0)
     signal = shaper.gain * shape.peak / front.cf
     return output / signal**2
 
@@ -254,6 +309,7 @@ def noise(front, ctot, sources, shaper=None):
         squares[source.term] += source_enc2(front, ctot, source)
     if shaper is not None:
         squares["shaper"] += shaper_enc2(front, shaper)
+        squares["amplifier"] += amplifier_enc2(front, shaper)
     result = {name: math.sqrt(value) / CHARGE for name, value in squares.items()}
     result["total"] = math.sqrt(sum(squares.values())) / CHARGE
     return result
@@ -299,8 +355,9 @@ class Mirror:
     m5_vds: float = 0.7
     # gm/ID of M1's cascode M8, or 0 where M1's drain sits on the diode
     cascode_gm_id: float = 0.0
-    # Fingers of M5's diode master in the bias cell, whose noise reaches M5's gate unfiltered; 0 leaves it out
-    m5_master_fingers: int = 0
+    # M5's current over that of its diode master in the bias cell, whose noise reaches M5's gate
+    # unfiltered; 0 leaves it out
+    m5_master_ratio: float = 0.0
 
     def width(self, fingers):
         """Width in um per ampere of M1's current."""
@@ -357,9 +414,9 @@ def stage(corner_name, mirror=Mirror(), folder=str(FOLDER), kit_name=kit.KIT):
     m5 = tables.lookup(nmos, mirror.m5_length, mirror.m5_vds, 0.0, id_per_um=m3_current / m5_width)
     pmos_slope, nmos_slope = (kit.flicker_exponent(device, kit_name) for device in ("sg13_hv_pmos", "sg13_hv_nmos"))
 
-    # A master of equal density carries M5's noise current times its share of the fingers, which M5
-    # copies back with the gain m5_fingers / master
-    master = 1 + mirror.m5_fingers / mirror.m5_master_fingers if mirror.m5_master_fingers else 1.0
+    # A master at 1/ratio of M5's current has ratio times less gm and about ratio times less noise
+    # current, so M5 copies its noise back as ratio times its own
+    master = 1 + mirror.m5_master_ratio
     return Stage(
         corner,
         corner.vdd - vsg2,

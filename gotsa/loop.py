@@ -72,6 +72,10 @@ class Network:
     c1: float
     wiring_out: float = 0.0
     wiring_in: float = 0.0
+    # The shaper's virtual ground behind C1, as a conductance and a capacitance to ground; with no
+    # conductance C1 goes to ground
+    vg_conductance: float = 0.0
+    vg_capacitance: float = 0.0
 
     def __post_init__(self):
         capacitance("Cdet", self.cdet)
@@ -80,6 +84,9 @@ class Network:
         capacitance("C1", self.c1)
         capacitance("the wiring at out", self.wiring_out, zero=True)
         capacitance("the wiring at in", self.wiring_in, zero=True)
+        capacitance("the virtual ground's capacitance", self.vg_capacitance, zero=True)
+        if not (math.isfinite(self.vg_conductance) and self.vg_conductance >= 0):
+            raise LoopError(f"the virtual ground's conductance must be zero or positive, not {self.vg_conductance}")
         resistance("Rm", self.rm)
         resistance("Rf", self.rf, infinite=True)
         for name in DEVICES:
@@ -146,7 +153,7 @@ class Stamps:
 
 def stamps(network, feedback="out", m1_gm=True):
     """The amplifier's matrices, with Cf and Rf from the node feedback to in."""
-    nodes = NODES + (("fb",) if feedback == "fb" else ())
+    nodes = NODES + (("vg",) if network.vg_conductance > 0 else ()) + (("fb",) if feedback == "fb" else ())
     built = Stamps(nodes)
     for name, (drain, gate, source, bulk) in DEVICES.items():
         device = figures(network.devices, name)
@@ -169,7 +176,13 @@ def stamps(network, feedback="out", m1_gm=True):
     if network.rf != math.inf:
         built.conductance(feedback, "in", 1 / network.rf)
     built.capacitor("in", "0", network.cdet + network.wiring_in)
-    built.capacitor("out", "0", network.c1 + network.wiring_out)
+    built.capacitor("out", "0", network.wiring_out)
+    if network.vg_conductance > 0:
+        built.capacitor("out", "vg", network.c1)
+        built.conductance("vg", "0", network.vg_conductance)
+        built.capacitor("vg", "0", network.vg_capacitance)
+    else:
+        built.capacitor("out", "0", network.c1)
     return built
 
 
@@ -226,7 +239,7 @@ def poles(network):
         if not np.isfinite(value) or value.imag < -1e-9 * scale:
             continue
         participation = np.abs(left[:, k] * right[:, k])
-        found.append((abs(value) / (2 * math.pi), dict(zip(NODES, participation / participation.sum()))))
+        found.append((abs(value) / (2 * math.pi), dict(zip(built.index, participation / participation.sum()))))
     return sorted(found, key=lambda each: each[0])
 
 

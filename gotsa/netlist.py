@@ -13,8 +13,9 @@ PORTS = {
     "csa_input": "in d1 vss",
     "csa_feedback": "in fb gate rgate rdrain vref vss",
     "csa_amp": "vdd vss d1 out vbc vcasc vbn vbp",
-    "csa_bias": "vdd vss vbn vbp vcasc vbc vref rdrain in gate rgate",
-    "csa": "vdd vss in out fb",
+    "csa_bias": "vdd vss vbn vbp vcasc vbc vref rdrain in gate rgate vbs por",
+    "shaper": "vdd vss out shout tp0 tp1 vbs por",
+    "csa": "vdd vss in out fb shout tp0 tp1",
 }
 
 
@@ -77,19 +78,32 @@ def csa_bias(cells):
     return HEADER + bias.netlist(cells["csa_bias"])
 
 
+def shaper(cells):
+    from gotsa import shaper as shaper_cell
+
+    if "shaper" not in cells:
+        raise NetlistError("the sizes file has no shaper")
+    try:
+        return subcircuit("shaper", shaper_cell.lines(cells["shaper"]))
+    except shaper_cell.ShaperError as error:
+        raise NetlistError(str(error)) from None
+
+
 def csa(cells):
-    for cell in ("csa_input", "csa_amp", "csa_feedback", "csa_bias"):
+    for cell in ("csa_input", "csa_amp", "csa_feedback", "csa_bias", "shaper"):
         if cell not in cells:
             raise NetlistError(f"the sizes file has no {cell}")
     return subcircuit("csa", [
         "Xinput in d1 vss csa_input",
         "Xamp vdd vss d1 out vbc vcasc vbn vbp csa_amp",
         "Xfeedback in fb gate rgate rdrain vref vss csa_feedback",
-        "Xbias vdd vss vbn vbp vcasc vbc vref rdrain in gate rgate csa_bias",
+        "Xbias vdd vss vbn vbp vcasc vbc vref rdrain in gate rgate vbs por csa_bias",
+        "Xshaper vdd vss out shout tp0 tp1 vbs por shaper",
     ])
 
 
-CELLS = {"csa_input": csa_input, "csa_feedback": csa_feedback, "csa_amp": csa_amp, "csa_bias": csa_bias, "csa": csa}
+CELLS = {"csa_input": csa_input, "csa_feedback": csa_feedback, "csa_amp": csa_amp, "csa_bias": csa_bias,
+         "shaper": shaper, "csa": csa}
 
 
 def write(names=None, path=sizes.FILE, folder=FOLDER):

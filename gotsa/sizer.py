@@ -2,16 +2,17 @@
 
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from gotsa import bias, enc, kit, loop, netlist, operating, sizes, tables
+from gotsa import bias, enc, kit, loop, netlist, operating, shaper, sizes, tables
 from gotsa.operating import Currents, OperatingError
 from gotsa.sizes import Capacitor, Mos
-from gotsa.table_format import FOLDER, TableError
+from gotsa.table_format import FOLDER
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 CORNERS = enc.CORNERS
@@ -311,17 +312,16 @@ def rf(feedback, corner_name, folder, kit_name, feed=None, ileak=Specification.i
 
 # The loop: least stage-2 current, then least Cm with its Rm
 
-# cap_cmim per area at each capacitor corner, against typical
-MIM_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
-
-
 def network(point, cells, spec, cdet, rf_value):
     """loop.py's network at the point's corner, with Cm, Cf and Rm at that corner's passives."""
     amp, corner = cells["csa_amp"], point.corner
-    mim = MIM_SCALE[corner.cap]
+    mim = sizes.MIM_SCALE[corner.cap]
     rm = bias.resistance(amp["RM"], corner.res, corner.temp)
-    return loop.Network(point.devices, cdet, amp["CM"].value * mim, rm, spec.cf * mim, rf_value, spec.c1,
-                        WIRING_OUT, WIRING_IN)
+    conductance, capacitance = 0.0, 0.0
+    if "shaper" in cells:
+        conductance, capacitance = shaper.virtual_ground(cells["shaper"], corner)
+    return loop.Network(point.devices, cdet, amp["CM"].value * mim, rm, spec.cf * mim, rf_value, spec.c1 * mim,
+                        WIRING_OUT, WIRING_IN, conductance, capacitance)
 
 
 def resistance(resistor):
@@ -391,7 +391,16 @@ def mirror_model(cells, point):
                       m3_fingers=amp["M3"].fingers, m2_length=amp["M2"].length,
                       m3_vds=round(point.devices["M3"]["vds"], 3), m5_fingers=amp["M5"].fingers, m5_length=amp["M5"].length,
                       m5_vds=round(point.nodes["v2"], 3), cascode_gm_id=round(point.devices["M8"]["gm_id"], 2),
-                      m5_master_fingers=cells["csa_bias"]["MBN"].fingers if "csa_bias" in cells else 0)
+                      m5_master_ratio=master_ratio(cells))
+
+
+def master_ratio(cells):
+    """M5's current over its master's: the master is a series stack of M5's fingers, so about M5's
+    fingers times the stack's units."""
+    if "csa_bias" not in cells:
+        return 0.0
+    units = sum(1 for name in cells["csa_bias"] if re.fullmatch(r"MBN\d*", name))
+    return cells["csa_amp"]["M5"].fingers * units
 
 
 def placeholder_mirror():
@@ -443,7 +452,16 @@ def needs_of(cells, folder=str(FOLDER), kit_name=kit.KIT):
     return bias.Needs(m5=slave(amp["M5"], point.nodes["v2"]), m6=slave(amp["M6"], point.corner.vdd - level),
                       m2=slave(amp["M2"]), m4=slave(amp["M4"]), m1=slave(m1),
                       m8=slave(amp["M8"], point.nodes["a1"] - level), replica_current=m1.current / m1.width * 10.0,
-                      mr=mr, mr_current=mr.current, rdrain=round(rdrain, 3))
+                      mr=mr, mr_current=mr.current, rdrain=round(rdrain, 3), **shaper_needs(cells, point))
+
+
+def shaper_needs(cells, point):
+    """The shaper's feed and the level of vbs at tt, for csa_bias."""
+    if "shaper" not in cells:
+        return {}
+    elements = cells["shaper"]
+    return {"shaper_feed": elements["MSB"].current,
+            "shaper_drain": round(shaper.feed_level(elements, point.corner), 3)}
 
 
 def bias_cell(cells, folder, kit_name):
@@ -456,8 +474,9 @@ def bias_cell(cells, folder, kit_name):
     return sized.devices
 
 
-def size(spec=Specification(), folder=str(FOLDER), kit_name=kit.KIT, log=print):
-    """Size the channel; every figure the sizer relies on goes into the design's predictions."""
+def size(spec=Specification(), folder=str(FOLDER), kit_name=kit.KIT, log=print, shaping=None):
+    """Size the channel; every figure the sizer relies on goes into the design's predictions. With the
+    shaper's elements, the loop sees C1 through the shaper's virtual ground."""
     kit.kit_root(kit_name)
     m1 = input_device(spec, placeholder_mirror(), CURRENT_BUDGET, folder, kit_name)
     log(f"size: M1 {m1.width:g}/{m1.length:g} um in {m1.fingers} fingers at {m1.current * 1e6:.1f} uA")
@@ -474,6 +493,8 @@ def size(spec=Specification(), folder=str(FOLDER), kit_name=kit.KIT, log=print):
         for _ in range(4):
             amp = amplifier(m1, stage2_fingers, stage3, folder, kit_name)
             cells = {"csa_input": {"M1": m1}, "csa_amp": amp, "csa_feedback": feedback}
+            if shaping:
+                cells["shaper"] = shaping
             try:
                 headroom(cells, design_currents(cells), folder, kit_name)
             except (SizerError, OperatingError) as error:
@@ -528,7 +549,7 @@ def predict(design, spec, folder, kit_name):
         rf_value = rf_values[name]
         front = replace(spec.front, rf=rf_value, cin_extra=WIRING_IN)
         noise = enc.evaluate(front, enc.Input(m1.width, m1.length, m1.current), name, mirror,
-                             enc.Shaper(spec.c1, spec.c2, spec.c3), folder, kit_name)
+                             shaper.amplifier(cells["shaper"], point.corner, folder, kit_name), folder, kit_name)
         margins_found = {f"{cdet * 1e12:g}p": results[(name, cdet)] for cdet in spec.margin_cdet}
         lag = follower_lag(cells, point, folder, kit_name)
         charge = returned_charge(point, cells, spec, cells["csa_feedback"], name, folder, kit_name, lag=lag,
@@ -554,6 +575,16 @@ def predict(design, spec, folder, kit_name):
             "follower_lag_s": lag,
             "returned_fixed_gate_fraction": fixed / spec.charge,
         }
+        corner = found["corners"][name]
+        shaping = cells["shaper"]
+        share = bias_figures[name]["i_z"] / bias_figures["tt"]["i_z"]
+        shaper_current = share * shaping["MSN"].current
+        corner["supply_a"] = (corner["current_a"]["M2"] + corner["current_a"]["M5"] + corner["current_a"]["M6"]
+                              + bias_figures[name]["supply"] + shaper_current)
+        corner["shaper"] = {"current_a": shaper_current, "rest_v": shaper.rest(shaping, point.corner, folder, kit_name),
+                            "lowest_v": shaper.lowest(shaping, point.corner, spec.cf, spec.charge, folder, kit_name),
+                            "tau_s": [shaper.tau(shaping, point.corner, code) for code in range(4)]}
+    found["shaper_misses"] = shaper.check(cells["shaper"], spec.cf, shaper.cases(), folder, kit_name)
     found["startup"] = design.predicted["startup"]
     return found
 
@@ -567,8 +598,9 @@ def write_predicted(found, path=PREDICTED):
 
 def main(args):
     """gotsa size."""
-    spec = Specification()
-    design = size(spec, args.folder, args.kit)
+    shaping = shaper.size()
+    spec = replace(Specification(), c1=shaping["C1"].value, c2=shaping["C2"].value, c3=shaping["C3"].value)
+    design = size(spec, args.folder, args.kit, shaping=shaping)
     design.cells["csa_bias"] = bias_cell(design.cells, args.folder, args.kit)
     path = sizes.dump(design.cells)
     print(f"size: wrote {path}")
@@ -602,4 +634,8 @@ def misses(found, spec):
                           f"over {spec.returned:.1%}")
         if min(corner["headroom_v"].values()) < HEADROOM:
             missed.append(f"a device has less than {HEADROOM * 1000:.0f} mV above Vdsat at {name}")
+        if corner["supply_a"] * spec.vdd > spec.power:
+            missed.append(f"the channel draws {corner['supply_a'] * 1e6:.1f} uA at {name}, "
+                          f"{corner['supply_a'] * spec.vdd * 1e6:.0f} uW at {spec.vdd:g} V")
+    missed += found.get("shaper_misses", [])
     return missed

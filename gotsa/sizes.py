@@ -9,6 +9,9 @@ from pathlib import Path
 MIM_AREA_F_PER_UM2 = 1.5e-15
 MIM_FRINGE_F_PER_UM = 40e-18
 
+# cap_cmim per area at each capacitor corner, against typical
+MIM_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+
 # Capacitance between fb and in beside the devices, from signoff's extraction of the
 # drawn array. The kit's model leaves the plate parasitics to extraction, and Magic puts
 # the TopMetal1 edge of each unit over its own Metal5 plate. The wiring figure holds for

@@ -50,6 +50,11 @@ def startups(cell, tmp_path_factory):
     return dict(zip(CASES, ngspice.run_all([task(case) for case in bias.cases()])))
 
 
+@pytest.fixture(scope="module")
+def sweep(cell, tmp_path_factory):
+    return bias.temperature(cell, tmp_path_factory.mktemp("temperature"))
+
+
 def without_startup(text):
     """The netlist with the lines that the fault file deletes, under a first line that names the fault."""
     lines = FAULT.read_text().splitlines()
@@ -75,14 +80,28 @@ def test_size_gives_the_committed_devices(cell, needs):
 
 def test_netlist_has_the_ports_and_only_kit_devices(cell):
     text = bias.netlist(cell)
-    assert text.splitlines()[0] == ".subckt csa_bias vdd vss vbn vbp vcasc vbc vref rdrain in gate rgate"
+    assert text.splitlines()[0] == ".subckt csa_bias vdd vss vbn vbp vcasc vbc vref rdrain in gate rgate vbs por"
     assert text.splitlines()[-1] == ".ends csa_bias"
     body = text.splitlines()[1:-1]
     assert all(line.startswith("X") for line in body)
     assert all(re.search(r" (sg13_hv_nmos|sg13_hv_pmos|rppd|cap_cmim) ", line) for line in body)
     assert not any(re.search(r"\bm=", line) for line in body)
-    for name in ("MP1", "MN1", "MN2", "RB1", "MS1", "MPR", "MBN", "MBP", "MRF", "MFP", "MRP", "MCC", "CR"):
+    for name in ("MP1", "MN1", "MN2", "RB1", "MS1", "MPR", "MBN", "MBP", "MRF", "MFP", "MRP", "MCC", "CR", "MPS",
+                 "MQS", "MPO", "CP"):
         assert re.search(rf"^X{name} ", text, re.M)
+
+
+def test_stacks_are_in_series_on_one_gate(cell):
+    text = bias.netlist(cell)
+    for base, units in bias.STACKS.items():
+        drain, gate, source, bulk = bias.NODES[base]
+        assert bias.stack_units(cell.devices, base) == units
+        lines = [re.search(rf"^X{name} (\S+) (\S+) (\S+) (\S+) ", text, re.M).groups()
+                 for name in bias.unit_names(base, units)]
+        assert lines[0][0] == drain and lines[-1][2] == source
+        for upper, lower in zip(lines, lines[1:]):
+            assert upper[2] == lower[0]
+        assert all((line[1], line[3]) == (gate, bulk) for line in lines)
 
 
 def test_followers_are_matched(cell):
@@ -98,8 +117,10 @@ def test_pair_ratio_and_masters_follow_the_slaves(cell):
     assert devices["MN2"].fingers == bias.RATIO * devices["MN1"].fingers
     assert devices["MN2"].finger_width == devices["MN1"].finger_width
     for master, slave in (("MBN", needs.m5), ("MBP", needs.m6), ("MCA", needs.m2), ("MCB", needs.m4)):
-        device = devices[master]
-        assert (device.device, device.length, device.finger_width) == (slave.device, slave.length, slave.finger_width)
+        for name in bias.unit_names(master, bias.stack_units(devices, master)):
+            device = devices[name]
+            assert (device.device, device.length, device.finger_width) == (slave.device, slave.length,
+                                                                           slave.finger_width)
     assert devices["MPR"].fingers == 1
 
 
@@ -148,6 +169,32 @@ def test_supply_at_tt_equals_the_tables(cell, figures):
     assert figures["tt"]["supply"] == pytest.approx(cell.currents["supply"], rel=0.05)
 
 
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_supply_of_the_tables_holds(cell, figures, corner):
+    assert cell.predicted[corner]["supply"] == pytest.approx(figures[corner]["supply"], rel=0.05)
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_vbn_master_carries_its_share_of_m5(cell, figures, corner):
+    predicted, found = cell.predicted[corner], figures[corner]
+    assert predicted["i_vbn"] == pytest.approx(found["i_vbn"], rel=0.05)
+    assert predicted["i_m5"] / predicted["i_vbn"] == pytest.approx(found["i_m5"] / found["i_vbn"], rel=0.03)
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_shaper_feed_of_the_tables_holds(cell, figures, corner):
+    assert cell.predicted[corner]["i_vbs"] == pytest.approx(figures[corner]["i_vbs"], rel=0.10)
+
+
+def test_shaper_feed_at_tt_is_the_need(cell, figures):
+    assert figures["tt"]["i_vbs"] == pytest.approx(cell.needs.shaper_feed, rel=0.10)
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_por_rests_at_vss(figures, corner):
+    assert abs(figures[corner]["por"]) < 1e-3
+
+
 # Corners
 
 @pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
@@ -173,18 +220,23 @@ def test_mr_stays_saturated(figures, corner):
     assert figures[corner]["vds_r"] >= 0.1
 
 
-def test_i_z_holds_over_temperature(cell, tmp_path):
-    sweep = bias.temperature(cell, tmp_path / "temperature")
+def test_i_z_holds_over_temperature(sweep):
     middle = sweep[27]["i_z"]
     for temp, found in sweep.items():
         assert found["i_z"] == pytest.approx(middle, rel=0.05), f"{temp} C"
     assert sweep[85]["i_ptat"] > 1.3 * sweep[-40]["i_ptat"]
 
 
-@pytest.mark.xfail(strict=True, reason="known miss gotsa:known:bias_supply: the masters MBN and MBP and the "
-                                       "cascode and replica feeds alone draw 7.0 uA of the 10.0 uA at tt")
-def test_supply_at_tt_under_6_ua(figures):
-    assert figures["tt"]["supply"] < 6e-6
+@pytest.mark.parametrize("current", ["i_m5", "i_vbs"])
+def test_fed_branches_hold_over_temperature(sweep, current):
+    middle = sweep[27][current]
+    for temp, found in sweep.items():
+        assert found[current] == pytest.approx(middle, rel=0.05), f"{temp} C"
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_supply_under_5_8_ua(figures, corner):
+    assert figures[corner]["supply"] < 5.8e-6
 
 
 # Start-up
@@ -200,6 +252,23 @@ def test_core_starts_from_a_ramp(startups, corner):
 def test_follower_loop_starts_from_a_ramp(startups, corner):
     found = startups[corner]
     assert found["follower_settle"] is not None and found["follower_settle"] <= bias.CHECK
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_por_is_high_through_the_ramp(startups, corner):
+    assert startups[corner]["por_high"] >= 0.9 * kit.corner(corner).vdd
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_por_falls_after_the_ramp(startups, corner):
+    found = startups[corner]
+    assert found["por_fall"] is not None and 100e-6 <= found["por_fall"] <= 300e-6
+    assert abs(found["por_end"]) < 1e-3
+
+
+@pytest.mark.parametrize("corner", bias.LOCKED)
+def test_por_fall_of_the_tables_holds(cell, startups, corner):
+    assert cell.predicted[corner]["por_fall"] == pytest.approx(startups[corner]["por_fall"], rel=0.20)
 
 
 @pytest.mark.parametrize("name", bias.LOCKED)
@@ -223,6 +292,12 @@ def test_slave_without_a_positive_current_fails(current):
 def test_needs_without_a_positive_mr_current_fail(current):
     with pytest.raises(BiasError, match="I_Mr must be positive"):
         Needs(mr_current=current)
+
+
+@pytest.mark.parametrize("current", [0.0, -0.5e-6])
+def test_needs_without_a_positive_shaper_feed_fail(current):
+    with pytest.raises(BiasError, match="the shaper's feed must be positive"):
+        Needs(shaper_feed=current)
 
 
 def test_unknown_kit_fails():

@@ -11,7 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # Mf runs in triode by design, and MS2 holds the start-up node low once the bias runs
-TRIODE = {"xdut.xfeedback.xmf": "Mf is the feedback resistor", "xdut.xbias.xms2": "start-up, off once the bias runs"}
+TRIODE = {"xdut.xfeedback.xmf": "Mf is the feedback resistor", "xdut.xbias.xms2": "start-up, off once the bias runs",
+          "xdut.xbias.xmpo": "power-on sink, holding por at vss", "xdut.xbias.xmpo2": "power-on sink"}
+
+# The lower units of each stacked master run in triode under the top one, as a longer device would
+TRIODE |= {f"xdut.xbias.x{name}{unit}": "lower unit of a stacked master"
+           for name, units in (("mbn", 2), ("mbp", 3), ("mca", 4), ("mcb", 4)) for unit in range(2, units + 1)}
 
 
 @pytest.fixture(scope="module")

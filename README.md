@@ -2,7 +2,7 @@
 
 GOTSA sizes, draws and checks a low-noise charge-sensitive channel on IHP SG13G2: a three-stage charge-sensitive amplifier and a CR-RC shaper for an X-ray strip readout, built only from the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cap_cmim capacitors at 3.3 V and under 150 µW. The Python package `gotsa` writes one SPICE netlist per cell, draws every cell with klayout.db on the kit's SG13_dev PCells, runs its own layout checks, and hands the result to `signoff`.
 
-GOTSA takes every device figure from gm/ID tables that it sweeps itself (tests/cases/gmid, one per device, corner and finger width of 2 or 10 µm), and predicts the channel's noise from them with its ENC model. `gotsa size` sizes the amplifier, its bias and its feedback network from them. Two cells are drawn so far, `csa_input` (the input device M1 in its guard ring) and `csa_feedback` (Cf as a unit array in a ring of dummies, the feedback device Mf and its replica Mr). `csa_amp`, `csa_bias` and the top cell `csa` exist as netlists, and the shaper is not built. Everything that is not built or not met yet is listed in signoff/pending.
+GOTSA takes every device figure from gm/ID tables that it sweeps itself (tests/cases/gmid, one per device, corner and finger width of 2 or 10 µm), and predicts the channel's noise from them with its ENC model. `gotsa size` sizes the amplifier, its bias, its feedback network and the shaper from them. Two cells are drawn so far, `csa_input` (the input device M1 in its guard ring) and `csa_feedback` (Cf as a unit array in a ring of dummies, the feedback device Mf and its replica Mr). `csa_amp`, `csa_bias`, `shaper` and the top cell `csa` exist as netlists. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Commands
 
@@ -11,6 +11,7 @@ GOTSA takes every device figure from gm/ID tables that it sweeps itself (tests/c
 | `make` | makes .venv when it is missing, sizes the channel (`gotsa size`: cells/sizes.toml, the netlists in cells/ and build/predicted.json), then writes the layouts in build/gds/ |
 | `gotsa netlist` | writes the netlists in cells/ again from cells/sizes.toml alone |
 | `gotsa loop` | prints the phase margin, crossing and poles of loop.py for the committed sizes, such as `--cdet 0.2p --corner tt` |
+| `make swing` | runs the charge bench at the shaper's worst swing crossing (`gotsa crossing charge ss_low_bcs`), outside CI |
 | `make check` | runs every test, sweeps a subset of the gm/ID tables again and compares it with the committed ones, builds everything, runs `gotsa rules` and `signoff run signoff/csa.toml`, and prints the time of each phase |
 | `gotsa layout` | writes build/gds/CELL.gds for each cell (`--cell` for one) |
 | `gotsa rules` | our own layout checks: the guard ring around M1 and latch-up rule LU.b |

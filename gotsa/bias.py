@@ -226,12 +226,8 @@ class Tables:
         return table(device, self.case.name, float(finger_width), self.folder, self.kit_name)
 
     def current(self, device, length, finger_width, fingers, vgs, vds, vsb=0.0):
-        # lookup() without its other columns, which the stacks would pay for many times over
         vds = max(vds, 0.05)
-        table = self.table(device, finger_width)
-        tables.check_bias(table, length, vds, vsb, vgs)
-        around = tables.Around(table, length, vds, vsb)
-        return around.mix("id_per_um", around.for_vgs(vgs)) * fingers * finger_width
+        return tables.current_per_um(self.table(device, finger_width), length, vds, vsb, vgs) * fingers * finger_width
 
     def gate(self, device, length, finger_width, density, vds, vsb=0.0):
         vds = max(vds, 0.05)

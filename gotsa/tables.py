@@ -281,6 +281,13 @@ def lookup(table, l, vds, vsb, vgs=None, gm_id=None, id_per_um=None):
     return result
 
 
+def current_per_um(table, l, vds, vsb, vgs):
+    """ID/W alone at one VGS, for callers that need it many times over and no other column."""
+    check_bias(table, l, vds, vsb, vgs)
+    around = Around(table, l, vds, vsb)
+    return around.mix("id_per_um", around.for_vgs(vgs))
+
+
 def device(table, fingers, l, vds, vsb, vgs=None, gm_id=None, id_per_um=None):
     """A whole device of fingers of the table's width: the lookup's columns and the device's own figures."""
     if isinstance(fingers, bool) or not (isinstance(fingers, numbers.Integral) and fingers >= 1):

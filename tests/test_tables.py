@@ -790,3 +790,16 @@ def test_pmos_gm_id_is_continuous_where_its_neighbours_cross_zero(pmos):
     assert gm_id.min() < 0 < gm_id.max()
     assert np.all(np.diff(gm_id) > 0)
     assert np.abs(np.diff(gm_id)).max() < 0.25
+
+
+def test_current_alone_matches_the_full_lookup():
+    table = tables.load("sg13_hv_nmos", "tt", 2.0)
+    for vgs in (0.45, 0.6, 0.9):
+        full = tables.lookup(table, 5.0, 1.2, 0.4, vgs=vgs)["id_per_um"]
+        assert tables.current_per_um(table, 5.0, 1.2, 0.4, vgs) == pytest.approx(full, rel=1e-12)
+
+
+def test_current_alone_refuses_a_bias_outside_the_tables():
+    table = tables.load("sg13_hv_nmos", "tt", 2.0)
+    with pytest.raises(tables.TableError):
+        tables.current_per_um(table, 20.0, 1.2, 0.0, 0.6)

@@ -276,7 +276,7 @@ R2 and R3 are rppd segments. Two segments of each are shorted by sg13_hv_pmos sw
      - 40/0.45 µm, 4 fingers
      - below 1% of their segment
 
-The sizer checks from the tables that the amplifier's output stays at least 0.3 V inside the rails at 200 fC at the three corners and at the worst swing crossing (ss at 3.0 V with the MIM at cap_bcs). It counts the full C1/C2 step without R2's decay during the edge, so it errs low. tests/test_shaper.py runs the cell by itself. A 1.1 V step at ``out`` gives a peak within 0.29% of a 55 mV step scaled by 20 at ss_hot, so the class-AB stage carries the edge. MSP and MSN keep more than 100 mV above Vdsat at rest at the three corners, and every trim switch stays below 1% of its segment with its far end at the largest signal's level.
+The sizer checks from the tables that the amplifier's output stays at least 0.3 V inside the rails at 200 fC at the three corners, at csa_bias's four crossings and at the worst swing crossing (ss at 3.0 V with the MIM at cap_bcs). A crossing reads the tables of its process's locked corner, whose temperature may differ. It counts the full C1/C2 step without R2's decay during the edge, so it errs low. tests/test_shaper.py runs the cell by itself. A 1.1 V step at ``out`` gives a peak within 0.29% of a 55 mV step scaled by 20 at ss_hot, so the class-AB stage carries the edge. MSP and MSN keep more than 100 mV above Vdsat at rest at the three corners, and every trim switch stays below 1% of its segment with its far end at the largest signal's level.
 
 Trim and swing
 ~~~~~~~~~~~~~~

@@ -1,8 +1,9 @@
 """Our own ngspice runs of the channel's schematic at a corner, beside the sign-off's benches."""
 
+import re
 from pathlib import Path
 
-from gotsa import kit, ngspice
+from gotsa import bias, kit, ngspice
 from gotsa.netlist import CELLS, FOLDER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,9 +130,14 @@ def headroom(corner_name, folder):
     return {path: found[f"headroom{number}"] for number, (path, _) in enumerate(devices)}
 
 
-# Crossings outside the locked corners: the worst swing of the shaper's amplifier is at ss with 3.0 V and the
-# MIM at its small extreme, where Cf is least and the step at out greatest
-CROSSINGS = {"ss_low_bcs": kit.Corner("ss_low_bcs", "ss", 3.0, 85.0, "typ", "bcs")}
+# Crossings outside the locked corners: csa_bias's, and the worst swing of the shaper's amplifier, at ss with
+# 3.0 V and the MIM at its small extreme, where Cf is least and the step at out greatest
+CROSSINGS = {corner.name: corner for corner in bias.CROSSINGS} | {
+    "ss_low_bcs": kit.Corner("ss_low_bcs", "ss", 3.0, 85.0, "typ", "bcs")}
+
+# The charge bench's trim search expects this measure to fail for a code whose pulse outlasts the window
+MAY_FAIL = ("search_back",)
+FAILED_MEASURE = re.compile(r"^\s*Error: measure\s+(\w+)\s")
 
 
 def deck_body(name):
@@ -143,21 +149,36 @@ def deck_body(name):
     return "\n".join(line for line in lines if not line.startswith(".param cdet")) + "\n"
 
 
+def deck_figures(name, corner, folder, may_fail=MAY_FAIL):
+    """A bench of benches/ on the schematic at a corner: each figure's name with all its printed values."""
+    text = f"* {name} at {getattr(corner, 'name', corner)}\n" + header(corner) + cells() + deck_body(name)
+    return printed(text, folder, may_fail)[0]
+
+
+def printed(text, folder, may_fail=MAY_FAIL):
+    """Run a deck: each figure's name with all its printed values, and the whole output. An ngspice error
+    fails the run unless every error line is a failed measure listed in may_fail."""
+    try:
+        output = ngspice.run(text, folder).output
+    except ngspice.SimulationError:
+        output = (Path(folder) / "ngspice.log").read_text()
+        errors = [line for line in output.splitlines() if ngspice.ERROR.search(line)]
+        failed = [FAILED_MEASURE.match(line) for line in errors]
+        if not errors or not all(match and match.group(1) in may_fail for match in failed):
+            raise
+    found = {}
+    for figure, value in ngspice.FIGURE.findall(output):
+        found.setdefault(figure, []).append(float(value))
+    return found, output
+
+
 def crossing_main(args):
     """gotsa crossing: a bench at a crossing, printing what it prints."""
     corner = CROSSINGS[args.case]
-    text = f"* {args.bench} at {corner.name}\n" + header(corner) + cells() + deck_body(args.bench)
-    folder = Path(args.out) / f"{args.bench}_{corner.name}"
-    try:
-        output = ngspice.run(text, folder).output
-    except ngspice.SimulationError as error:
-        # The charge bench's trim search may fail search_back; anything else stands
-        output = (folder / "ngspice.log").read_text()
-        errors = [line for line in output.splitlines() if ngspice.ERROR.search(line)]
-        if not errors or not all("search_back" in line for line in errors):
-            raise error
-    for name, value in ngspice.FIGURE.findall(output):
-        print(f"{args.bench} {corner.name}: {name} = {value}")
+    found = deck_figures(args.bench, corner, Path(args.out) / f"{args.bench}_{corner.name}")
+    for name, values in found.items():
+        for value in values:
+            print(f"{args.bench} {corner.name}: {name} = {value:.6g}")
     return 0
 
 

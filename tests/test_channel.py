@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gotsa import bench, kit, ngspice, sizer, sizes
+from gotsa import bench, bias, kit, ngspice, sizer, sizes
 from gotsa.table_format import FOLDER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,8 +15,8 @@ TRIODE = {"xdut.xfeedback.xmf": "Mf is the feedback resistor", "xdut.xbias.xms2"
           "xdut.xbias.xmpo": "power-on sink, holding por at vss", "xdut.xbias.xmpo2": "power-on sink"}
 
 # The lower units of each stacked master run in triode under the top one, as a longer device would
-TRIODE |= {f"xdut.xbias.x{name}{unit}": "lower unit of a stacked master"
-           for name, units in (("mbn", 2), ("mbp", 3), ("mca", 4), ("mcb", 4)) for unit in range(2, units + 1)}
+TRIODE |= {f"xdut.xbias.x{name.lower()}{unit}": "lower unit of a stacked master"
+           for name, units in bias.STACKS.items() for unit in range(2, units + 1)}
 
 
 @pytest.fixture(scope="module")

@@ -1,11 +1,11 @@
 import math
-import re
+import tomllib
 from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
 
-from gotsa import ngspice
+from gotsa import bench, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "charge.sp"
@@ -14,9 +14,8 @@ STAND_IN = ROOT / "tests" / "cases" / "trim" / "csa.spice"
 # What signoff puts ahead of the deck; the ideal stand-in needs no models
 HEADER = ".temp 27\n.param vdd=3.3\n"
 
-# The search's measures that signoff's may_fail must list
-MAY_FAIL = {"search_back"}
-FAILED_MEASURE = re.compile(r"^\s*Error: measure\s+(\w+)\s")
+# The search's measures that signoff's may_fail lists
+MAY_FAIL = set(bench.MAY_FAIL)
 
 # Stand-in values
 CF = 200e-15
@@ -45,18 +44,7 @@ def run(folder, tau="1u", order=None, changes=()):
     deck = lines[0] + "\n" + HEADER + stand_in + "\n".join(lines[1:]) + "\n"
 
     # A failed search measure reads as an ngspice error here, as it does in signoff without may_fail
-    try:
-        output = ngspice.run(deck, folder).output
-    except ngspice.SimulationError:
-        output = (Path(folder) / "ngspice.log").read_text()
-        errors = [line for line in output.splitlines() if ngspice.ERROR.search(line)]
-        failed = [FAILED_MEASURE.match(line) for line in errors]
-        if not errors or not all(match and match.group(1) in MAY_FAIL for match in failed):
-            raise
-
-    figures = {}
-    for name, value in ngspice.FIGURE.findall(output):
-        figures.setdefault(name, []).append(float(value))
+    figures, output = bench.printed(deck, folder, MAY_FAIL)
     messages = [line for line in output.splitlines() if line.startswith("charge:")]
     return figures, messages
 
@@ -159,3 +147,20 @@ def test_the_worse_of_10_and_200_fc_picks_the_code(tmp_path):
     worst = [max(abs(small[code] - 1), abs(large[code] - 1)) for code in range(4)]
     assert min(range(4), key=lambda code: worst[code]) == 1
     assert figures["trim_code"] == [1]
+
+
+def test_signoff_lists_the_search_measures_in_may_fail():
+    config = tomllib.loads((ROOT / "signoff" / "csa.toml").read_text())
+    charge = [each for each in config["bench"] if each["name"] == "charge"]
+    assert len(charge) == 1 and set(charge[0]["may_fail"]) == MAY_FAIL
+
+
+def test_an_error_other_than_a_listed_measure_fails(tmp_path):
+    deck = "* broken\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nmeas dc missing find v(a) at=1\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        bench.printed(deck, tmp_path, MAY_FAIL)
+
+
+def test_a_bench_that_does_not_exist_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no bench"):
+        bench.deck_figures("nokit_bench", "tt", tmp_path)

@@ -177,28 +177,9 @@ def test_missing_element_fails():
         shaper.lines(broken)
 
 
-def parsed(folder):
-    """The charge bench at tt on the channel, each name with all its values."""
-    lines = (ROOT / "benches" / "charge.sp").read_text().splitlines()[1:]
-    body = "\n".join(line for line in lines if not line.startswith(".param cdet")) + "\n"
-    text = "* charge bench at tt\n" + bench.header("tt") + bench.cells() + body
-    try:
-        output = ngspice.run(text, folder).output
-    except ngspice.SimulationError:
-        # search_back may fail, as the bench's may_fail allows; any other error stands
-        output = (Path(folder) / "ngspice.log").read_text()
-        errors = [line for line in output.splitlines() if ngspice.ERROR.search(line)]
-        if not errors or not all("search_back" in line for line in errors):
-            raise
-    found = {}
-    for name, value in ngspice.FIGURE.findall(output):
-        found.setdefault(name, []).append(float(value))
-    return found
-
-
 @pytest.fixture(scope="module")
 def charge_tt(tmp_path_factory):
-    return parsed(tmp_path_factory.mktemp("charge"))
+    return bench.deck_figures("charge", "tt", tmp_path_factory.mktemp("charge"))
 
 
 def capacitance(cell, prefix):

@@ -63,6 +63,7 @@ check: venv
 	$(call timed,rules,$(OURS) -m gotsa rules)
 	$(call timed,signoff,signoff run signoff/csa.toml)
 	$(OURS) -m gotsa bench-times
+	$(call timed,agree,$(OURS) -m gotsa agree)
 
 # The charge bench at the worst swing crossing, outside CI
 swing: venv

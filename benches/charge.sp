@@ -62,21 +62,21 @@ foreach code 0 1 2 3
     let measured = (search_rest ne -1) & (search_low ne -1) & (search_at ne -1)
 
     if measured = 0
-      echo "charge: trim code $code skipped at $hit_charge, its peak could not be measured"
+      echo "trim: trim code $code skipped at $hit_charge, its peak could not be measured"
       let valid = 0
     else
       if depth lt 5m
-        echo "charge: trim code $code skipped at $hit_charge, no pulse at shout"
+        echo "trim: trim code $code skipped at $hit_charge, no pulse at shout"
         let valid = 0
       else
         if delay lt 10n
-          echo "charge: trim code $code skipped at $hit_charge, its peak lies at the start of the window"
+          echo "trim: trim code $code skipped at $hit_charge, its peak lies at the start of the window"
           let valid = 0
         else
           * Fails if shout has not come back halfway by 6 us, in which case its least value is no peak
           meas tran search_back when v(shout)=$&half rise=1 from=$&search_at to=6u
           if search_back = -1
-            echo "charge: trim code $code skipped at $hit_charge, its peak lies at the end of the window"
+            echo "trim: trim code $code skipped at $hit_charge, its peak lies at the end of the window"
             let valid = 0
           else
             let peak_us = delay * 1e6

@@ -335,7 +335,7 @@ The shaper cell by itself, with its bias fed from an ideal source, against the m
      - 77
      - 55
 
-The bench's resistor figure comes from the same cell with MSP and MSN replaced by an ideal amplifier, and its amplifier figure is the rest in quadrature. The model reads the amplifier low by about a quarter, so its total for the channel is optimistic by a few electrons. The noise bench will hold the whole channel.
+The bench's resistor figure comes from the same cell with MSP and MSN replaced by an ideal amplifier, and its amplifier figure is the rest in quadrature. The model reads the amplifier low by about a quarter, so its total for the channel is optimistic by a few electrons. The noise bench holds the whole channel (see "Noise").
 
 Power
 -----
@@ -370,6 +370,184 @@ The supply bench prints the power at 3.3 V and each block's current, the latter 
      - 32.51
      - 4.61
 
+Noise
+-----
+
+The noise bench (benches/noise.sp) measures the ENC of the whole channel on the schematic. It first takes the trim code as the charge bench does, with the same search, so that noise and gain come from one code. A test holds the search blocks of the charge, noise and slope benches equal line for line. At that code it runs ``.noise`` at ``shout`` from 1 Hz to 100 MHz at 20 points a decade, then a 1 fC hit, and divides the rms output noise by the peak that the hit gives per electron. The bench also prints gm of M1 from the operating point and the detector diode's current (``ileak_pa``), which a goal holds at 100 pA ±5% (review R3). It read 100.55 to 100.57 pA at the three corners.
+
+ngspice writes the integrated noise of every source to noise_totals.txt, and the bench's post script (gotsa/noise_groups.py) sums them into groups. It takes each device's elementary sources and leaves out ngspice's sum per device, because for a PSP or rppd device that sum need not equal the root sum of its parts (for one R3 segment it read 2.6 times as much), while the parts add up to the output's total. The script fails unless the groups add up to ngspice's total within 0.1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sources
+     - Model's term
+   * - m1
+     - M1
+     - thermal and flicker
+   * - mirror
+     - M2, M3, M5 and M5's master stack (MBN, MBN2 in csa_bias)
+     - mirror, which carries the master
+   * - mf
+     - Mf
+     - rf
+   * - detector
+     - the bench diode
+     - shot
+   * - shaper_resistors
+     - R2, R3 and their trim switches
+     - shaper
+   * - shaper_amplifier
+     - the shaper's transistors and its feed (MPS, MQS in csa_bias)
+     - amplifier
+   * - rest
+     - every other device of the amplifier and csa_bias, Mr, and the MIMs' series resistance
+     - none
+
+ENC of each group in electrons, bench against model, from the ``signoff run`` recorded below and build/predicted.json of the same sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt, bench
+     - tt, model
+     - ss_hot, bench
+     - ss_hot, model
+     - ff_cold, bench
+     - ff_cold, model
+   * - trim code
+     - 1
+     -
+     - 0
+     -
+     - 3
+     -
+   * - m1
+     - 62.3
+     - 66.7
+     - 73.2
+     - 77.1
+     - 49.7
+     - 55.1
+   * - mirror
+     - 108.9
+     - 108.6
+     - 132.7
+     - 130.9
+     - 80.9
+     - 83.5
+   * - mf
+     - 121.6
+     - 133.7
+     - 134.2
+     - 140.2
+     - 110.4
+     - 122.4
+   * - detector
+     - 29.9
+     - 32.5
+     - 31.6
+     - 32.6
+     - 29.6
+     - 32.4
+   * - shaper_resistors
+     - 130.6
+     - 144.2
+     - 150.3
+     - 149.8
+     - 108.5
+     - 134.2
+   * - shaper_amplifier
+     - 58.8
+     - 49.8
+     - 75.1
+     - 55.1
+     - 43.9
+     - 42.7
+   * - rest
+     - 213.1
+     -
+     - 258.2
+     -
+     - 164.3
+     -
+   * - total
+     - 312.0
+     - 241.8
+     - 370.0
+     - 263.2
+     - 250.5
+     - 214.1
+
+The channel misses the 300 e- row at tt and ss_hot, and in all 30 samples (306 to 319 e-). Every group that the model carries lies within 30% of it, and the mirror of review R1b within 2%, but ``rest`` alone is 213 e- at tt. These are the bias lines into the amplifier, chiefly the feeds of M5's master and the masters behind them, which reach the signal path unfiltered. This is review V1, and the repair (filters on the bias lines and their terms in the ENC model) is issue 22. The model's shaper amplifier reads 36% low at ss_hot.
+
+We held the bench's own arithmetic against a hand figure (tests/test_noise_bench.py). On the ideal stand-in of tests/cases/trim, with only Rf noisy, the bench gives 78.33 e- for Rf = 100 MΩ and Cf = 200 fF at τ = 1.06 µs, where 4kT/Rf·τ times the parallel index of τf = 20 µs (0.896, against e²/8 = 0.924 for an infinite τf) gives 78.33 e-. Rf = 1 GΩ gives 25.23 e- against 25.11 e-, and the peak per electron equals 1.8·q/Cf times the CR-RC's peak within 0.02%. ngspice leaves the stand-in's ideal switches open in ``.noise`` whatever their control voltage, so the test closes the trim segments with noiseless behavioural conductances. Without that the stand-in's noise sees τ = 1.18 µs while its transient sees 1.06 µs, and the bench reads 5% high.
+
+The gm probe of M1 names the device as the schematic does. Once csa is drawn, the extracted netlist renumbers its devices, so the bench must then take gm1 from a run on the schematic.
+
+Slope
+~~~~~
+
+The slope bench (benches/slope.sp) runs the noise bench's search and ENC at Cdet 0.2 pF and 2 pF, each at its own trim code, and prints ``slope_e_pf`` as the difference over 1.8 pF. On the stand-in with a 2 kΩ resistor at the amplifier's input it gives the model's ENC at both Cdet within 0.03%. From the ``signoff run`` recorded below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (trim code)
+     - ENC at 0.2 pF (e-)
+     - ENC at 2 pF (e-)
+     - Slope (e-/pF)
+   * - tt (1)
+     - 222.3
+     - 458.9
+     - 131.4
+   * - ss_hot (0)
+     - 257.0
+     - 550.5
+     - 163.0
+   * - ff_cold (3)
+     - 187.6
+     - 358.3
+     - 94.9
+
+The slope is a stretch row (60 e-/pF), and the channel is far from it, because the series noise of M1 and the mirror grows with the capacitance at ``in``.
+
+Planted fault rf_length_cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault draws Mf alone 0.5 µm long instead of 10 µm, while Mr keeps 10 µm, and regenerates the netlists and layouts (the layout now draws Mr at its own length). At the noise bench's operating point this cuts Rf from 33.1 to 3.13 MΩ at tt, tenfold. The same cut gives 4.8 times at ss_hot and 34 times at ff_cold. ``signoff sim`` of the noise bench on the faulted copy gave 490, 473 and 568 e- at tt, ss_hot and ff_cold. signoff does not count it as caught, because the ENC row already fails on the clean channel, so it stays on the pending list until issue 22 brings the row within 300 e-.
+
+Model against bench
+~~~~~~~~~~~~~~~~~~~
+
+``gotsa agree``, which ``make check`` runs after the sign-off, holds the sizer's predictions in build/predicted.json against the figures of the last ``signoff run``: gm1, ENC and the phase margin at 0.2 pF and 2 pF at the three corners and in the 30 samples at tt, each sample against the nominal prediction, and the noise groups at the three corners. A ratio outside 1/1.3 to 1.3 fails unless a ``gotsa:agree`` row of signoff/pending lists it, and a row that lists no miss fails too. The spread of measured over predicted in the ``signoff run`` recorded below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corners
+     - 30 samples
+   * - gm1
+     - 0.997 to 1.001
+     - 0.975 to 1.025
+   * - ENC
+     - 1.170 to 1.406
+     - 1.268 to 1.319
+   * - phase margin at 0.2 pF
+     - 0.901 to 0.928
+     - 0.908 to 0.923
+   * - phase margin at 2 pF
+     - 0.994 to 0.999
+     - 0.988 to 1.004
+   * - noise groups with a model term
+     - 0.808 to 1.362
+     -
+
+Our own aim is 10%. gm1 and the margin at 2 pF meet it. The margin at 0.2 pF reads 8 to 10% below the model (listed as gotsa:known:loop_model_bias_nets), and ENC misses it for the reason above. The ENC at ss_hot, six samples, ``rest`` and the shaper amplifier at ss_hot are listed as known misses.
+
 Sign-off run
 ------------
 
@@ -383,6 +561,31 @@ The tables of this document that name "the ``signoff run`` recorded below" come 
      - Least
      - Greatest
      - Worst at
+   * - enc (e-)
+     - at most 300
+     - 250.5
+     - 370.0
+     - ss_hot, missed at tt and ss_hot
+   * - enc_mismatch, 30 samples (e-)
+     - at most 300
+     - 306.5
+     - 318.9
+     - tt, sample 12, missed in all 30
+   * - enc_stretch (e-)
+     - at most 150
+     - 250.5
+     - 370.0
+     - ss_hot
+   * - noise_slope, stretch (e-/pF)
+     - at most 60
+     - 94.9
+     - 163.0
+     - ss_hot
+   * - diode_current, the goal's figure (pA)
+     - 95 to 105
+     - 100.55
+     - 100.57
+     - ss_hot
    * - gain (mV/fC)
      - 4 to 6
      - 4.79
@@ -434,7 +637,7 @@ The tables of this document that name "the ``signoff run`` recorded below" come 
      - 0.96
      - ss_hot
 
-The rise of ``out`` at 200 fC was 178, 187 and 169 ns at tt, ss_hot and ff_cold. ``gotsa bench-times``, which ``make check`` runs after the sign-off, gave the charge bench 779 s of ngspice over its 33 runs, the loop bench 157 s over 66, the startup bench 375 s over 33 and the supply bench 14 s over 3.
+The rise of ``out`` at 200 fC was 178, 187 and 169 ns at tt, ss_hot and ff_cold. ``gotsa bench-times``, which ``make check`` runs after the sign-off, gave the charge bench 841 s of ngspice over its 33 runs, the noise bench 794 s over 33, the slope bench 128 s over 3, the loop bench 149 s over 66, the startup bench 317 s over 33 and the supply bench 7 s over 3, on 8 cores. The fault copies are not in these figures. The rf_length_cut fault is listed as not caught (see "Noise").
 
 
 Extraction of the MIM units
@@ -639,7 +842,7 @@ The lookup at M1's bias gives a gm/ID 0.02% below a direct simulation of the who
 ENC model
 ---------
 
-``gotsa enc`` (gotsa/enc.py) predicts the equivalent noise charge of the channel behind a first-order CR-RC of time constant τ, from the gm/ID tables. Every source is either a voltage density in series with the gate of M1, which reaches ``out`` multiplied by Ctot/Cf, or a current density into ``in``, which is integrated on Cf. Ctot is Cdet + Cf + Cgg of M1, plus any wiring at ``in`` that we give it. Cgd of M1 counts once here and not with the Miller gain, because in the noise band the loop holds the drain of M1 still. The ENC of a source is the rms noise at the shaper output, integrated from 1 Hz to 100 MHz as the noise bench will do, divided by the peak that one electron gives there.
+``gotsa enc`` (gotsa/enc.py) predicts the equivalent noise charge of the channel behind a first-order CR-RC of time constant τ, from the gm/ID tables. Every source is either a voltage density in series with the gate of M1, which reaches ``out`` multiplied by Ctot/Cf, or a current density into ``in``, which is integrated on Cf. Ctot is Cdet + Cf + Cgg of M1, plus any wiring at ``in`` that we give it. Cgd of M1 counts once here and not with the Miller gain, because in the noise band the loop holds the drain of M1 still. The ENC of a source is the rms noise at the shaper output, integrated from 1 Hz to 100 MHz as the noise bench does, divided by the peak that one electron gives there.
 
 The signal is recomputed from Cf, so the conversion gain is 1/Cf (5 mV/fC for 200 fF, printed as ``gain_mv_fc``). The paper's stated Cf of 2 pF and gain of 9.92 mV/fC disagree by a factor of 20, so the model uses neither.
 

@@ -28,7 +28,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Noise of M2 and M3. Both sit in the signal path and add about 22% to the thermal term.
      - medium
      - M2 runs at a large overdrive with k ≈ 0.2, and the ENC model carries their term together with that of M5, the load at ``v2``. The mirror's gain includes the load of M1's gds on the diode, which for the optimiser's short M1 takes g from 0.2 to 0.16. With the placeholder sizes the three give 77 e- at tt against 49 e- from M1 (Design, "ENC model"), so the first stage is over its budget until the sizer takes this on.
-     - The model's input stage against ``.noise`` of the same devices within 0.3%, and a model without M1's load on the diode missing by more than 5% (tests/test_enc.py). The noise bench at tt against enc.py within 30% waits for step 4.
+     - The model's input stage against ``.noise`` of the same devices within 0.3%, and a model without M1's load on the diode missing by more than 5% (tests/test_enc.py). The noise bench's mirror group (M2, M3, M5 and M5's master) against the model's mirror term, held within 30% by ``gotsa agree`` at every corner in every CI run. It agreed within 4% (Design, "Noise").
    * - R1c
      - cm_quarter could not be caught. With the first currents the loop kept 85° with Cm at a quarter.
      - medium
@@ -38,12 +38,12 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - ENC at ss_hot with a passive shaper. Its resistors put about 240 e- of noise on ``shout``.
      - high
      - An active CR with gain, then an RC. The shaper term is in the ENC model and in the budget.
-     - The shaper term against kT/C3 + kT/(2·C2) by hand (tests/test_enc.py), and ``.noise`` of the shaper with an ideal amplifier against the model and against kT/C by hand (tests/test_enc_spice.py). The noise bench at ss_hot and ``.noise`` of the built shaper cell wait for the shaper.
+     - The shaper term against kT/C3 + kT/(2·C2) by hand (tests/test_enc.py), and ``.noise`` of the shaper with an ideal amplifier against the model and against kT/C by hand (tests/test_enc_spice.py). The noise bench at every corner in every signoff run, whose shaper_resistors group ``gotsa agree`` holds against the model's shaper term (150 e- against 150 e- at ss_hot).
    * - R3
      - Detector leakage away from 27 °C. ngspice's default EG and XTI turn 100 pA into 177 nA at 85 °C and 0.2 fA at −40 °C.
      - high
      - The bench diode has EG = 0 and XTI = 0, every bench prints its current, and a goal holds it at 100 pA ±5%.
-     - ``.noise`` of the diode at the input of an ideal CSA at 85 °C and −40 °C, which prints 100.0 pA at both and equals the model's shot term within 0.01% (tests/test_enc_spice.py). The noise bench at ss_hot and ff_cold printing the diode current waits for the benches.
+     - ``.noise`` of the diode at the input of an ideal CSA at 85 °C and −40 °C, which prints 100.0 pA at both and equals the model's shot term within 0.01% (tests/test_enc_spice.py). The noise bench prints the diode current at every corner, and a goal of signoff/csa.toml holds it within 95 to 105 pA in every signoff run (100.55 to 100.57 pA).
    * - R4
      - Rf at tt. The M1 replica also carried Mr's current, so ``vref`` sat 23 to 29 mV above ``in`` and Rf moved by a factor of 2 to 3.
      - high
@@ -52,8 +52,8 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
    * - R5
      - The rf_length_cut fault. With τf near τ the parallel noise is filtered, and a patch to a shared L would leave Rf alone.
      - high
-     - The patch cuts the L of the Mf instance only and regenerates netlist and layout. The model carries τf, and the trim search lists its measures in may_fail. L of Mf is 5 µm, so a tenfold cut stays inside the model's range.
-     - The model carries τf, and its terms with Rf cut tenfold are in the table below. The ideal CSA at τf = τ agrees with the model within 0.01% (tests/test_enc_spice.py). signoff with this fault alone, and the noise bench on the faulted copy, wait for the noise bench and the whole channel.
+     - The patch cuts the L of the Mf instance only and regenerates netlist and layout. The model carries τf, and the trim search lists its measures in may_fail.
+     - The model carries τf, and its terms with Rf cut tenfold are in the table below. The ideal CSA at τf = τ agrees with the model within 0.01% (tests/test_enc_spice.py). The rf_length_cut fault of signoff/csa.toml cuts L of Mf alone from 10 to 0.5 µm, a tenfold fall of Rf at tt, and the faulted copy reaches 473 to 568 e-. It is not counted as caught while the clean ENC row fails at tt and ss_hot, so it stays on the pending list (Design, "Noise").
    * - R6
      - Recovery after 200 fC and large leakage. Mf returns at most Isat, about 0.5 nA, so recovery takes about 0.4 ms and leakage above Isat rails ``out``.
      - medium
@@ -68,7 +68,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - CI time on 2 cores. About 150 bench runs and the layout checks of every cell did not fit 60 minutes.
      - medium
      - Each bench run targets 15 s, and ``make check`` prints the time of each phase.
-     - ``.ci/run`` prints the time of every phase and of the whole run. The bench phases are not there yet.
+     - ``.ci/run`` prints the time of every phase and of the whole run, and ``gotsa bench-times`` the ngspice time of each bench. The linearity bench is not written yet.
    * - R8
      - Area. The shaper capacitors, the rppd resistors and a 0.5 µA replica alone were over 6000 µm².
      - medium
@@ -93,7 +93,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Noise of the shaper's reference and amplifier. The amplifier's input noise reaches ``shout`` with a gain of 1 at low frequency and 2.8 in band, so a ``vbase`` from a 600 kΩ rppd adds about 200 e- at tt, and the ENC model had no such term.
      - high
      - A self-biased amplifier whose PMOS input sets the resting level, so no reference adds noise, and the ENC model's seventh term for the amplifier's white and flicker noise with this transfer.
-     - tests/test_shaper.py holds ``.noise`` of the shaper cell alone against the model's resistor and amplifier terms within 30% at tt and ss_hot. The noise bench at ss_hot waits for step 4.
+     - tests/test_shaper.py holds ``.noise`` of the shaper cell alone against the model's resistor and amplifier terms within 30% at tt and ss_hot. The noise bench at every corner in every signoff run, whose shaper_amplifier group ``gotsa agree`` holds against the model's term. It reads 1.36 times the model at ss_hot, a listed known miss.
    * - T2
      - Edge of ``out`` with C1 = 3.6 pF. M6 at 8 µA rises in 0.55 to 0.85 µs for 200 fC, which moves the peak at full scale to 1.3 to 1.5 µs.
      - high
@@ -118,7 +118,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Noise of the class-AB shaper amplifier's bias. Its NMOS gate takes its DC through a resistance behind a coupling capacitor, which at Cc = 0.5 pF adds 133 to 178 e- at ss_hot, and a pseudo-resistor leaves the stage far off bias long after power-up.
      - high
      - A triode NMOS in weak inversion, set by a replica, as the DC path behind Cc = 3.6 pF (a two-PMOS pseudo-resistor left the operating point undefined in ngspice), a switch that ties the gate to its bias while ``por`` is high, and the path's term in the ENC model.
-     - The startup bench, which fails unless the final supply current matches the operating point's, with the shaper in every signoff run. tests/test_shaper.py holds the model's amplifier term against the cell alone. The noise bench at ss_hot waits for step 4.
+     - The startup bench, which fails unless the final supply current matches the operating point's, with the shaper in every signoff run. tests/test_shaper.py holds the model's amplifier term against the cell alone. The noise bench at ss_hot, as in T1.
    * - U3
      - A capacitive bootstrap of Mf's gate needs a DC path from Mr's gate. An rppd there injects 4kT/R into ``in`` (about 170 e- for 20 MΩ), and a pseudo-resistor leaves the gate up to 30 mV off, which at ff_cold stretches start-up to 5 ms.
      - high

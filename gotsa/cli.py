@@ -117,6 +117,12 @@ def bench_times(args):
     return bench.times_main(args)
 
 
+def agree(args):
+    from gotsa import agree as check
+
+    return check.main(args)
+
+
 def add_design(commands):
     from gotsa import bench, netlist, table_format
 
@@ -147,6 +153,14 @@ def add_design(commands):
     timed.add_argument("--folder", default="build/signoff/csa/spec", help="the run's spec folder")
     timed.set_defaults(run=bench_times)
 
+    held = commands.add_parser("agree", help="the model's predictions against the last signoff run, within 30%%")
+    held.add_argument("--predicted", default="build/predicted.json", help="the sizer's predictions")
+    # --run keeps its value in args.folder, since args.run holds the command
+    held.add_argument("--run", dest="folder", default="build/signoff/csa", help="the signoff run's folder")
+    held.add_argument("--pending", default="signoff/pending", help="the list of known misses")
+    held.add_argument("--limits", default="signoff/csa.limits.toml", help="the specification, for its samples")
+    held.set_defaults(run=agree)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gotsa")
@@ -171,6 +185,7 @@ def main(argv=None):
         return rules.main(argv[1:])
 
     args = parser.parse_args(argv)
+    from gotsa.agree import AgreeError
     from gotsa.enc import EncError
     from gotsa.gmid import SweepError
     from gotsa.loop import LoopError
@@ -183,8 +198,8 @@ def main(argv=None):
 
     try:
         return args.run(args)
-    except (EncError, KitError, LoopError, NetlistError, OperatingError, SimulationError, SizerError, SizesError,
-            SweepError, TableError) as error:
+    except (AgreeError, EncError, KitError, LoopError, NetlistError, OperatingError, SimulationError, SizerError,
+            SizesError, SweepError, TableError) as error:
         print(f"gotsa {args.command}: {error}", file=sys.stderr)
         return 2
 

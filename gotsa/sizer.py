@@ -482,7 +482,7 @@ def size(spec=Specification(), folder=str(FOLDER), kit_name=kit.KIT, log=print, 
     log(f"size: M1 {m1.width:g}/{m1.length:g} um in {m1.fingers} fingers at {m1.current * 1e6:.1f} uA")
     feedback, startup = feedback_devices(spec, folder, kit_name)
     cf_side = sizes.FeedbackSizes(MF_WIDTH, MF_LENGTH, feedback["MR"].width, feedback["MR"].fingers,
-                                  cf=spec.cf, cf_units=CF_UNITS).cf_side
+                                  feedback["MR"].length, cf=spec.cf, cf_units=CF_UNITS).cf_side
     feedback["CF"] = Capacitor(cf_side, cf_side, CF_UNITS)
     rf_values = {name: rf(feedback, name, folder, kit_name) for name in CORNERS}
 

@@ -31,12 +31,13 @@ class InputSizes:
 
 @dataclass(frozen=True)
 class FeedbackSizes:
-    """Cf as an array of MIM units, Mf and its replica Mr at Mf's length, as the layout draws them."""
+    """Cf as an array of MIM units, Mf and its replica Mr, as the layout draws them."""
 
     mf_width: float
     mf_length: float
     mr_width: float
     mr_fingers: int
+    mr_length: float
     cf: float = 200e-15
     cf_units: int = 8
     cf_rows: int = 2
@@ -69,9 +70,7 @@ def input_sizes(path=None):
 def feedback_sizes(path=None):
     cell = read_cell(path, "csa_feedback")
     mf, mr, cf = cell["MF"], cell["MR"], cell["CF"]
-    if mf.length != mr.length:
-        raise SizesError(f"Mf and Mr must share one length, not {mf.length:g} and {mr.length:g} um")
-    return FeedbackSizes(mf.width, mf.length, mr.width, mr.fingers, cf_units=cf.units)
+    return FeedbackSizes(mf.width, mf.length, mr.width, mr.fingers, mr.length, cf_units=cf.units)
 
 
 def read_cell(path, cell):

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests" / "cases" / "gmid"
 
 # Mf and Mr as sized, with the default Cf, for the hand calculations
-FEEDBACK = FeedbackSizes(mf_width=2.0, mf_length=10.0, mr_width=90.0, mr_fingers=9)
+FEEDBACK = FeedbackSizes(mf_width=2.0, mf_length=10.0, mr_width=90.0, mr_fingers=9, mr_length=10.0)
 
 
 def committed(name):
@@ -89,7 +89,7 @@ def test_feedback_gates_are_apart():
 
 def test_unit_count_must_fill_the_rows():
     with pytest.raises(ValueError, match="rows"):
-        FeedbackSizes(2.0, 10.0, 90.0, 9, cf_units=7, cf_rows=2).cf_columns
+        FeedbackSizes(2.0, 10.0, 90.0, 9, 10.0, cf_units=7, cf_rows=2).cf_columns
 
 
 def test_cf_unit_hand_calculation():

@@ -45,7 +45,7 @@ def run(folder, tau="1u", order=None, changes=()):
 
     # A failed search measure reads as an ngspice error here, as it does in signoff without may_fail
     figures, output = bench.printed(deck, folder, MAY_FAIL)
-    messages = [line for line in output.splitlines() if line.startswith("charge:")]
+    messages = [line for line in output.splitlines() if line.startswith(("charge:", "trim:"))]
     return figures, messages
 
 
@@ -102,7 +102,7 @@ def test_no_pulse_at_shout_gives_no_peaking_time(tmp_path):
     figures, messages = run(tmp_path, changes=[("Ebuffer shout vss rc vss 1", "Ebuffer shout vss base vss 1")])
     for code in range(4):
         for charge in ("10f", "200f"):
-            assert f"charge: trim code {code} skipped at {charge}, no pulse at shout" in messages
+            assert f"trim: trim code {code} skipped at {charge}, no pulse at shout" in messages
     assert messages[-1] == "charge: no trim code gave a peak, so no peaking time is printed"
     assert not any(name.startswith("tpeak") for name in figures)
     assert "trim_code" not in figures and "gain_mv_fc" not in figures
@@ -114,7 +114,7 @@ def test_a_code_whose_measure_fails_is_skipped_not_read_as_the_last_code(tmp_pat
     assert nearest(0.95e-6)[0] == 2
     slow = ("{0.24*tau/1p}", "{8*tau/1p}")
     figures, messages = run(tmp_path, tau="0.95u", order="0 1 2 3", changes=[slow])
-    assert messages == [f"charge: trim code {code} skipped at {charge}, its peak lies at the end of the window"
+    assert messages == [f"trim: trim code {code} skipped at {charge}, its peak lies at the end of the window"
                         for code in (2, 3) for charge in ("10f", "200f")]
     assert not any(name.startswith(("search_code2", "search_code3")) for name in figures)
     assert figures["trim_code"] == [1]

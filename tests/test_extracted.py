@@ -81,7 +81,7 @@ def test_small_case_by_hand():
 
 @pytest.mark.parametrize("error, taken", [(0.021, False), (0.019, True), (-0.019, True), (-0.021, False)])
 def test_cf_just_inside_and_past_two_percent(error, taken):
-    sizes = FeedbackSizes(2.0, 10.0, 90.0, 9, cf=(SMALL_UNITS + SMALL_WIRING) / (1 + error))
+    sizes = FeedbackSizes(2.0, 10.0, 90.0, 9, 10.0, cf=(SMALL_UNITS + SMALL_WIRING) / (1 + error))
     if taken:
         check_cf(SMALL.read_text(), sizes)
     else:

@@ -118,7 +118,7 @@ def csa_feedback(sizes=None, kit_name=KIT):
     mf_right = max(b[2] for b in mf_active)
 
     mr_x = mf_right + 3.0
-    mr_params = {"w": f"{sizes.mr_width:g}u", "l": f"{sizes.mf_length:g}u", "ng": str(sizes.mr_fingers)}
+    mr_params = {"w": f"{sizes.mr_width:g}u", "l": f"{sizes.mr_length:g}u", "ng": str(sizes.mr_fingers)}
     replica = drawing.pcell("nmosHV", mr_params, mr_x, base)
     mr_right = max(b[2] for b in drawing.bbox(replica, "Activ", mr_x, base))
 

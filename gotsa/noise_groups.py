@@ -81,7 +81,7 @@ def groups(text, signal_v_e):
     for name, value in sources:
         squares[group_of(name)] += value**2
     summed = math.sqrt(sum(squares.values()))
-    if abs(summed / total - 1) > CLOSURE if total > 0 else summed > 0:
+    if abs(summed - total) > CLOSURE * total:
         raise GroupError(f"the sources add up to {summed:.6g} V against ngspice's total of {total:.6g} V")
     return {group: math.sqrt(value) / signal_v_e for group, value in squares.items()}
 

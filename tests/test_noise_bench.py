@@ -183,6 +183,17 @@ def test_garbled_or_partial_totals_fail(text, message):
         noise_groups.groups(text, 1e-9)
 
 
+@pytest.mark.parametrize("total, holds", [(1.0009e-6, True), (0.9991e-6, True), (1.0011e-6, False),
+                                          (0.9989e-6, False)])
+def test_the_groups_must_add_up_within_0_1_percent(total, holds):
+    text = totals([(M1, 1e-6)], total=total)
+    if holds:
+        assert noise_groups.groups(text, 1e-9)["m1"] == pytest.approx(1e3)
+    else:
+        with pytest.raises(noise_groups.GroupError, match="add up"):
+            noise_groups.groups(text, 1e-9)
+
+
 @pytest.mark.parametrize("signal", [0.0, -1e-9, math.nan])
 def test_a_peak_that_is_not_positive_fails(signal):
     with pytest.raises(noise_groups.GroupError, match="positive"):

@@ -483,6 +483,36 @@ ENC of each group in electrons, bench against model, from the ``signoff run`` re
 
 The channel misses the 300 e- row at tt and ss_hot, and in all 30 samples (306 to 319 e-). Every group that the model carries lies within 30% of it, and the mirror of review R1b within 2%, but ``rest`` alone is 213 e- at tt. These are the bias lines into the amplifier, chiefly the feeds of M5's master and the masters behind them, which reach the signal path unfiltered. This is review V1, and the repair (filters on the bias lines and their terms in the ENC model) is issue 22. The model's shaper amplifier reads 36% low at ss_hot.
 
+The noise bench also ran once at each crossing of ``gotsa crossing`` (``gotsa crossing noise CASE``), which prints the groups as well. The hot crossings miss as the locked corners do, and the ``rest`` group again carries most of the noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trim code
+     - ENC (e-)
+     - rest (e-)
+   * - ss_cold_wcs (ss, 3.0 V, −40 °C, rppd wcs)
+     - 1
+     - 248.8
+     - 160.9
+   * - ff_cold_wcs (ff, 3.6 V, −40 °C, passives wcs)
+     - 0
+     - 264.1
+     - 175.0
+   * - ss_hot_bcs (ss, 3.0 V, 85 °C, passives bcs)
+     - 3
+     - 348.4
+     - 240.9
+   * - ss_low_bcs (ss, 3.0 V, 85 °C, MIM bcs)
+     - 2
+     - 353.6
+     - 247.6
+   * - ff_hot_bcs (ff, 3.6 V, 85 °C, rppd bcs)
+     - 2
+     - 370.0
+     - 259.5
+
 We held the bench's own arithmetic against a hand figure (tests/test_noise_bench.py). On the ideal stand-in of tests/cases/trim, with only Rf noisy, the bench gives 78.33 e- for Rf = 100 MΩ and Cf = 200 fF at τ = 1.06 µs, where 4kT/Rf·τ times the parallel index of τf = 20 µs (0.896, against e²/8 = 0.924 for an infinite τf) gives 78.33 e-. Rf = 1 GΩ gives 25.23 e- against 25.11 e-, and the peak per electron equals 1.8·q/Cf times the CR-RC's peak within 0.02%. ngspice leaves the stand-in's ideal switches open in ``.noise`` whatever their control voltage, so the test closes the trim segments with noiseless behavioural conductances. Without that the stand-in's noise sees τ = 1.18 µs while its transient sees 1.06 µs, and the bench reads 5% high.
 
 The gm probe of M1 names the device as the schematic does. Once csa is drawn, the extracted netlist renumbers its devices, so the bench must then take gm1 from a run on the schematic.

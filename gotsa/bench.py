@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from gotsa import bias, kit, ngspice
+from gotsa import bias, kit, ngspice, noise_groups
 from gotsa.netlist import CELLS, FOLDER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -173,9 +173,19 @@ def printed(text, folder, may_fail=MAY_FAIL):
 
 
 def crossing_main(args):
-    """gotsa crossing: a bench at a crossing, printing what it prints."""
+    """gotsa crossing: a bench at a crossing, printing what it prints, and for the noise bench its groups as
+    signoff's post script gives them."""
     corner = CROSSINGS[args.case]
-    found = deck_figures(args.bench, corner, Path(args.out) / f"{args.bench}_{corner.name}")
+    folder = Path(args.out) / f"{args.bench}_{corner.name}"
+    found = deck_figures(args.bench, corner, folder)
+    if args.bench == "noise":
+        if "signal_v_e" not in found:
+            raise ngspice.SimulationError(f"{folder}: the noise bench printed no signal_v_e")
+        try:
+            groups = noise_groups.groups((folder / noise_groups.TOTALS).read_text(), found["signal_v_e"][0])
+        except (OSError, noise_groups.GroupError) as error:
+            raise ngspice.SimulationError(f"{folder}: {error}") from None
+        found |= {f"enc_{group}_e": [value] for group, value in groups.items()}
     for name, values in found.items():
         for value in values:
             print(f"{args.bench} {corner.name}: {name} = {value:.6g}")

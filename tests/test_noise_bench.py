@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gotsa import bench, enc, noise_groups
+from gotsa import bench, enc, ngspice, noise_groups
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -209,3 +209,27 @@ def test_the_script_fails_without_its_files_or_with_two_signals(tmp_path, capsys
     (tmp_path / "run.log").write_text("signal_v_e = 1e-9\n")
     assert noise_groups.main([str(tmp_path)]) == 0
     assert "enc_m1_e = 1000" in capsys.readouterr().out
+
+
+# gotsa crossing of the noise bench
+
+def crossing(tmp_path, monkeypatch, found, totals_text=None):
+    folder = tmp_path / "noise_ss_hot_bcs"
+    folder.mkdir()
+    if totals_text is not None:
+        (folder / noise_groups.TOTALS).write_text(totals_text)
+    monkeypatch.setattr(bench, "deck_figures", lambda name, corner, where: found)
+    args = type("Args", (), {"bench": "noise", "case": "ss_hot_bcs", "out": str(tmp_path)})
+    return bench.crossing_main(args)
+
+
+def test_a_noise_crossing_prints_the_groups(tmp_path, monkeypatch, capsys):
+    assert crossing(tmp_path, monkeypatch, {"enc_e": [1e3], "signal_v_e": [1e-9]}, totals([(M1, 1e-6)])) == 0
+    assert "noise ss_hot_bcs: enc_m1_e = 1000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("found, text", [({"enc_e": [1e3]}, totals([(M1, 1e-6)])),
+                                         ({"enc_e": [1e3], "signal_v_e": [1e-9]}, None)])
+def test_a_noise_crossing_without_its_signal_or_totals_fails(found, text, tmp_path, monkeypatch):
+    with pytest.raises(ngspice.SimulationError):
+        crossing(tmp_path, monkeypatch, found, text)

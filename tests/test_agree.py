@@ -240,3 +240,9 @@ def test_a_netlist_other_than_the_schematic_is_named(tmp_path, capsys):
     assert code == 0
     assert line_of(lines, "tt enc (layout)").endswith("within 30%")
     assert line_of(lines, "sample_1 gm1 (layout)").endswith("within 30%")
+
+
+def test_agree_holds_every_group_that_the_post_script_prints():
+    from gotsa import agree as check, noise_groups
+
+    assert set(check.GROUPS) == {f"enc_{group}" for group, _ in noise_groups.GROUPS}

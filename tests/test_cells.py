@@ -143,3 +143,26 @@ def test_netlist_refuses_an_unknown_cell(tmp_path):
     with pytest.raises(NetlistError, match="csa_nothing"):
         netlist.write(["csa_nothing"], folder=tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_mf_and_mr_share_one_length_as_sized():
+    """Mr sets Mf's gate only if the two are alike. The layout draws each at its own length, so the rule is held
+    here, on the committed sizes."""
+    feedback = sizes.read_cell(None, "csa_feedback")
+    assert feedback["MF"].length == feedback["MR"].length
+
+
+def drawn_transistors(drawing):
+    """(W, L, fingers) of every nmosHV PCell placed in a drawing, as its parameters give them."""
+    found = []
+    for instance in drawing.top.each_inst():
+        if instance.cell.is_pcell_variant() and instance.cell.basic_name() == "nmosHV":
+            parameters = instance.cell.pcell_parameters_by_name()
+            found.append((parameters["w"], parameters["l"], parameters["ng"]))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("mf_length, mr_length", [(0.5, 10.0), (10.0, 0.5)])
+def test_the_layout_draws_mf_and_mr_each_at_its_own_length(mf_length, mr_length):
+    drawing = csa_feedback(FeedbackSizes(2.0, mf_length, 90.0, 9, mr_length))
+    assert drawn_transistors(drawing) == sorted([("2u", f"{mf_length:g}u", "1"), ("90u", f"{mr_length:g}u", "9")])

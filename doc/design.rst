@@ -481,7 +481,7 @@ ENC of each group in electrons, bench against model, from the ``signoff run`` re
      - 250.5
      - 214.1
 
-The channel misses the 300 e- row at tt and ss_hot, and in all 30 samples (306 to 319 e-). Every group that the model carries lies within 30% of it, and the mirror of review R1b within 2%, but ``rest`` alone is 213 e- at tt. These are the bias lines into the amplifier, chiefly the feeds of M5's master and the masters behind them, which reach the signal path unfiltered. This is review V1, and the repair (filters on the bias lines and their terms in the ENC model) is issue 22. The model's shaper amplifier reads 36% low at ss_hot.
+The channel misses the 300 e- row at tt and ss_hot, and in all 30 samples (306 to 319 e-). Every group that the model carries lies within 30% of it, the mirror of review R1b within 4%, except the shaper amplifier at ss_hot, which reads 1.36 times the model's term. ``rest`` alone is 213 e- at tt. These are the bias lines into the amplifier, chiefly the feeds of M5's master and the masters behind them, which reach the signal path unfiltered. This is review V1, and the repair (filters on the bias lines and their terms in the ENC model) is issue 22.
 
 The noise bench also ran once at each crossing of ``gotsa crossing`` (``gotsa crossing noise CASE``), which prints the groups as well. The hot crossings miss as the locked corners do, and the ``rest`` group again carries most of the noise.
 

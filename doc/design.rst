@@ -576,7 +576,7 @@ Model against bench
      - 0.808 to 1.362
      -
 
-Our own aim is 10%. gm1 and the margin at 2 pF meet it. The margin at 0.2 pF reads 8 to 10% below the model (listed as gotsa:known:loop_model_bias_nets), and ENC misses it for the reason above. The ENC at ss_hot, six samples, ``rest`` and the shaper amplifier at ss_hot are listed as known misses.
+Our own aim is 10%. gm1 and the margin at 2 pF meet it. The margin at 0.2 pF reads 7 to 10% below the model (listed as gotsa:known:loop_model_bias_nets), and ENC misses it for the reason above. The ENC at ss_hot, six samples, ``rest`` and the shaper amplifier at ss_hot are listed as known misses.
 
 Sign-off run
 ------------

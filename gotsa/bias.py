@@ -73,6 +73,34 @@ COMPENSATION = Capacitor(25.0, 25.0)
 # is the por sink.
 STACKS = {"MBN": 2, "MBP": 3, "MCA": 4, "MCB": 4, "MPO": 2}
 
+# Low-pass filters on the lines into the signal path. The master drives its line through a stack of long,
+# narrow units at VDS = 0, whose common gate sits one VGS of a wide replica above the master, so that each
+# unit conducts as a resistor of about UT over its saturation current. The replica carries one finger of
+# the master's own feed (a new PTAT finger on vcasc, whose master is sunk from below). Every capacitor sits
+# on the side from which its line starts at power-up, where the stack conducts hard.
+@dataclass(frozen=True)
+class Filter:
+    line: str
+    device: str
+    feed: str
+    rail: str
+
+
+FILTERS = {
+    "N": Filter("vbn", NMOS, "vbn_ptat", "vss"),
+    "C": Filter("vbc", NMOS, "feed_ptat", "vss"),
+    "P": Filter("vbp", PMOS, "vbp_sink", "vdd"),
+    "K": Filter("vcasc", NMOS, "", "vss"),
+}
+FILTER_LENGTH = 10.0
+FILTER_UNIT_WIDTH = 0.5
+FILTER_REPLICA_FINGERS, FILTER_REPLICA_FINGER = 10, 2.0
+FILTER_CAP = 1e-12
+FILTER_CORNER = 1e3
+FILTER_UNITS = 8
+FILTER_REPLICA_VGS = 0.85
+STACKS |= {f"ML{key}": FILTER_UNITS for key in FILTERS}
+
 # Power-on pulse. CP lifts por with vdd, and MPO, on MN1's gate, drains CP once the core runs.
 POR_SINK = Mos(NMOS, 2.0, 10.0, 1)
 POR_FALL = 200e-6
@@ -415,11 +443,13 @@ def operate(point, plan, needs):
 
     # vcasc from the stacks of M2's and M4's fingers, each with its bulk on its own source as M4's is
     m2, m4 = needs.m2, needs.m4
+    # The vcasc filter's replica feeds the sink beside the stacks
     vsg_a, vsg_b = 1.2, 1.2
     for _ in range(DIODE_STEPS):
         i_b = sink(plan.casc_sink, vdd - vsg_a - vsg_b)
-        vsg_a = point.stack_gate(m2, plan.stacks["MCA"], i_b / plan.casc_top)
-        vsg_b = point.stack_gate(m4, plan.stacks["MCB"], i_b)
+        i_k = point.mirror(vsg_p, vsg_a + vsg_b - FILTER_REPLICA_VGS)
+        vsg_a = point.stack_gate(m2, plan.stacks["MCA"], (i_b - i_k) / plan.casc_top)
+        vsg_b = point.stack_gate(m4, plan.stacks["MCB"], i_b - i_k)
     i_a = i_b
     vcasc = vdd - vsg_a - vsg_b
     vsg2 = point.diode(PMOS, m2.length, m2.finger_width, m2.density)
@@ -554,8 +584,9 @@ def size(needs=Needs(), folder=FOLDER, kit_name=kit.KIT):
     deepest = max(stacks["MCA"], stacks["MCB"])
     i_casc_b = math.exp(brentq(casc_miss, math.log(single / (4 * deepest)), math.log(single), xtol=1e-6))
 
-    # NMOS mirror of I_Z with the least rounding of the sinks
-    sinks = ((i_vbp, vdd - vsg6), (i_casc_b, vcasc))
+    # NMOS mirror of I_Z with the least rounding of the sinks. The vcasc sink also takes its filter's replica.
+    i_k = tt.mirror(vsg_p, vdd - vcasc - FILTER_REPLICA_VGS)
+    sinks = ((i_vbp, vdd - vsg6), (i_casc_b + i_k, vcasc))
     best = None
     for fingers in range(1, 200):
         per_finger = i_z / fingers
@@ -689,19 +720,19 @@ NODES = {
     "MPZ": ("nz", "pg", "vdd", "vdd"),
     "MQZ": ("nz", "pc", "vdd", "vdd"),
     "MZD": ("nz", "nz", "vss", "vss"),
-    "MPN": ("vbn", "pg", "vdd", "vdd"),
-    "MQN": ("vbn", "pc", "vdd", "vdd"),
-    "MBN": ("vbn", "vbn", "vss", "vss"),
-    "MBP": ("vbp", "vbp", "vdd", "vdd"),
-    "MZP": ("vbp", "nz", "vss", "vss"),
+    "MPN": ("vbnm", "pg", "vdd", "vdd"),
+    "MQN": ("vbnm", "pc", "vdd", "vdd"),
+    "MBN": ("vbnm", "vbnm", "vss", "vss"),
+    "MBP": ("vbpm", "vbpm", "vdd", "vdd"),
+    "MZP": ("vbpm", "nz", "vss", "vss"),
     "MCA": ("cmid", "cmid", "vdd", "vdd"),
-    "MCB": ("vcasc", "vcasc", "cmid", "cmid"),
-    "MZB": ("vcasc", "nz", "vss", "vss"),
+    "MCB": ("vcascm", "vcascm", "cmid", "cmid"),
+    "MZB": ("vcascm", "nz", "vss", "vss"),
     "MPS": ("vbs", "pg", "vdd", "vdd"),
     "MQS": ("vbs", "pc", "vdd", "vdd"),
-    "MPF": ("vbc", "pg", "vdd", "vdd"),
-    "MQF": ("vbc", "pc", "vdd", "vdd"),
-    "MRC": ("vbc", "vbc", "vref", "vss"),
+    "MPF": ("vbcm", "pg", "vdd", "vdd"),
+    "MQF": ("vbcm", "pc", "vdd", "vdd"),
+    "MRC": ("vbcm", "vbcm", "vref", "vss"),
     "MRF": ("vref", "vref", "vss", "vss"),
     "MPR": ("rdrain", "pg", "vdd", "vdd"),
     "MFP": ("vss", "in", "gate", "gate"),
@@ -713,6 +744,23 @@ NODES = {
     "MCL": ("cs", "cs", "vss", "vss"),
     "CR": ("rdrain", "vss"),
 }
+
+
+
+def filter_nodes():
+    """Each filter's stack from the master to the line, its replica, the replica's feed and the capacitor."""
+    found = {}
+    for key, line in FILTERS.items():
+        master, gate = f"{line.line}m", f"g{line.line}"
+        bulk = "vdd" if line.device == PMOS else "vss"
+        found[f"ML{key}"] = (master, gate, line.line, bulk)
+        found[f"MG{key}"] = (gate, gate, master, bulk)
+        found[f"ME{key}"] = (gate, "nz", "vss", "vss") if line.device == PMOS else (gate, "pg", "vdd", "vdd")
+        found[f"CL{key}"] = ("vdd", line.line) if line.rail == "vdd" else (line.line, "vss")
+    return found
+
+
+NODES |= filter_nodes()
 
 
 STACKED = re.compile(r"^(\D+)(\d*)$")
@@ -774,15 +822,15 @@ def build(plan, needs, at):
         "MPZ": mirror(plan.zero_ptat, plan.zero_ptat * i_p),
         "MQZ": mirror(plan.zero_ctat, plan.zero_ctat * i_c),
         "MZD": nmos(ZERO_LENGTH, ZERO_FINGER, plan.zero_fingers, at["i_z"]),
-        "MPN": mirror(plan.vbn_ptat, plan.vbn_ptat * i_p),
+        "MPN": mirror(plan.vbn_ptat - 1, (plan.vbn_ptat - 1) * i_p),
         "MQN": mirror(plan.vbn_ctat, plan.vbn_ctat * i_c),
         **stack("MBN", plan, needs.m5.mos(1, at["i_vbn"])),
         **stack("MBP", plan, needs.m6.mos(1, at["i_vbp"])),
-        "MZP": nmos(ZERO_LENGTH, ZERO_FINGER, plan.vbp_sink, plan.vbp_sink * i_n),
+        "MZP": nmos(ZERO_LENGTH, ZERO_FINGER, plan.vbp_sink - 1, (plan.vbp_sink - 1) * i_n),
         **stack("MCA", plan, needs.m2.mos(plan.casc_top, at["i_casc"])),
         **stack("MCB", plan, needs.m4.mos(1, plan.casc_sink * i_n)),
         "MZB": nmos(ZERO_LENGTH, ZERO_FINGER, plan.casc_sink, plan.casc_sink * i_n),
-        "MPF": mirror(plan.feed_ptat, plan.feed_ptat * i_p),
+        "MPF": mirror(plan.feed_ptat - 1, (plan.feed_ptat - 1) * i_p),
         "MQF": mirror(plan.feed_ctat, plan.feed_ctat * i_c),
         "MRC": nmos(needs.m8.length, needs.cascode_finger_width, 1, at["i_feed"]),
         "MRF": nmos(needs.m1.length, width, plan.replica_fingers, at["i_feed"] + at["i_mr"]),
@@ -790,8 +838,23 @@ def build(plan, needs, at):
         **followers(needs, at),
         "MPS": mirror(plan.vbs_ptat, plan.vbs_ptat * i_p),
         "MQS": mirror(plan.vbs_ctat, plan.vbs_ctat * i_c),
+        **filters(plan, i_p, i_n),
     }
     return {name: device for name, device in found.items() if not isinstance(device, Mos) or device.fingers > 0}
+
+
+def filters(plan, i_p, i_n):
+    """Stacks, replicas, feeds and capacitors of the line filters, at the feed finger's current at tt."""
+    found = {}
+    for key, line in FILTERS.items():
+        current = i_n if line.device == PMOS else i_p
+        found |= stack(f"ML{key}", plan, Mos(line.device, FILTER_UNIT_WIDTH, FILTER_LENGTH, 1, 0.0))
+        found[f"MG{key}"] = Mos(line.device, FILTER_REPLICA_FINGERS * FILTER_REPLICA_FINGER, FILTER_LENGTH,
+                                FILTER_REPLICA_FINGERS, current)
+        found[f"ME{key}"] = (nmos(ZERO_LENGTH, ZERO_FINGER, 1, current) if line.device == PMOS
+                             else mirror(1, current))
+        found[f"CL{key}"] = square_cap(FILTER_CAP)
+    return found
 
 
 def stack(base, plan, unit):
@@ -923,6 +986,10 @@ FIGURES = {
     "supply": "-i(vdd)",
 }
 
+# Resistance of one unit of each filter's stack, at VDS = 0
+FIGURES |= {f"unit_ohm_{line.line}": f"1 / @n.{CELL}.xml{key.lower()}.n{line.device}[gds]"
+            for key, line in FILTERS.items()}
+
 
 def saved(texts):
     """The save line for the device currents among the expressions."""
@@ -979,6 +1046,34 @@ def temperature(bias, folder, temps=(-40, -10, 27, 55, 85), kit_name=kit.KIT, mf
             raise ngspice.SimulationError(f"{folder}: ngspice printed no {', '.join(missing)} at {temp:g} C")
         found[temp] = {name: figures[f"{name}_{label}"] for name in swept}
     return found
+
+
+def filter_corners(bias, figures):
+    """Corner frequency of each filter at each case, from the units' resistance that characterise() read."""
+    from gotsa.sizes import MIM_SCALE
+
+    found = {}
+    for case in cases():
+        if case.name not in figures:
+            raise BiasError(f"no .op of csa_bias at {case.name}")
+        for key, line in FILTERS.items():
+            ohms = stack_units(bias.devices, f"ML{key}") * figures[case.name][f"unit_ohm_{line.line}"]
+            farads = bias.devices[f"CL{key}"].value * MIM_SCALE[case.cap]
+            found[(line.line, case.name)] = 1 / (2 * math.pi * ohms * farads)
+    return found
+
+
+def size_filters(bias, folder, kit_name=kit.KIT, mf=None):
+    """The units of each filter's stack that hold its corner at or below FILTER_CORNER at every case. The
+    units sit at VDS = 0 in series, so the stack's resistance is exactly units times one unit's."""
+    figures = characterise(bias, folder, kit_name=kit_name, mf=mf)
+    corners = filter_corners(bias, figures)
+    for key, line in FILTERS.items():
+        units = stack_units(bias.devices, f"ML{key}")
+        highest = max(value for (name, _), value in corners.items() if name == line.line)
+        bias.plan.stacks[f"ML{key}"] = max(1, math.ceil(units * highest / FILTER_CORNER))
+    bias.devices = build(bias.plan, bias.needs, bias.predicted["tt"])
+    return bias
 
 
 # Start-up
@@ -1065,9 +1160,10 @@ def plan_of(devices):
     for name in ("MP1", "RB", "MPB", "RC", "MQD", "MZD", "MCA", "MRF", "MBN", "MBP", "MCB", "CP"):
         if name not in devices:
             raise BiasError(f"csa_bias has no {name}")
+    # The filters' replicas take one finger of the vbn, vbp and vbc feeds
     return Plan(count("MP1"), devices["RB"], count("MPB"), devices["RC"], count("MQD"), count("MPZ"), count("MQZ"),
-                count("MZD"), count("MPN"), count("MQN"), count("MZP"), count("MCA"), count("MZB"), count("MRF"),
-                count("MPF"), count("MQF"), count("MPS"), count("MQS"),
+                count("MZD"), count("MPN") + count("MEN"), count("MQN"), count("MZP") + count("MEP"), count("MCA"),
+                count("MZB"), count("MRF"), count("MPF") + count("MEC"), count("MQF"), count("MPS"), count("MQS"),
                 {base: stack_units(devices, base) for base in STACKS}, devices["CP"])
 
 

@@ -12,15 +12,18 @@ TOTALS = "noise_totals.txt"
 TOTAL = re.compile(r"^onoise_total(?:_(.+?))? = (\S+)\s*$")
 SIGNAL = re.compile(r"^signal_v_e = (\S+)\s*$", re.M)
 
-# Groups by instance path under the bench's Xdut, first match taken. M5's master stack (MBN) goes with the
-# mirror, because the model's mirror term carries it. The shaper's amplifier group holds its feed from csa_bias.
+# Groups by instance path under the bench's Xdut, first match taken. The shaper's amplifier group holds its
+# feed from csa_bias. The gate group is the line to Mf's gate: both followers, their control loop and Mr.
+# The bias group is the rest of csa_bias, whose lines into the amplifier are filtered.
 GROUPS = (
     ("m1", r"n\.xdut\.xinput\."),
-    ("mirror", r"n\.xdut\.xamp\.xm[235]\.|n\.xdut\.xbias\.xmbn\d*\."),
+    ("mirror", r"n\.xdut\.xamp\.xm[235]\."),
     ("mf", r"n\.xdut\.xfeedback\.xmf\."),
     ("detector", r"ddetector(_|$)"),
     ("shaper_resistors", r"n\.xdut\.xshaper\.x(r[23]|sw)"),
     ("shaper_amplifier", r"n\.xdut\.xshaper\.xm|n\.xdut\.xbias\.xm[pq]s\."),
+    ("gate", r"n\.xdut\.xbias\.xm(fp|rp|fs|rs|cd|cc|cl|pr)\.|n\.xdut\.xfeedback\.xmr\."),
+    ("bias", r"n\.xdut\.xbias\."),
     ("rest", r""),
 )
 

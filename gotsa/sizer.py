@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gotsa import bias, enc, kit, loop, netlist, operating, shaper, sizes, tables
+from gotsa import bias, enc, kit, loop, netlist, ngspice, operating, shaper, sizes, tables
 from gotsa.operating import Currents, OperatingError
 from gotsa.sizes import Capacitor, Mos
 from gotsa.table_format import FOLDER
@@ -81,6 +81,9 @@ CURRENT_STEP = 0.5e-6
 CM_UNIT = 5.0
 CM_UNITS = range(1, 13)
 RM_VALUES = tuple(range(5, 85, 5))
+
+# Operating points of csa_bias that size its filters
+FILTER_RUNS = Path("build/size/filters")
 
 # Wiring at out and in, until the channel is routed and extracted
 WIRING_OUT = 50e-15
@@ -396,8 +399,8 @@ def mirror_model(cells, point):
 
 def master_ratio(cells):
     """M5's current over its master's: the master is a series stack of M5's fingers, so about M5's
-    fingers times the stack's units."""
-    if "csa_bias" not in cells:
+    fingers times the stack's units. Behind the vbn filter the master's noise belongs to the bias term."""
+    if "csa_bias" not in cells or "MLN" in cells["csa_bias"]:
         return 0.0
     units = sum(1 for name in cells["csa_bias"] if re.fullmatch(r"MBN\d*", name))
     return cells["csa_amp"]["M5"].fingers * units
@@ -471,6 +474,12 @@ def bias_cell(cells, folder, kit_name):
         raise SizerError(f"csa_bias: {error}") from None
     for warning in sized.warnings:
         print(f"size: csa_bias: {warning}")
+    try:
+        sized = bias.size_filters(sized, FILTER_RUNS, kit_name, mf=cells["csa_feedback"]["MF"])
+    except (bias.BiasError, ngspice.SimulationError) as error:
+        raise SizerError(f"csa_bias filters: {error}") from None
+    units = ", ".join(f"{line.line} {bias.stack_units(sized.devices, 'ML' + key)}" for key, line in bias.FILTERS.items())
+    print(f"size: csa_bias: filter units {units}")
     return sized.devices
 
 

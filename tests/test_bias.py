@@ -74,8 +74,9 @@ def test_committed_netlist_is_the_committed_devices(cell):
     assert body == bias.netlist(cell).splitlines()
 
 
-def test_size_gives_the_committed_devices(cell, needs):
-    assert bias.size(needs, TABLES).devices == cell.devices
+def test_size_gives_the_committed_devices(cell, needs, tmp_path):
+    sized = bias.size_filters(bias.size(needs, TABLES), tmp_path, mf=sizes.load()["csa_feedback"]["MF"])
+    assert sized.devices == cell.devices
 
 
 def test_netlist_has_the_ports_and_only_kit_devices(cell):
@@ -95,6 +96,9 @@ def test_stacks_are_in_series_on_one_gate(cell):
     text = bias.netlist(cell)
     for base, units in bias.STACKS.items():
         drain, gate, source, bulk = bias.NODES[base]
+        if base.startswith("ML"):
+            units = bias.stack_units(cell.devices, base)
+            assert units >= 1
         assert bias.stack_units(cell.devices, base) == units
         lines = [re.search(rf"^X{name} (\S+) (\S+) (\S+) (\S+) ", text, re.M).groups()
                  for name in bias.unit_names(base, units)]

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from gotsa import bias, kit, ngspice, noise_groups
+from gotsa import corners, kit, ngspice, noise_groups
 from gotsa.netlist import CELLS, FOLDER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -130,11 +130,6 @@ def headroom(corner_name, folder):
     return {path: found[f"headroom{number}"] for number, (path, _) in enumerate(devices)}
 
 
-# Crossings outside the locked corners: csa_bias's, and the worst swing of the shaper's amplifier, at ss with
-# 3.0 V and the MIM at its small extreme, where Cf is least and the step at out greatest
-CROSSINGS = {corner.name: corner for corner in bias.CROSSINGS} | {
-    "ss_low_bcs": kit.Corner("ss_low_bcs", "ss", 3.0, 85.0, "typ", "bcs")}
-
 # The charge bench's trim search expects this measure to fail for a code whose pulse outlasts the window
 MAY_FAIL = ("search_back",)
 FAILED_MEASURE = re.compile(r"^\s*Error: measure\s+(\w+)\s")
@@ -175,7 +170,7 @@ def printed(text, folder, may_fail=MAY_FAIL):
 def crossing_main(args):
     """gotsa crossing: a bench at a crossing, printing what it prints, and for the noise bench its groups as
     signoff's post script gives them."""
-    corner = CROSSINGS[args.case]
+    corner = corners.crossing(args.case)
     folder = Path(args.out) / f"{args.bench}_{corner.name}"
     found = deck_figures(args.bench, corner, folder)
     if args.bench == "noise":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from gotsa import kit, ngspice, tables
+from gotsa import corners, kit, ngspice, tables
 from gotsa.sizes import MIM_AREA_F_PER_UM2, MIM_FRINGE_F_PER_UM, Capacitor, Mos, Resistor
 from gotsa.table_format import FOLDER, VGS_ANALOG
 
@@ -198,21 +198,6 @@ class Needs:
                 raise BiasError(f"{name.upper()} needs its VDS")
         if not self.shaper_drain > 0:
             raise BiasError(f"vbs must sit above vss, not at {self.shaper_drain:g} V")
-
-
-# Corners
-
-CROSSINGS = (
-    kit.Corner("ss_cold_wcs", "ss", 3.0, -40.0, "wcs", "typ"),
-    kit.Corner("ff_hot_bcs", "ff", 3.6, 85.0, "bcs", "typ"),
-    kit.Corner("ss_hot_bcs", "ss", 3.0, 85.0, "bcs", "bcs"),
-    kit.Corner("ff_cold_wcs", "ff", 3.6, -40.0, "wcs", "wcs"),
-)
-
-
-def cases():
-    """The locked corners and the crossings."""
-    return [kit.corner(name) for name in LOCKED] + list(CROSSINGS)
 
 
 # rppd
@@ -1006,7 +991,7 @@ def op_deck(bias, case, cell=None, mf=None):
 
 def characterise(bias, folder, which=None, kit_name=kit.KIT, mf=None):
     """An .op of the cell with its slaves at each case (every locked corner and crossing unless named)."""
-    chosen = [case for case in cases() if which is None or case.name in which]
+    chosen = [case for case in corners.cases(corners.BIAS) if which is None or case.name in which]
     folder = Path(folder)
     mf = mf or feedback_device()
 

@@ -124,7 +124,7 @@ def agree(args):
 
 
 def add_design(commands):
-    from gotsa import bench, netlist, table_format
+    from gotsa import corners, netlist, table_format
 
     sizing = commands.add_parser("size", help="size the channel, write cells/sizes.toml, the netlists and "
                                               "build/predicted.json")
@@ -145,7 +145,7 @@ def add_design(commands):
 
     crossed = commands.add_parser("crossing", help="one bench of benches/ at a crossing outside the locked corners")
     crossed.add_argument("bench", help="the deck's name in benches/, such as charge")
-    crossed.add_argument("case", choices=list(bench.CROSSINGS), help="the crossing")
+    crossed.add_argument("case", choices=[c.name for c in corners.CROSSINGS], help="the crossing")
     crossed.add_argument("--out", default="build/crossings", help="folder of the run")
     crossed.set_defaults(run=crossing)
 

@@ -166,13 +166,6 @@ def check(elements, cf, cases, folder=str(FOLDER), kit_name=kit.KIT):
     return missed
 
 
-def cases():
-    """The locked corners and the worst swing crossing."""
-    from gotsa import bench
-
-    return [kit.corner(name) for name in ("tt", "ss_hot", "ff_cold")] + list(bench.CROSSINGS.values())
-
-
 def amplifier(elements, corner, folder=str(FOLDER), kit_name=kit.KIT, cload=100e-15):
     """enc.Shaper of these elements at a corner, with the amplifier's noise and gain from the tables."""
     msp, msn, mq, mrs = (elements[name] for name in ("MSP", "MSN", "MQ", "MRS"))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gotsa import bias, enc, kit, loop, netlist, ngspice, operating, shaper, sizes, tables
+from gotsa import bias, corners, enc, kit, loop, netlist, ngspice, operating, shaper, sizes, tables
 from gotsa.operating import Currents, OperatingError
 from gotsa.sizes import Capacitor, Mos
 from gotsa.table_format import FOLDER
@@ -593,7 +593,7 @@ def predict(design, spec, folder, kit_name):
         corner["shaper"] = {"current_a": shaper_current, "rest_v": shaper.rest(shaping, point.corner, folder, kit_name),
                             "lowest_v": shaper.lowest(shaping, point.corner, spec.cf, spec.charge, folder, kit_name),
                             "tau_s": [shaper.tau(shaping, point.corner, code) for code in range(4)]}
-    found["shaper_misses"] = shaper.check(cells["shaper"], spec.cf, shaper.cases(), folder, kit_name)
+    found["shaper_misses"] = shaper.check(cells["shaper"], spec.cf, corners.cases(corners.CROSSINGS), folder, kit_name)
     found["startup"] = design.predicted["startup"]
     return found
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gotsa import bias, kit, ngspice, sizer, sizes
+from gotsa import bias, corners, kit, ngspice, sizer, sizes
 from gotsa.bias import BiasError, Needs, Slave
 from gotsa.table_format import TableError
 
@@ -13,7 +13,7 @@ TABLES = ROOT / "tests" / "cases" / "gmid"
 CELL = ROOT / "cells" / "csa_bias.spice"
 FAULT = ROOT / "tests" / "cases" / "bias" / "startup_removed.txt"
 SLAVES = ("i_m5", "i_m6")
-CASES = [case.name for case in bias.cases()]
+CASES = [case.name for case in corners.cases(corners.BIAS)]
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +47,7 @@ def startups(cell, tmp_path_factory):
     def task(case):
         return lambda: bias.startup(cell, folder / case.name, case)
 
-    return dict(zip(CASES, ngspice.run_all([task(case) for case in bias.cases()])))
+    return dict(zip(CASES, ngspice.run_all([task(case) for case in corners.cases(corners.BIAS)])))
 
 
 @pytest.fixture(scope="module")

@@ -156,14 +156,22 @@ def printed(text, folder, may_fail=MAY_FAIL):
     try:
         output = ngspice.run(text, folder).output
     except ngspice.SimulationError:
-        output = (Path(folder) / "ngspice.log").read_text()
+        # A run that found no ngspice or timed out leaves no log, and its own error says why
+        log = Path(folder) / "ngspice.log"
+        if not log.is_file():
+            raise
+        output = log.read_text()
         errors = [line for line in output.splitlines() if ngspice.ERROR.search(line)]
         failed = [FAILED_MEASURE.match(line) for line in errors]
         if not errors or not all(match and match.group(1) in may_fail for match in failed):
             raise
     found = {}
     for figure, value in ngspice.FIGURE.findall(output):
-        found.setdefault(figure, []).append(float(value))
+        try:
+            number = float(value)
+        except ValueError:
+            raise ngspice.SimulationError(f"{folder}: {figure} = {value} is not a number") from None
+        found.setdefault(figure, []).append(number)
     return found, output
 
 

@@ -15,7 +15,7 @@ OURS = $(VENV)/bin/python
 # Run a step and print how long it took
 timed = @start=$$(date +%s); $(2); status=$$?; echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv size netlists gds rules tables bench-tables test signoff check swing clean
+.PHONY: all venv size netlists gds rules tables bench-tables test signoff check swing crossings clean
 
 all: venv size gds
 
@@ -68,6 +68,10 @@ check: venv
 # The charge bench at the worst swing crossing, outside CI
 swing: venv
 	$(OURS) -m gotsa crossing charge ss_low_bcs
+
+# Power at every power crossing at 3.3 V, outside CI
+crossings: venv
+	$(OURS) -m gotsa crossings power
 
 clean:
 	rm -rf build

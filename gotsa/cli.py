@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from gotsa.kit import KIT, KitError
+from gotsa.kit import KIT, LIMITS, KitError
 
 CELLS = ("csa_input", "csa_feedback")
 
@@ -111,6 +111,12 @@ def crossing(args):
     return bench.crossing_main(args)
 
 
+def crossings(args):
+    from gotsa import power
+
+    return power.main(args)
+
+
 def bench_times(args):
     from gotsa import bench
 
@@ -148,6 +154,14 @@ def add_design(commands):
     crossed.add_argument("case", choices=[c.name for c in corners.CROSSINGS], help="the crossing")
     crossed.add_argument("--out", default="build/crossings", help="folder of the run")
     crossed.set_defaults(run=crossing)
+
+    swept = commands.add_parser("crossings", help="the supply bench at every power crossing at 3.3 V, against the "
+                                                  "specification's power limit")
+    swept.add_argument("check", choices=["power"], help="what to run at every crossing")
+    swept.add_argument("--out", default="build/crossings/power", help="folder of the runs, one folder each")
+    swept.add_argument("--limits", default=str(LIMITS), help="the specification, for its power limit")
+    swept.add_argument("--jobs", type=int, help="ngspice runs at once; default one per core")
+    swept.set_defaults(run=crossings)
 
     timed = commands.add_parser("bench-times", help="the time of each bench of the last signoff run")
     timed.add_argument("--folder", default="build/signoff/csa/spec", help="the run's spec folder")
@@ -192,14 +206,15 @@ def main(argv=None):
     from gotsa.netlist import NetlistError
     from gotsa.ngspice import SimulationError
     from gotsa.operating import OperatingError
+    from gotsa.power import PowerError
     from gotsa.sizer import SizerError
     from gotsa.sizes import SizesError
     from gotsa.table_format import TableError
 
     try:
         return args.run(args)
-    except (AgreeError, EncError, KitError, LoopError, NetlistError, OperatingError, SimulationError, SizerError,
-            SizesError, SweepError, TableError) as error:
+    except (AgreeError, EncError, KitError, LoopError, NetlistError, OperatingError, PowerError, SimulationError,
+            SizerError, SizesError, SweepError, TableError) as error:
         print(f"gotsa {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -12,6 +12,7 @@ GOTSA takes every device figure from gm/ID tables that it sweeps itself (tests/c
 | `gotsa netlist` | writes the netlists in cells/ again from cells/sizes.toml alone |
 | `gotsa loop` | prints the phase margin, crossing and poles of loop.py for the committed sizes, such as `--cdet 0.2p --corner tt` |
 | `make swing` | runs the charge bench at the shaper's worst swing crossing (`gotsa crossing charge ss_low_bcs`), outside CI |
+| `make crossings` | runs the supply bench at every power crossing at 3.3 V, each MOS process with both passives at bcs or at wcs and at −40, 27 and 85 °C (`gotsa crossings power`), prints each power and the worst, and fails when one reaches the specification's limit; outside CI |
 | `make check` | runs every test, sweeps a subset of the gm/ID tables again and compares it with the committed ones, builds everything, runs `gotsa rules`, `signoff run signoff/csa.toml` and `gotsa agree`, and prints the time of each phase |
 | `gotsa agree` | holds gm1, ENC, the phase margins and the noise groups of build/predicted.json against the last signoff run within 30%; a miss passes only where a `gotsa:agree` row of signoff/pending lists it |
 | `gotsa layout` | writes build/gds/CELL.gds for each cell (`--cell` for one) |

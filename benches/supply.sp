@@ -39,6 +39,11 @@ Dsplit_detector vss split_cathode detector
 .nodeset v(in)=0.57 v(out)=0.57 v(split_in)=0.57 v(split_out)=0.57
 .options itl1=500
 
+* With two copies of the channel, gmin and source stepping can fail at the cold crossings on the rppd's
+* internal nodes, and the transient op then settles with both amplifiers off. A 1 Tohm shunt on every node
+* keeps the matrix regular; at 3.3 V it draws under 0.5 nA in all, against a supply of about 40 uA.
+.options rshunt=1e12
+
 .control
 op
 let ileak_a = i(vdetector)

@@ -14,7 +14,7 @@ from gotsa.table_format import FOLDER, VGS_ANALOG
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 PORTS = ("vdd", "vss", "vbn", "vbp", "vcasc", "vbc", "vref", "rdrain", "in", "gate", "rgate", "vbs", "por")
-LOCKED = ("tt", "ss_hot", "ff_cold")
+LOCKED = corners.LOCKED
 
 # Beta multiplier: unit NMOS of two 10 um fingers, K units in the source-degenerated side
 RATIO = 8
@@ -106,8 +106,9 @@ POR_SINK = Mos(NMOS, 2.0, 10.0, 1)
 POR_FALL = 200e-6
 POR_LEVEL = 0.5
 
-# Worst vref error of the tables that the replica may take to save fingers, a quarter of the tolerance
-REPLICA_MARGIN = 0.5e-3
+# Worst vref error of the tables that the replica may take to save fingers, three quarters of the tolerance,
+# because each finger more costs its feed
+REPLICA_MARGIN = 1.5e-3
 
 DIODE_STEPS = 12
 SETTLE_BAND = 0.02
@@ -1038,7 +1039,7 @@ def filter_corners(bias, figures):
     from gotsa.sizes import MIM_SCALE
 
     found = {}
-    for case in cases():
+    for case in corners.cases(corners.BIAS):
         if case.name not in figures:
             raise BiasError(f"no .op of csa_bias at {case.name}")
         for key, line in FILTERS.items():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gotsa import bias, corners, enc, kit, loop, netlist, ngspice, operating, shaper, sizes, tables
+from gotsa import bias, corners, enc, kit, loop, netlist, ngspice, operating, power, shaper, sizes, tables
 from gotsa.operating import Currents, OperatingError
 from gotsa.sizes import Capacitor, Mos
 from gotsa.table_format import FOLDER
@@ -82,8 +82,9 @@ CM_UNIT = 5.0
 CM_UNITS = range(1, 13)
 RM_VALUES = tuple(range(5, 85, 5))
 
-# Operating points of csa_bias that size its filters
+# Operating points of csa_bias that size its filters, and the supply bench at the power crossings
 FILTER_RUNS = Path("build/size/filters")
+POWER_RUNS = Path("build/size/power")
 
 # Wiring at out and in, until the channel is routed and extracted
 WIRING_OUT = 50e-15
@@ -371,7 +372,13 @@ def compensation(cells, points, spec, rf_values):
 # The whole channel
 
 STAGE2_FINGERS = (6, 5, 4, 3)
-CURRENT_BUDGET = 16e-6
+
+# M1's current: the first try, its step, and the power the channel may draw at the worst power crossing at
+# 3.3 V, 5 uW inside the specification's 150 uW
+CURRENT_BUDGET = 12.5e-6
+BUDGET_STEP = 0.5e-6
+POWER_AIM = 145e-6
+POWER_TRIES = 4
 CF_UNITS = 8
 
 # The edge model is a slew alone; the loop's own delay before M7 lets go is left out
@@ -483,11 +490,11 @@ def bias_cell(cells, folder, kit_name):
     return sized.devices
 
 
-def size(spec=Specification(), folder=str(FOLDER), kit_name=kit.KIT, log=print, shaping=None):
-    """Size the channel; every figure the sizer relies on goes into the design's predictions. With the
-    shaper's elements, the loop sees C1 through the shaper's virtual ground."""
+def size(spec=Specification(), folder=str(FOLDER), kit_name=kit.KIT, log=print, shaping=None, budget=CURRENT_BUDGET):
+    """Size the channel with M1 at budget; every figure the sizer relies on goes into the design's predictions.
+    With the shaper's elements, the loop sees C1 through the shaper's virtual ground."""
     kit.kit_root(kit_name)
-    m1 = input_device(spec, placeholder_mirror(), CURRENT_BUDGET, folder, kit_name)
+    m1 = input_device(spec, placeholder_mirror(), budget, folder, kit_name)
     log(f"size: M1 {m1.width:g}/{m1.length:g} um in {m1.fingers} fingers at {m1.current * 1e6:.1f} uA")
     feedback, startup = feedback_devices(spec, folder, kit_name)
     cf_side = sizes.FeedbackSizes(MF_WIDTH, MF_LENGTH, feedback["MR"].width, feedback["MR"].fingers,
@@ -605,17 +612,59 @@ def write_predicted(found, path=PREDICTED):
     return path
 
 
+def crossing_power(out=POWER_RUNS):
+    """Power in W of the committed netlists at tt and at every power crossing, from the supply bench."""
+    cases = [kit.corner("tt")] + list(corners.POWER)
+
+    def task(corner):
+        return lambda: power.measure(corner, out) * 1e-6
+
+    return dict(zip((corner.name for corner in cases), ngspice.run_all([task(corner) for corner in cases])))
+
+
+def next_budget(budget, found, stage2_fingers, aim=POWER_AIM, step=BUDGET_STEP):
+    """A lower M1 current, in whole steps, for a design that draws more than aim at its worst power crossing,
+    from the power at tt and at the crossings with M1 at budget. M1's branch and stage 2 follow M1's current,
+    and the crossing draws its ratio to tt of every ampere."""
+    crossings = {name: value for name, value in found.items() if name != "tt"}
+    if "tt" not in found or not crossings:
+        raise SizerError("the power at tt and at the crossings is needed to choose M1's current")
+    name, worst = max(crossings.items(), key=lambda item: item[1])
+    per_ampere = Specification.vdd * (1 + M3_FINGERS / stage2_fingers) * worst / found["tt"]
+    steps = max(1, math.ceil(round((worst - aim) / (per_ampere * step), 6)))
+    return round(budget - steps * step, 12), name, worst
+
+
+def sized_for_power(spec, shaping, folder, kit_name):
+    """The design with M1 at CURRENT_BUDGET, or lower until the channel draws no more than POWER_AIM at its
+    worst power crossing."""
+    budget = CURRENT_BUDGET
+    for _ in range(POWER_TRIES):
+        design = size(spec, folder, kit_name, shaping=shaping, budget=budget)
+        design.cells["csa_bias"] = bias_cell(design.cells, folder, kit_name)
+        sizes.dump(design.cells)
+        netlist.write()
+        found = crossing_power()
+        lower, name, worst = next_budget(budget, found, design.cells["csa_amp"]["M2"].fingers)
+        print(f"size: M1 at {budget * 1e6:.1f} uA draws {worst * 1e6:.1f} uW at {name}, "
+              f"{found['tt'] * 1e6:.1f} uW at tt")
+        if worst <= POWER_AIM:
+            return design, found
+        budget = lower
+    raise SizerError(f"no M1 current within {POWER_TRIES} tries keeps the channel within "
+                     f"{POWER_AIM * 1e6:g} uW at every power crossing")
+
+
 def main(args):
     """gotsa size."""
     shaping = shaper.size()
     spec = replace(Specification(), c1=shaping["C1"].value, c2=shaping["C2"].value, c3=shaping["C3"].value)
-    design = size(spec, args.folder, args.kit, shaping=shaping)
-    design.cells["csa_bias"] = bias_cell(design.cells, args.folder, args.kit)
-    path = sizes.dump(design.cells)
-    print(f"size: wrote {path}")
+    design, crossings = sized_for_power(spec, shaping, args.folder, args.kit)
+    print(f"size: wrote {sizes.FILE}")
     for written in netlist.write():
         print(f"size: wrote {written}")
     found = predict(design, spec, args.folder, args.kit)
+    found["power_crossings_w"] = crossings
     print(f"size: wrote {write_predicted(found)}")
     for name, corner in found["corners"].items():
         margins_text = ", ".join(f"{value:.1f} deg at {cdet}" for cdet, value in corner["pm_deg"].items())
@@ -646,5 +695,8 @@ def misses(found, spec):
         if corner["supply_a"] * spec.vdd > spec.power:
             missed.append(f"the channel draws {corner['supply_a'] * 1e6:.1f} uA at {name}, "
                           f"{corner['supply_a'] * spec.vdd * 1e6:.0f} uW at {spec.vdd:g} V")
+    for name, value in found.get("power_crossings_w", {}).items():
+        if value > spec.power:
+            missed.append(f"the channel draws {value * 1e6:.1f} uW at {name}")
     missed += found.get("shaper_misses", [])
     return missed

@@ -307,3 +307,57 @@ def test_needs_without_a_positive_shaper_feed_fail(current):
 def test_unknown_kit_fails():
     with pytest.raises(BiasError, match="kit nokit is not installed"):
         bias.size(Needs(), TABLES, kit_name="nokit")
+
+
+# Line filters
+
+@pytest.mark.parametrize("corner", CASES)
+def test_every_filter_corner_is_at_most_1_khz(cell, figures, corner):
+    corners_found = bias.filter_corners(cell, figures)
+    for line in bias.FILTERS.values():
+        assert corners_found[(line.line, corner)] <= bias.FILTER_CORNER
+
+
+def test_filter_corner_by_hand(cell):
+    # 1 Gohm per unit over the units, against the capacitor at cap_bcs
+    figures = {case: {f"unit_ohm_{line.line}": 1e9 for line in bias.FILTERS.values()} for case in CASES}
+    found = bias.filter_corners(cell, figures)
+    units = bias.stack_units(cell.devices, "MLN")
+    farads = cell.devices["CLN"].value * 0.9
+    assert found[("vbn", "ff_cold")] == pytest.approx(1 / (2 * 3.141592653589793 * units * 1e9 * farads))
+
+
+def test_filter_corner_without_a_case_fails(cell):
+    figures = {case: {f"unit_ohm_{line.line}": 1e9 for line in bias.FILTERS.values()} for case in CASES[1:]}
+    with pytest.raises(BiasError):
+        bias.filter_corners(cell, figures)
+
+
+def fake_characterise(unit_ohm):
+    def characterise(bias_cell, folder, kit_name=None, mf=None):
+        return {case: {f"unit_ohm_{line.line}": unit_ohm for line in bias.FILTERS.values()} for case in CASES}
+    return characterise
+
+
+@pytest.mark.parametrize("margin, more", ((0.999, 0), (1.001, 1)))
+def test_size_filters_adds_a_unit_just_past_1_khz(cell, monkeypatch, tmp_path, margin, more):
+    # A unit resistance that puts the stack of the committed units at 0.999 or 1.001 kHz at the worst case
+    units = bias.stack_units(cell.devices, "MLN")
+    least = min(cell.devices["CLN"].value * scale for scale in (0.9, 1.0, 1.1))
+    unit_ohm = 1 / (2 * 3.141592653589793 * units * least * bias.FILTER_CORNER * margin)
+    monkeypatch.setattr(bias, "characterise", fake_characterise(unit_ohm))
+    copied = bias.Bias(cell.needs, replace(cell.plan, stacks=dict(cell.plan.stacks)), dict(cell.devices),
+                       cell.currents, cell.predicted)
+    sized = bias.size_filters(copied, tmp_path)
+    assert bias.stack_units(sized.devices, "MLN") == units + more
+
+
+def test_filter_resistance_against_a_dc_step(cell, figures, tmp_path):
+    # 10 pA into vbn moves it by the stack's resistance times 10 pA, against the units' 1/gds at the .op
+    case = kit.corner("tt")
+    deck = bias.bench(cell, case) + "\n".join([
+        "Ikick 0 vbn dc 0", ".control", "op", "let rest = v(vbn)", "alter ikick dc = 10p", "op",
+        'let ohms = (v(vbn) - op1.rest) / 10p', 'echo "ohms = $&ohms"', ".endc", ".end", ""])
+    found = ngspice.run(deck, tmp_path).figures()
+    units = bias.stack_units(cell.devices, "MLN")
+    assert found["ohms"] == pytest.approx(units * figures["tt"]["unit_ohm_vbn"], rel=0.10)

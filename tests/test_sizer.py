@@ -241,3 +241,68 @@ def test_edge_time_by_hand():
     load = spec.c1 + cm + sizer.WIRING_OUT + spec.cf * cin / (cin + spec.cf)
     hand = 0.8 * (spec.charge / spec.cf) * load / 12e-6
     assert sizer.edge_time(fake_point(), cells, spec) == pytest.approx(hand, rel=1e-9)
+
+
+# M1's current for the power at the worst crossing
+
+def power_runs(worst, tt=120e-6, other=100e-6, order=0):
+    crossings = [("sf_bcs_m40", worst), ("tt_wcs_27", other)]
+    return dict([("tt", tt)] + (crossings if order == 0 else crossings[::-1]))
+
+
+@pytest.mark.parametrize("order", (0, 1))
+def test_next_budget_takes_the_worst_crossing_in_either_order(order):
+    budget, name, worst = sizer.next_budget(12.5e-6, power_runs(150e-6, order=order), 6)
+    assert (name, worst) == ("sf_bcs_m40", 150e-6)
+    assert budget < 12.5e-6
+
+
+def test_next_budget_by_hand():
+    # 145.3 uW against 145 uW: 0.3 uW over, at 3.3 V times 7/6 times 145.3/122 per ampere of M1, one step
+    budget, _, _ = sizer.next_budget(12.5e-6, power_runs(145.3e-6, tt=122e-6), 6)
+    assert budget == pytest.approx(12.0e-6)
+
+    # 10 uW over needs 10e-6 / (3.3 * 7/6 * 155/122) = 2.04 uA, so five steps
+    budget, _, _ = sizer.next_budget(12.5e-6, power_runs(155e-6, tt=122e-6), 6)
+    assert budget == pytest.approx(10.0e-6)
+
+
+def test_next_budget_without_tt_or_crossings_fails():
+    with pytest.raises(SizerError):
+        sizer.next_budget(12.5e-6, {"sf_bcs_m40": 150e-6}, 6)
+    with pytest.raises(SizerError):
+        sizer.next_budget(12.5e-6, {"tt": 120e-6}, 6)
+
+
+def sized_stub(monkeypatch, powers):
+    """sized_for_power with the sizing and the runs replaced: powers gives the worst crossing per M1 current."""
+    tried = []
+
+    def size(spec, folder, kit_name, shaping=None, budget=None):
+        tried.append(round(budget, 12))
+        return sizer.Design({"csa_amp": {"M2": Mos("sg13_hv_pmos", 12.0, 5.0, 6, budget)}})
+
+    monkeypatch.setattr(sizer, "size", size)
+    monkeypatch.setattr(sizer, "bias_cell", lambda cells, folder, kit_name: {})
+    monkeypatch.setattr(sizes, "dump", lambda cells: None)
+    monkeypatch.setattr(sizer.netlist, "write", lambda: [])
+    monkeypatch.setattr(sizer, "crossing_power", lambda: power_runs(powers[tried[-1]], tt=120e-6))
+    return tried
+
+
+def test_sized_for_power_keeps_a_design_just_inside_the_aim(monkeypatch):
+    tried = sized_stub(monkeypatch, {12.5e-6: 144.99e-6})
+    sizer.sized_for_power(None, None, "tables", "kit")
+    assert tried == [12.5e-6]
+
+
+def test_sized_for_power_steps_down_from_just_past_the_aim(monkeypatch):
+    tried = sized_stub(monkeypatch, {12.5e-6: 145.01e-6, 12.0e-6: 139e-6})
+    sizer.sized_for_power(None, None, "tables", "kit")
+    assert tried == [12.5e-6, 12.0e-6]
+
+
+def test_sized_for_power_fails_when_no_try_meets_the_aim(monkeypatch):
+    sized_stub(monkeypatch, {round(12.5e-6 - n * 0.5e-6, 12): 160e-6 - n * 1e-9 for n in range(40)})
+    with pytest.raises(SizerError):
+        sizer.sized_for_power(None, None, "tables", "kit")

@@ -18,6 +18,13 @@ ERROR = re.compile(r"^\s*(error\b|.*\berror:|.*could not find|.*unknown (subckt|
 
 TIMEOUT_S = 600
 
+# A first Newton pass of an .op can report a singular matrix on the rppd's internal nodes and then reach its
+# point by gmin or source stepping. Such a run stands, unless any stepping or the transient op failed, since
+# the transient op can settle in a state with the amplifier off.
+SINGULAR = re.compile(r"^\s*warning: singular matrix", re.I)
+STEPPED = re.compile(r"^\s*note: (dynamic gmin|true gmin|source) stepping completed", re.I | re.M)
+STEP_FAILED = re.compile(r"stepping failed|transient op", re.I)
+
 # A SPICE number with its scale and unit, such as 1p, 50meg, 16u or 200fF
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?([a-z]*)$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -94,11 +101,18 @@ def run(deck, folder, files=(), kit_name=kit.KIT, timeout=TIMEOUT_S):
 
     output = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(output)
-    error = ERROR.search(output)
+    error = None if recovered(output) else ERROR.search(output)
     if done.returncode or error:
         reason = error.group(0).strip() if error else f"exit status {done.returncode}"
         raise SimulationError(f"{folder / name}: {reason} (log in {folder / 'ngspice.log'})")
     return Run(folder, output)
+
+
+def recovered(output):
+    """True when the run's only errors are singular matrices that gmin or source stepping got past."""
+    errors = [found.group(0) for found in ERROR.finditer(output)]
+    return (bool(errors) and all(SINGULAR.match(line) for line in errors) and not STEP_FAILED.search(output)
+            and len(STEPPED.findall(output)) >= len(errors))
 
 
 def run_all(tasks, jobs=None):

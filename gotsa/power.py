@@ -1,19 +1,12 @@
 """Supply power of the schematic at every power crossing, against the specification's limit."""
 
 import math
-import re
 import tomllib
 from pathlib import Path
 
 from gotsa import bench, corners, kit, ngspice
 
 FIGURE = "power_uw"
-
-# ngspice.ERROR counts this warning as an error. The supply bench's .op reaches its point by dynamic gmin
-# stepping at every crossing, and at some the first try reports a singular matrix before the stepping
-# converges, so such a run is kept when the stepping completed and the warning is its only complaint.
-SINGULAR = re.compile(r"^\s*Warning: singular matrix", re.I)
-RECOVERED = "Dynamic gmin stepping completed"
 
 
 class PowerError(RuntimeError):
@@ -43,29 +36,9 @@ def limit(path=kit.LIMITS):
     return float(value)
 
 
-def recovered(output):
-    """True when every error line of a run is a singular matrix that gmin stepping then got past."""
-    errors = [line for line in output.splitlines() if ngspice.ERROR.search(line)]
-    return bool(errors) and all(SINGULAR.match(line) for line in errors) and RECOVERED in output
-
-
 def figures(corner, folder):
     """Each figure of the supply bench at a corner, with all its printed values."""
-    try:
-        return bench.deck_figures("supply", corner, folder, may_fail=())
-    except ngspice.SimulationError:
-        log = Path(folder) / "ngspice.log"
-        output = log.read_text() if log.is_file() else ""
-        if not recovered(output):
-            raise
-
-    found = {}
-    for name, value in ngspice.FIGURE.findall(output):
-        try:
-            found.setdefault(name, []).append(float(value))
-        except ValueError:
-            raise ngspice.SimulationError(f"{folder}: {name} = {value} is not a number") from None
-    return found
+    return bench.deck_figures("supply", corner, folder, may_fail=())
 
 
 def reading(found, folder):

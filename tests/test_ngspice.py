@@ -57,3 +57,42 @@ def test_run_past_its_time_limit_fails(tmp_path):
 
 def test_pool_keeps_the_order_of_its_tasks():
     assert ngspice.run_all([lambda value=value: value for value in range(20)], jobs=3) == list(range(20))
+
+
+# A singular matrix that gmin stepping got past
+
+SINGULAR = "Warning: singular matrix:  check node xamp.rm_1\n"
+
+
+@pytest.mark.parametrize("log, kept", [
+    (SINGULAR + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", True),
+    (SINGULAR + "Note: Starting source stepping\nNote: Source stepping completed\n", True),
+    (SINGULAR, False),
+    (SINGULAR + "Note: Dynamic gmin stepping completed\nError: no such vector v(x)\n", False),
+    (SINGULAR + "Warning: Dynamic gmin stepping failed\nNote: Transient op started\n"
+     "Note: Transient op finished successfully\n", False),
+    (SINGULAR + "Note: Dynamic gmin stepping completed\n" + SINGULAR, False),
+    ("Note: Dynamic gmin stepping completed\n", False),
+])
+def test_only_a_singular_matrix_that_stepping_got_past_stands(log, kept):
+    assert ngspice.recovered(log) is kept
+
+
+def test_a_run_past_a_singular_matrix_stands(tmp_path):
+    deck = """* singular first pass
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+echo "Warning: singular matrix:  check node b"
+echo "Note: Dynamic gmin stepping completed"
+let half = v(b)
+print half
+.endc
+.end
+"""
+    assert ngspice.run(deck, tmp_path / "kept").figure("half") == pytest.approx(0.5)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck.replace("Dynamic gmin stepping completed", "Dynamic gmin stepping failed"),
+                    tmp_path / "voided")

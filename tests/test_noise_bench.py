@@ -144,7 +144,7 @@ def test_groups_take_the_parts_not_ngspice_s_device_sums():
     text = totals(entries, total=math.sqrt(3e-6**2 + 4e-6**2 + 1e-6**2 + 2e-6**2))
     found = noise_groups.groups(text, 1e-9)
     assert found["m1"] == pytest.approx(5e3)
-    assert found["mirror"] == pytest.approx(1e3)
+    assert found["bias"] == pytest.approx(1e3)
     assert found["detector"] == pytest.approx(2e3)
     assert found["rest"] == 0
 
@@ -152,10 +152,17 @@ def test_groups_take_the_parts_not_ngspice_s_device_sums():
 @pytest.mark.parametrize("name, group", [
     ("n.xdut.xamp.xm3.nsg13_hv_pmos_idid", "mirror"),
     ("n.xdut.xamp.xm4.nsg13_hv_pmos_idid", "rest"),
-    ("n.xdut.xbias.xmpn.nsg13_hv_pmos_idid", "rest"),
+    ("n.xdut.xbias.xmpn.nsg13_hv_pmos_idid", "bias"),
+    ("n.xdut.xbias.xmbn2.nsg13_hv_nmos_idid", "bias"),
+    ("n.xdut.xbias.xmln3.nsg13_hv_nmos_idid", "bias"),
+    ("n.xdut.xbias.xrb1.nr1_body thermal noise", "bias"),
+    ("n.xdut.xbias.xmfp.nsg13_hv_pmos_idid", "gate"),
+    ("n.xdut.xbias.xmrs.nsg13_hv_pmos_idid", "gate"),
+    ("n.xdut.xbias.xmpr.nsg13_hv_pmos_idid", "gate"),
+    ("n.xdut.xshaper.xmrs.nsg13_hv_nmos_idid", "shaper_amplifier"),
     ("n.xdut.xbias.xmps.nsg13_hv_pmos_idid", "shaper_amplifier"),
     ("n.xdut.xfeedback.xmf.nsg13_hv_nmos_idid", "mf"),
-    ("n.xdut.xfeedback.xmr.nsg13_hv_nmos_idid", "rest"),
+    ("n.xdut.xfeedback.xmr.nsg13_hv_nmos_idid", "gate"),
     ("n.xdut.xshaper.xr2c3.nr1_body thermal noise", "shaper_resistors"),
     ("n.xdut.xshaper.xsw3a.nsg13_hv_pmos_idid", "shaper_resistors"),
     ("n.xdut.xshaper.xmsn.nsg13_hv_nmos_idid", "shaper_amplifier"),

@@ -94,28 +94,6 @@ def test_a_missing_figure_or_a_run_error_fails(fault, tmp_path, monkeypatch, cap
     assert "power worst: unknown" in out
 
 
-# A singular matrix that gmin stepping got past
-
-@pytest.mark.parametrize("log, kept", [
-    ("power_uw = 1.5e2\nWarning: singular matrix:  check node xamp.m\nNote: Dynamic gmin stepping completed\n", True),
-    ("power_uw = 1.5e2\nWarning: singular matrix:  check node xamp.m\n", False),
-    ("power_uw = 1.5e2\nWarning: singular matrix:  check node xamp.m\nError: no such vector v(x)\n"
-     "Note: Dynamic gmin stepping completed\n", False),
-])
-def test_only_a_recovered_singular_matrix_is_kept(log, kept, tmp_path, monkeypatch):
-    def run(text, folder):
-        folder.mkdir(parents=True)
-        (folder / "ngspice.log").write_text(log)
-        raise ngspice.SimulationError("singular matrix")
-
-    monkeypatch.setattr(ngspice, "run", run)
-    if kept:
-        assert power.figures(corners.POWER[0], tmp_path / "run") == {"power_uw": [150.0]}
-    else:
-        with pytest.raises(ngspice.SimulationError):
-            power.figures(corners.POWER[0], tmp_path / "run")
-
-
 # The limit
 
 def test_the_limit_is_the_specifications():

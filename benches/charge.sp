@@ -17,8 +17,9 @@ Ddetector vss cathode detector
 Vtrim0 tp0 vss {trim0*vdd}
 Vtrim1 tp1 vss {trim1*vdd}
 
-* Hit at 0.5 us. The flat top is 0.99 ns so that, with its 10 ps edges, the pulse carries exactly Q.
-Iinject in vss pulse(0 {charge/1n} 0.5u 10p 10p 0.99n 1)
+* Hit at 0.5 us. The flat top is 0.9 ns so that, with its 100 ps edges, the pulse carries exactly Q.
+* Edges of 10 ps stopped a mismatch sample's transient with too small a timestep at the hit.
+Iinject in vss pulse(0 {charge/1n} 0.5u 100p 100p 0.9n 1)
 
 * Mf carries picoamperes, so the current tolerance sits below its leakage
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-18

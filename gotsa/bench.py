@@ -73,8 +73,8 @@ Vground vss 0 0
 Xdut vdd vss in out fb shout tp0 tp1 csa
 Vfeedback out fb 0
 {DETECTOR}
-* A pulse of -Q into in: a 0.99 ns top and 10 ps edges carry exactly Q
-Iinject in vss pulse(0 {{{charge}/1n}} 1u 10p 10p 0.99n 1)
+* A pulse of -Q into in: a 0.9 ns top and 100 ps edges carry exactly Q, as in the benches
+Iinject in vss pulse(0 {{{charge}/1n}} 1u 100p 100p 0.9n 1)
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-18
 .control
 tran 0.5n 3u 0 0.5n

@@ -157,6 +157,7 @@ def test_groups_take_the_parts_not_ngspice_s_device_sums():
     ("n.xdut.xbias.xmln3.nsg13_hv_nmos_idid", "bias"),
     ("n.xdut.xbias.xrb1.nr1_body thermal noise", "bias"),
     ("n.xdut.xbias.xmfp.nsg13_hv_pmos_idid", "gate"),
+    ("n.xdut.xbias.xmfp.nsg13_hv_pmos_igig", "gate"),
     ("n.xdut.xbias.xmrs.nsg13_hv_pmos_idid", "gate"),
     ("n.xdut.xbias.xmpr.nsg13_hv_pmos_idid", "gate"),
     ("n.xdut.xshaper.xmrs.nsg13_hv_nmos_idid", "shaper_amplifier"),

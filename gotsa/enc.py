@@ -28,7 +28,15 @@ BAND_HZ = (1.0, 1e8)
 # of M1's own white noise (tests/test_enc.py).
 GATE_NETWORK_OHM = 70.0
 
-TERMS = ("thermal", "flicker", "mirror", "shot", "rf", "shaper", "amplifier")
+TERMS = ("thermal", "flicker", "mirror", "shot", "rf", "shaper", "amplifier", "bias_vbn", "bias_vbc", "bias_vbp",
+         "bias_vcasc", "bias_vbs", "gate")
+
+# Lines of csa_bias into the signal path, each with the term of its noise
+LINE_TERMS = {"vbn": "bias_vbn", "vbc": "bias_vbc", "vbp": "bias_vbp", "vcasc": "bias_vcasc", "gate": "gate"}
+
+# Tabulated densities are integrated on this grid over the band, in log f
+GRID_PER_DECADE = 400
+
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # Where the optimiser may put M1: whole 10 um fingers, and the tables' lengths
@@ -92,9 +100,12 @@ class Front:
 class Shaper:
     """The active CR (C1 into R2 || C2) and the RC (R3, C3) with its load at shout, and the amplifier.
 
-    The amplifier's input noise is white plus flicker (V^2/Hz at 1 Hz). Its class-AB gate takes its DC
-    through gate_ohm behind Cc, and ratio is gm of the pull-down over gm of the input. loop_gain is the
-    amplifier's gain in band, which lowers the CR's gain; infinite for an ideal amplifier.
+    The amplifier's input noise is white plus flicker of the input and of the pull-down (V^2/Hz at 1 Hz),
+    each referred through gm of both. Its class-AB gate takes its DC through gate_ohm behind Cc from the foot
+    of a diode stack, and ratio is gm of the pull-down over gm of the input. The stack's lower diode adds its
+    noise current (A^2/Hz, flicker at 1 Hz) at the foot, whose conductance is stack_conductance, and so does
+    the feed of the stack, a tabulated density. loop_gain is the amplifier's gain in band, which lowers the
+    CR's gain; infinite for an ideal amplifier. tau is R2 C2, the front's peaking time unless given.
     """
 
     c1: float = 1.8e-12
@@ -108,6 +119,14 @@ class Shaper:
     cc: float = 1e-12
     gate_ohm: float = math.inf
     loop_gain: float = math.inf
+    pull_down_flicker: float = 0.0
+    pull_down_exponent: float = 1.0
+    stack_white: float = 0.0
+    stack_flicker: float = 0.0
+    stack_exponent: float = 1.0
+    stack_conductance: float = 0.0
+    tau: float = None
+    feed: "Spectrum" = None
 
     def __post_init__(self):
         for name in ("c1", "c2", "c3", "cc"):
@@ -116,10 +135,17 @@ class Shaper:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and value > 0):
                 raise EncError(f"{name} of the shaper must be positive (inf for none), not {value}")
-        for name in ("cload", "white", "flicker", "ratio"):
+        for name in ("cload", "white", "flicker", "ratio", "pull_down_flicker", "stack_white", "stack_flicker",
+                     "stack_conductance"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise EncError(f"{name} of the shaper must be zero or positive, not {value}")
+        if self.tau is not None:
+            positive("tau of the shaper", self.tau, "seconds")
+        if self.feed is not None and not isinstance(self.feed, Spectrum):
+            raise EncError(f"the shaper's feed is a tabulated density, not {self.feed!r}")
+        if (self.stack_white or self.stack_flicker or self.feed is not None) and not self.stack_conductance:
+            raise EncError("the noise at the foot of the shaper's stack needs the stack's conductance")
 
     @property
     def gain(self):
@@ -129,12 +155,60 @@ class Shaper:
 
 
 @dataclass(frozen=True)
+class Spectrum:
+    """A density tabulated over frequency, read between its points along straight lines in log-log."""
+
+    frequency: tuple
+    density: tuple
+
+    def __post_init__(self):
+        frequency = np.asarray(self.frequency, dtype=float)
+        density = np.asarray(self.density, dtype=float)
+        if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+            raise EncError("a tabulated density needs one density at each of two or more frequencies")
+        if not (np.all(np.isfinite(frequency)) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
+            raise EncError("the frequencies of a tabulated density must be positive and rising")
+        if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+            raise EncError("a tabulated density must be zero or positive everywhere")
+        if frequency[0] > BAND_HZ[0] * (1 + 1e-9) or frequency[-1] < BAND_HZ[1] * (1 - 1e-9):
+            raise EncError(f"a tabulated density spans {frequency[0]:g} to {frequency[-1]:g} Hz, not the band "
+                           f"{BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz")
+        object.__setattr__(self, "frequency", tuple(frequency))
+        object.__setattr__(self, "density", tuple(density))
+
+    def at(self, frequency):
+        """The density at each frequency; linear in log f along a segment that ends at zero."""
+        density = np.asarray(self.density)
+        where, grid = np.log(frequency), np.log(self.frequency)
+        logs = np.log(np.maximum(density, np.finfo(float).tiny))
+        straight = np.exp(np.interp(where, grid, logs))
+        index = np.clip(np.searchsorted(grid, where), 1, len(grid) - 1)
+        zero_end = (density[index - 1] == 0) | (density[index] == 0)
+        return np.where(zero_end, np.interp(where, grid, density), straight)
+
+    def scaled(self, factor):
+        """The density times a factor, a number or an array over the table's frequencies."""
+        return Spectrum(self.frequency, np.asarray(self.density) * factor)
+
+
+def band():
+    """Frequencies of the band at GRID_PER_DECADE per decade."""
+    low, high = np.log10(BAND_HZ)
+    return np.logspace(low, high, int(round((high - low) * GRID_PER_DECADE)) + 1)
+
+
+def band_integral(frequency, values):
+    """Integral of values over frequency on the band's grid, taken in log f."""
+    return float(integrate.trapezoid(values * frequency, np.log(frequency)))
+
+
+@dataclass(frozen=True)
 class Source:
-    """One noise source: a density at 1 Hz falling as f^-exponent, at the gate of M1 or at in."""
+    """One noise source at the gate of M1 or at in: a density at 1 Hz falling as f^-exponent, or a Spectrum."""
 
     term: str
     place: str  # "series" (V^2/Hz at M1's gate) or "parallel" (A^2/Hz into in)
-    density: float
+    density: object
     exponent: float = 0.0
 
 
@@ -232,6 +306,16 @@ def flicker_index(tau, tau_f, exponent=1.0, ratio=1.0):
 def source_enc2(front, ctot, source):
     """ENC^2 in C^2 of one source."""
     shape = shaping(front.tau, front.tau_f)
+    if isinstance(source.density, Spectrum):
+        frequency = band()
+        omega = 2 * math.pi * frequency
+        if source.place == "parallel":
+            weight = shape.weight("parallel", omega)
+        elif source.place == "series":
+            weight = ctot**2 * shape.weight("series_high", omega) + front.cf**2 * shape.weight("series_low", omega)
+        else:
+            raise EncError(f"a source sits at the gate (series) or at in (parallel), not {source.place}")
+        return band_integral(frequency, source.density.at(frequency) * weight) / shape.peak**2
     if source.place == "parallel":
         return source.density * shape.integral("parallel", source.exponent) / shape.peak**2
     if source.place == "series":
@@ -258,34 +342,60 @@ def shaper_enc2(front, shaper):
     return output / signal**2
 
 
-def amplifier_enc2(front, shaper):
-    """ENC^2 in C^2 of the amplifier's input noise and of its class-AB gate's DC path.
+def shaper_paths(front, shaper, frequency):
+    """|transfer|^2 of the amplifier's input to shout, and of a drain current and of a voltage at the stack's foot
+    to the amplifier's input, over their own units.
 
-    Both reach shout through (1 + s tau (1 + C1/C2)) / (1 + s tau) and then the RC. The gate's path leaves
-    r^2 4kT R at the input below its corner 1 / (2 pi R Cc (1 + r)), so r^2/(1 + r) kT/Cc in all.
+    The input reaches shout through (1 + s tau (1 + C1/C2)) / (1 + s tau) and then the RC. Below the corner of
+    the gate's DC path, 1 / (2 pi R Cc), Cc no longer carries the input to the pull-down's gate, so a drain
+    current meets gm of the input alone, (1 + r) times less than gm of both. The foot reaches the pull-down's
+    gate through R below 1 / (2 pi R Cc (1 + r)), and the input as r times its voltage.
     """
-    shape = shaping(front.tau, front.tau_f)
-    tau = front.tau
+    tau = shaper.tau or front.tau
     noise_gain = 1 + shaper.c1 / shaper.c2
+    w2 = (2 * math.pi * frequency * tau) ** 2
+    transfer = (1 + w2 * noise_gain**2) / (1 + w2) ** 2
     if shaper.gate_ohm == math.inf:
-        corner = 0.0
-    else:
-        corner = 1 / (2 * math.pi * shaper.gate_ohm * shaper.cc * (1 + shaper.ratio))
-    gate = 0.0 if shaper.gate_ohm == math.inf else shaper.ratio**2 * 4 * front.kt * shaper.gate_ohm
+        return transfer, np.ones_like(frequency), np.zeros_like(frequency)
+    r = shaper.ratio
+    x2 = (2 * math.pi * frequency * shaper.gate_ohm * shaper.cc) ** 2
+    drain = (1 + r) ** 2 * (1 + x2) / (1 + x2 * (1 + r) ** 2)
+    foot = r**2 / (1 + x2 * (1 + r) ** 2)
+    return transfer, drain, foot
 
-    def density(f):
-        w2 = (2 * math.pi * f * tau) ** 2
-        transfer = (1 + w2 * noise_gain**2) / (1 + w2) ** 2
-        own = shaper.white + shaper.flicker / f**shaper.flicker_exponent
-        lorentz = gate / (1 + (f / corner) ** 2) if corner > 0 else 0.0
-        return (own + lorentz) * transfer
 
-    low, high = (math.log(f) for f in BAND_HZ)
-    points = sorted(math.log(p) for p in (corner, 1 / (2 * math.pi * tau)) if BAND_HZ[0] < p < BAND_HZ[1])
-    output, _ = integrate.quad(lambda u: density(math.exp(u)) * math.exp(u), low, high, points=points or None,
-                               limit=400, epsrel=1e-8, epsabs=0)
-    signal = shaper.gain * shape.peak / front.cf
-    return output / signal**2
+def shaper_signal(front, shaper):
+    """Peak at shout per coulomb at in."""
+    return shaper.gain * shaping(front.tau, front.tau_f).peak / front.cf
+
+
+def amplifier_enc2(front, shaper):
+    """ENC^2 in C^2 of the amplifier's own noise: its input and pull-down, its class-AB gate's DC path R, and
+    the stack's lower diode and feed at the foot, whose voltage R carries to the pull-down's gate.
+
+    R's 4kT R reaches the input as the foot's voltage does, r^2/(1 + r) kT/Cc in all when its corner lies in band.
+    """
+    frequency = band()
+    transfer, drain, foot = shaper_paths(front, shaper, frequency)
+    own = (shaper.white + shaper.flicker / frequency**shaper.flicker_exponent
+           + shaper.pull_down_flicker / frequency**shaper.pull_down_exponent)
+    gate = 0.0 if shaper.gate_ohm == math.inf else 4 * front.kt * shaper.gate_ohm
+    stack = np.zeros_like(frequency)
+    if shaper.stack_conductance:
+        stack = (shaper.stack_white + shaper.stack_flicker / frequency**shaper.stack_exponent
+                 + (shaper.feed.at(frequency) if shaper.feed is not None else 0.0)) / shaper.stack_conductance**2
+    output = band_integral(frequency, (own * drain + (gate + stack) * foot) * transfer)
+    return output / shaper_signal(front, shaper) ** 2
+
+
+def feed_enc2(front, shaper, feed):
+    """ENC^2 in C^2 of a noise current (a Spectrum in A^2/Hz) into the foot of the shaper's stack."""
+    if not shaper.stack_conductance:
+        raise EncError("the shaper's feed needs the conductance of its stack")
+    frequency = band()
+    transfer, _, foot = shaper_paths(front, shaper, frequency)
+    output = band_integral(frequency, feed.at(frequency) / shaper.stack_conductance**2 * foot * transfer)
+    return output / shaper_signal(front, shaper) ** 2
 
 
 def front_sources(front):
@@ -300,8 +410,9 @@ def front_sources(front):
     return sources
 
 
-def noise(front, ctot, sources, shaper=None):
-    """ENC of each term in electrons, and the total."""
+def noise(front, ctot, sources, shaper=None, feed=None):
+    """ENC of each term in electrons, and the total. feed is the noise current of csa_bias into the shaper's
+    stack, a Spectrum in A^2/Hz."""
     squares = dict.fromkeys(TERMS, 0.0)
     for source in sources:
         if source.term not in squares:
@@ -310,6 +421,10 @@ def noise(front, ctot, sources, shaper=None):
     if shaper is not None:
         squares["shaper"] += shaper_enc2(front, shaper)
         squares["amplifier"] += amplifier_enc2(front, shaper)
+        if feed is not None:
+            squares["bias_vbs"] += feed_enc2(front, shaper, feed)
+    elif feed is not None:
+        raise EncError("the feed of the shaper's stack needs the shaper")
     result = {name: math.sqrt(value) / CHARGE for name, value in squares.items()}
     result["total"] = math.sqrt(sum(squares.values())) / CHARGE
     return result
@@ -358,6 +473,13 @@ class Mirror:
     # M5's current over that of its diode master in the bias cell, whose noise reaches M5's gate
     # unfiltered; 0 leaves it out
     m5_master_ratio: float = 0.0
+    # M4, the cascode on M3, and M8's length, which carry the noise of vcasc and vbc
+    m4_fingers: int = 2
+    m4_length: float = 1.0
+    cascode_length: float = 1.0
+    # gm of M6 over gm of M7, and Cm, which carry the noise of vbp at out; 0 where stage 3 is not sized
+    output_ratio: float = 0.0
+    cm: float = 0.0
 
     def width(self, fingers):
         """Width in um per ampere of M1's current."""
@@ -386,6 +508,11 @@ class Stage:
     gds2: float
     gm3: float
     m3_current: float
+    # gm and gds of M5, gds of M3 and gm of M4, for the bias lines
+    gm5: float = 0.0
+    gds5: float = 0.0
+    gds3: float = 0.0
+    gm4: float = 0.0
 
     def gain(self, gds1):
         """gm3 over the conductance at M1's drain, where M1's own gds (per ampere) loads the diode."""
@@ -412,6 +539,9 @@ def stage(corner_name, mirror=Mirror(), folder=str(FOLDER), kit_name=kit.KIT):
     m3_current = m3["id_per_um"] * m3_width
     m5_width = mirror.width(mirror.m5_fingers)
     m5 = tables.lookup(nmos, mirror.m5_length, mirror.m5_vds, 0.0, id_per_um=m3_current / m5_width)
+    m4_width = mirror.width(mirror.m4_fingers)
+    m4 = tables.lookup(pmos, mirror.m4_length, corner.vdd - mirror.m3_vds - mirror.m5_vds, 0.0,
+                       id_per_um=m3_current / m4_width)
     pmos_slope, nmos_slope = (kit.flicker_exponent(device, kit_name) for device in ("sg13_hv_pmos", "sg13_hv_nmos"))
 
     # A master at 1/ratio of M5's current has ratio times less gm and about ratio times less noise
@@ -429,6 +559,10 @@ def stage(corner_name, mirror=Mirror(), folder=str(FOLDER), kit_name=kit.KIT):
         m2["gds_id"],
         m3["gm_id"] * m3_current,
         m3_current,
+        m5["gm_id"] * m3_current,
+        m5["gds_id"] * m3_current,
+        m3["gds_id"] * m3_current,
+        m4["gm_id"] * m3_current,
     )
 
 
@@ -479,8 +613,91 @@ def cascoded_point(m1, corner_name, folder=str(FOLDER), kit_name=kit.KIT):
     return point, vds1
 
 
-def evaluate(front, m1, corner_name, mirror=Mirror(), shaper=Shaper(), folder=str(FOLDER), kit_name=kit.KIT):
-    """Every ENC term at one corner, with M1 and the mirror from the tables."""
+@dataclass(frozen=True)
+class Lines:
+    """Noise of csa_bias at one corner: the density of each line of LINE_TERMS at its slaves (V^2/Hz, the gate
+    line taken against in), and the noise current of the shaper's feed into its stack (A^2/Hz), that of the feed's
+    own devices apart. in_capacitance lies between the gate line and in; mf is Mf as drawn."""
+
+    voltage: dict
+    feed: Spectrum
+    feed_own: Spectrum
+    in_capacitance: float
+    mf: object
+
+    def __post_init__(self):
+        missing = sorted(set(LINE_TERMS) - set(self.voltage))
+        if missing:
+            raise EncError(f"the bias noise has no density of {', '.join(missing)}")
+        for name, value in [*self.voltage.items(), ("feed", self.feed), ("feed_own", self.feed_own)]:
+            if not isinstance(value, Spectrum):
+                raise EncError(f"the bias noise of {name} is not a tabulated density")
+        if not (math.isfinite(self.in_capacitance) and self.in_capacitance >= 0):
+            raise EncError(f"the capacitance of the gate line to in is {self.in_capacitance}")
+
+
+def slope_factor(table, length, vds, vsb, temp):
+    """n of a device, from its greatest gm/ID in weak inversion below its threshold."""
+    vth = tables.lookup(table, length, vds, vsb, vgs=vgs_top(vds, vsb) / 2)["vth"]
+    gates = [vth - 0.05 * k for k in range(1, 7) if vth - 0.05 * k > 0]
+    if not gates:
+        raise EncError(f"the tables hold no weak inversion below VT = {vth:g} V at L = {length:g} um")
+    best = max(tables.lookup(table, length, vds, vsb, vgs=gate)["gm_id"] for gate in gates)
+    return 1 / (best * thermal_voltage(temp))
+
+
+def line_sources(front, m1, corner_name, mirror, first, point, gds1, ctot, lines, folder, kit_name):
+    """The noise of csa_bias's lines at M1's gate (series) and at in (parallel)."""
+    corner = kit.corner(corner_name)
+    current = m1.current
+    gm1 = point["gm_id"] * current
+    gain = first.gain(gds1)
+    sources = []
+
+    # vbn moves M5's current by gm5, which the mirror refers back as it does M5's own noise
+    gm5 = first.gm5 * current
+    sources.append(Source("bias_vbn", "series", lines.voltage["vbn"].scaled((gm5 / (gain * gm1)) ** 2)))
+
+    # M4's bulk sits on its source, so it passes gm4 gds3 / (gm4 + gds3) of its gate's voltage into v2
+    gm4, gds3 = first.gm4 * current, first.gds3 * current
+    into_v2 = gm4 * gds3 / (gm4 + gds3)
+    sources.append(Source("bias_vcasc", "series", lines.voltage["vcasc"].scaled((into_v2 / (gain * gm1)) ** 2)))
+
+    # M8 follows vbc onto M1's drain by 1/n, which moves M1's current by gds1 and puts a charge Cgd1 on in
+    if mirror.cascode_gm_id:
+        nmos = table("sg13_hv_nmos", corner_name, FINGER_UM, folder, kit_name)
+        follower = 1 / slope_factor(nmos, mirror.cascode_length, corner.vdd - first.vsg2 - point["vgs"],
+                                    point["vgs"], corner.temp)
+        cgd1 = point["cgd_per_um"] * m1.width + point["cgd_device"]
+        factor = (follower * (point["gds_id"] * current / gm1 + cgd1 / ctot)) ** 2
+        sources.append(Source("bias_vbc", "series", lines.voltage["vbc"].scaled(factor)))
+
+    # M6's current at out meets the forward transconductance gm1 gain gm7 / (gds5 + s Cm)
+    spectrum = lines.voltage["vbp"]
+    if not (mirror.output_ratio > 0 and mirror.cm > 0):
+        raise EncError("the noise of vbp needs gm6/gm7 and Cm of the mirror model")
+    omega = 2 * math.pi * np.asarray(spectrum.frequency)
+    output = mirror.output_ratio * np.abs(first.gds5 * current + 1j * omega * mirror.cm) / (gain * gm1)
+    sources.append(Source("bias_vbp", "series", spectrum.scaled(output**2)))
+
+    # The gate line drives a current into in through Mf, whose gm at the leakage is ID/(n UT) in weak
+    # inversion, and through its capacitance to in
+    spectrum = lines.voltage["gate"]
+    gm_f = 0.0
+    if front.ileak:
+        mf = lines.mf
+        feedback = table("sg13_hv_nmos", corner_name, mf.finger_width, folder, kit_name)
+        gm_f = front.ileak * tables.lookup(feedback, mf.length, 0.3, point["vgs"],
+                                           id_per_um=front.ileak / mf.width)["gm_id"]
+    omega = 2 * math.pi * np.asarray(spectrum.frequency)
+    sources.append(Source("gate", "parallel", spectrum.scaled(gm_f**2 + (omega * lines.in_capacitance) ** 2)))
+    return sources
+
+
+def evaluate(front, m1, corner_name, mirror=Mirror(), shaper=Shaper(), folder=str(FOLDER), kit_name=kit.KIT,
+             lines=None):
+    """Every ENC term at one corner, with M1 and the mirror from the tables, and the noise of csa_bias's lines
+    (Lines) where given; without them their terms are zero."""
     corner = kit.corner(corner_name)
     front = replace(front, temp=corner.temp)
     first = stage(corner_name, mirror, folder, kit_name)
@@ -509,7 +726,14 @@ def evaluate(front, m1, corner_name, mirror=Mirror(), shaper=Shaper(), folder=st
     ]
     sources += [Source("mirror", "series", density / gm1**2, slope) for density, slope in flicker]
     sources += front_sources(front)
-    terms = noise(front, ctot, sources, shaper)
+    feed = None
+    if lines is not None:
+        sources += line_sources(front, m1, corner_name, mirror, first, point, gds1, ctot, lines, folder, kit_name)
+        if shaper is None:
+            raise EncError("the noise of csa_bias's feed needs the shaper")
+        shaper = replace(shaper, feed=lines.feed_own)
+        feed = lines.feed
+    terms = noise(front, ctot, sources, shaper, feed)
     return Result(corner_name, front, m1, point, gm1, cgg1, ctot, vds1, terms, thermal, flicker)
 
 

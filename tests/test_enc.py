@@ -408,3 +408,139 @@ def test_command_fails_with_a_clear_message(words, message):
     assert done.returncode == 2
     assert message in done.stderr
     assert done.stdout == ""
+
+
+# Tabulated densities
+
+GRID = np.logspace(0, 8, 161)
+
+
+@pytest.mark.parametrize("place", ["series", "parallel"])
+def test_a_white_table_integrates_as_the_power_law(place):
+    front = replace(DEFAULT, rf=35e6)
+    table = enc.Source("x", place, enc.Spectrum(GRID, np.full(len(GRID), 3e-17)))
+    law = enc.Source("x", place, 3e-17)
+    assert enc.source_enc2(front, 1.5e-12, table) == pytest.approx(enc.source_enc2(front, 1.5e-12, law), rel=1e-4)
+
+
+@pytest.mark.parametrize("exponent", [1.0, 1.152])
+def test_a_flicker_table_integrates_as_the_power_law_between_its_points(exponent):
+    # One point a decade, so the integral runs mostly between the points
+    coarse = np.logspace(0, 8, 9)
+    table = enc.Source("x", "series", enc.Spectrum(coarse, 2e-11 / coarse**exponent))
+    law = enc.Source("x", "series", 2e-11, exponent)
+    assert enc.source_enc2(DEFAULT, 1.5e-12, table) == pytest.approx(enc.source_enc2(DEFAULT, 1.5e-12, law), rel=1e-4)
+
+
+def test_a_table_twice_as_dense_gives_twice_the_enc_squared():
+    table = enc.Spectrum(GRID, np.full(len(GRID), 3e-17))
+    once, twice = (enc.source_enc2(DEFAULT, 1.5e-12, enc.Source("x", "series", spectrum))
+                   for spectrum in (table, table.scaled(2)))
+    assert twice / once == pytest.approx(2, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, density, message", [
+    (GRID, np.full(len(GRID), math.nan), "zero or positive"),
+    (GRID, np.full(len(GRID), -1e-17), "zero or positive"),
+    (GRID[::-1], np.ones(len(GRID)), "rising"),
+    (GRID[:-1], np.ones(len(GRID)), "each of two or more"),
+    (GRID[1:], np.ones(len(GRID) - 1), "not the band"),
+    (GRID[:-1], np.ones(len(GRID) - 1), "not the band"),
+    ([], [], "each of two or more"),
+])
+def test_a_garbled_table_fails(frequency, density, message):
+    with pytest.raises(enc.EncError, match=message):
+        enc.Spectrum(frequency, density)
+
+
+# The shaper's amplifier and the foot of its stack
+
+GATE_SHAPER = enc.Shaper(c1=1.8e-12, c2=1e-12, c3=2e-12, ratio=0.66, cc=3.6e-12, gate_ohm=1e8)
+
+
+def test_gate_path_gives_r_squared_over_one_plus_r_kt_over_cc():
+    # The corner, 260 Hz, lies far below the shaper's 160 kHz, where the input reaches shout at unity gain
+    front = replace(DEFAULT, rf=math.inf)
+    shaper = GATE_SHAPER
+    output = enc.amplifier_enc2(front, shaper) * enc.shaper_signal(front, shaper) ** 2
+    r = shaper.ratio
+    assert output == pytest.approx(r**2 / (1 + r) * front.kt / shaper.cc, rel=0.01)
+
+
+def test_a_drain_current_meets_gm_of_the_input_alone_below_the_gate_s_corner():
+    _, drain, foot = enc.shaper_paths(DEFAULT, GATE_SHAPER, np.array([1.0, 1e8]))
+    assert drain == pytest.approx([(1 + GATE_SHAPER.ratio) ** 2, 1.0], rel=1e-3)
+    assert foot[0] == pytest.approx(GATE_SHAPER.ratio**2, rel=1e-3) and foot[1] < 1e-9
+
+
+def test_the_stack_s_foot_takes_the_path_of_r():
+    # A white current S into a conductance g at the foot is a voltage S/g^2 where R's is 4kT R
+    front = replace(DEFAULT, rf=math.inf)
+    gate = enc.amplifier_enc2(front, GATE_SHAPER)
+    stack = replace(GATE_SHAPER, stack_white=2e-26, stack_conductance=5e-6)
+    share = 2e-26 / 5e-6**2 / (4 * front.kt * GATE_SHAPER.gate_ohm)
+    assert enc.amplifier_enc2(front, stack) / gate == pytest.approx(1 + share, rel=1e-6)
+    feed = enc.Spectrum(GRID, np.full(len(GRID), 2e-26))
+    assert enc.feed_enc2(front, stack, feed) / gate == pytest.approx(share, rel=1e-4)
+
+
+def test_the_stack_s_noise_needs_its_conductance():
+    with pytest.raises(enc.EncError, match="conductance"):
+        replace(GATE_SHAPER, stack_white=2e-26)
+
+
+# The lines of csa_bias
+
+LINED = enc.Mirror(cascode_gm_id=14.0, output_ratio=0.5, cm=125e-15)
+STACKED = replace(GATE_SHAPER, stack_conductance=5e-6)
+
+
+def lines(densities, capacitance=70e-15):
+    """Lines with a white density on each named line and none elsewhere."""
+    zero = enc.Spectrum(GRID, np.zeros(len(GRID)))
+    voltage = {name: enc.Spectrum(GRID, np.full(len(GRID), densities.get(name, 0.0))) for name in enc.LINE_TERMS}
+    mf = type("Mf", (), {"width": 2.0, "length": 10.0, "finger_width": 2.0})
+    return enc.Lines(voltage, zero, zero, capacitance, mf)
+
+
+def test_gate_line_through_its_capacitance_is_a_series_source_of_c_over_ctot():
+    # Without Rf and leakage, a current j w C v into in is the voltage C v / Ctot at M1's gate
+    front = replace(DEFAULT, rf=math.inf, ileak=0.0)
+    result = enc.evaluate(front, PLAN_M1, "tt", LINED, STACKED, lines=lines({"gate": 1e-14}))
+    series = enc.Source("gate", "series", 1e-14 * (70e-15 / result.ctot) ** 2)
+    assert result.terms["gate"] == pytest.approx(electrons(enc.source_enc2(front, result.ctot, series)), rel=1e-3)
+
+
+def test_leakage_adds_the_gm_of_mf_to_the_gate_line():
+    front = replace(DEFAULT, rf=math.inf)
+    lined = lines({"gate": 1e-14}, capacitance=0.0)
+    result = enc.evaluate(front, PLAN_M1, "tt", LINED, STACKED, lines=lined)
+    gm_f = front.ileak * tables.lookup(enc.table("sg13_hv_nmos", "tt", 2.0), 10.0, 0.3, result.point["vgs"],
+                                       id_per_um=front.ileak / 2.0)["gm_id"]
+    # Mf in weak inversion: Ileak / (n UT) with n near 1.3
+    assert gm_f == pytest.approx(front.ileak / (1.3 * enc.thermal_voltage(27)), rel=0.1)
+    expected = electrons(enc.source_enc2(front, result.ctot, enc.Source("gate", "parallel", 1e-14 * gm_f**2)))
+    assert result.terms["gate"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("line", ["vbn", "vbc", "vbp", "vcasc"])
+def test_each_line_reaches_its_own_term_alone(line):
+    result = enc.evaluate(DEFAULT, PLAN_M1, "tt", LINED, STACKED, lines=lines({line: 1e-14}))
+    assert result.terms[enc.LINE_TERMS[line]] > 0
+    assert [name for name in enc.TERMS if name.startswith("bias_") and result.terms[name] > 0] == \
+        [enc.LINE_TERMS[line]]
+
+
+def test_without_lines_their_terms_are_zero():
+    result = enc.evaluate(DEFAULT, PLAN_M1, "tt", LINED, STACKED)
+    assert all(result.terms[name] == 0 for name in ("bias_vbn", "bias_vbc", "bias_vbp", "bias_vcasc", "bias_vbs",
+                                                    "gate"))
+
+
+def test_lines_without_a_line_or_stage_3_fail():
+    voltage = dict(lines({}).voltage)
+    del voltage["vcasc"]
+    with pytest.raises(enc.EncError, match="no density of vcasc"):
+        replace(lines({}), voltage=voltage)
+    with pytest.raises(enc.EncError, match="vbp"):
+        enc.evaluate(DEFAULT, PLAN_M1, "tt", enc.Mirror(cascode_gm_id=14.0), STACKED, lines=lines({}))

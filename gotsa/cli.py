@@ -57,6 +57,10 @@ def add_tables(commands):
 
 
 def enc(args):
+    if args.sized:
+        from gotsa import channel_noise
+
+        return channel_noise.main(args)
     from gotsa import enc as model
 
     return model.main(args)
@@ -84,6 +88,10 @@ def add_enc(commands):
     noise.add_argument("--cload", default="0", help="load at shout")
     noise.add_argument("--folder", default=str(table_format.FOLDER), help="folder of the gm/ID tables")
     noise.add_argument("--kit", default=KIT)
+    noise.add_argument("--sized", action="store_true",
+                       help="the channel of cells/sizes.toml at its specification, as gotsa size predicts it, with "
+                            "a .noise of csa_bias for the noise of its lines; the options of the front are not used")
+    noise.add_argument("--out", default="build/enc/bias_noise", help="folder of the .noise of csa_bias, with --sized")
     noise.set_defaults(run=enc)
 
 
@@ -167,7 +175,8 @@ def add_design(commands):
     timed.add_argument("--folder", default="build/signoff/csa/spec", help="the run's spec folder")
     timed.set_defaults(run=bench_times)
 
-    held = commands.add_parser("agree", help="the model's predictions against the last signoff run, within 30%%")
+    held = commands.add_parser("agree", help="the model's predictions against the last signoff run, each within "
+                                             "its bound")
     held.add_argument("--predicted", default="build/predicted.json", help="the sizer's predictions")
     # --run keeps its value in args.folder, since args.run holds the command
     held.add_argument("--run", dest="folder", default="build/signoff/csa", help="the signoff run's folder")

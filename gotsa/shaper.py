@@ -166,29 +166,51 @@ def check(elements, cf, cases, folder=str(FOLDER), kit_name=kit.KIT):
     return missed
 
 
-def amplifier(elements, corner, folder=str(FOLDER), kit_name=kit.KIT, cload=100e-15):
-    """enc.Shaper of these elements at a corner, with the amplifier's noise and gain from the tables."""
-    msp, msn, mq, mrs = (elements[name] for name in ("MSP", "MSN", "MQ", "MRS"))
+def trimmed_tau(elements):
+    """R2 C2 that the trim centres on at every corner, within half a step: the base segment over its share, at
+    typical sheet and 27 C."""
+    typical = kit.Corner("typical", "tt", 3.3, bias.TNOM)
+    return resistance(elements["R2C"], typical) / BASE * elements["C2"].value
+
+
+def amplifier(elements, corner, folder=str(FOLDER), kit_name=kit.KIT, cload=100e-15, feed=None):
+    """enc.Shaper of these elements at a corner, with the amplifier's noise and gain from the tables. feed is the
+    current that csa_bias gives the MQ over MSB stack, MSB's own current unless given; MSN copies MSB."""
+    from gotsa import operating
+
+    msp, msn, msb, mq, mrs = (elements[name] for name in ("MSP", "MSN", "MSB", "MQ", "MRS"))
+    feed = msb.current if feed is None else feed
+    table = TABLE_OF[corner.process]
+    stack = operating.diode_vgs(msb, table, feed, 0.0, folder, kit_name)
+
+    # MSP carries what MSN copies at the output's level, and sets that level
     level = rest(elements, corner, folder, kit_name)
-    upper = point(PMOS, msp, corner, corner.vdd - level, msp.current, folder, kit_name)
-    lower = point(NMOS, msn, corner, level, msn.current, folder, kit_name)
-    gm_p, gm_n = upper["gm_id"] * msp.current, lower["gm_id"] * msn.current
+    pull_down = enc.table(NMOS, table, msn.finger_width, folder, kit_name)
+    for _ in range(4):
+        idle = tables.current_per_um(pull_down, msn.length, level, 0.0, stack["vgs"]) * msn.width
+        level = corner.vdd - point(PMOS, msp, corner, corner.vdd - level, idle, folder, kit_name)["vgs"]
+    upper = point(PMOS, msp, corner, corner.vdd - level, idle, folder, kit_name)
+    lower = point(NMOS, msn, corner, level, idle, folder, kit_name)
+    gm_p, gm_n = upper["gm_id"] * idle, lower["gm_id"] * idle
     gm = gm_p + gm_n
     white = (upper["sid_per_um"] * msp.width + lower["sid_per_um"] * msn.width) / gm**2
-    flicker = (upper["sfl_per_um"] * msp.width + lower["sfl_per_um"] * msn.width) / gm**2
+    exponents = {device: kit.flicker_exponent(device, kit_name) for device in (PMOS, NMOS)}
 
-    # MRS copies MQ in weak inversion at the ratio of their W/L, so its Isat is a fraction of MQ's current
-    isat = mq.current * (mrs.width / mrs.length) / (mq.width / mq.length)
+    # MRS copies MQ in weak inversion at the ratio of their W/L, so its Isat is a fraction of the feed
+    isat = feed * (mrs.width / mrs.length) / (mq.width / mq.length)
     gate_ohm = enc.thermal_voltage(corner.temp) / isat
 
     # Gain in band against R2 and R3 at the output
     load = 1 / sum(resistance(elements[name], corner) for name in ("R2A", "R2B", "R2C")) \
         + 1 / sum(resistance(elements[name], corner) for name in ("R3A", "R3B", "R3C"))
-    outputs = upper["gds_id"] * msp.current + lower["gds_id"] * msn.current + load
+    outputs = upper["gds_id"] * idle + lower["gds_id"] * idle + load
     scale = MIM_SCALE[corner.cap]
     return enc.Shaper(elements["C1"].value * scale, elements["C2"].value * scale, elements["C3"].value * scale,
-                      cload, white, flicker, kit.flicker_exponent(PMOS, kit_name), gm_n / gm_p,
-                      elements["CC"].value * scale, gate_ohm, gm / outputs)
+                      cload, white, upper["sfl_per_um"] * msp.width / gm**2, exponents[PMOS], gm_n / gm_p,
+                      elements["CC"].value * scale, gate_ohm, gm / outputs,
+                      pull_down_flicker=lower["sfl_per_um"] * msn.width / gm**2, pull_down_exponent=exponents[NMOS],
+                      stack_white=stack["sid"], stack_flicker=stack["sfl"], stack_exponent=exponents[NMOS],
+                      stack_conductance=stack["gm"] + stack["gds"], tau=trimmed_tau(elements))
 
 
 def virtual_ground(elements, corner, folder=str(FOLDER), kit_name=kit.KIT):

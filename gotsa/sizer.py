@@ -401,7 +401,9 @@ def mirror_model(cells, point):
                       m3_fingers=amp["M3"].fingers, m2_length=amp["M2"].length,
                       m3_vds=round(point.devices["M3"]["vds"], 3), m5_fingers=amp["M5"].fingers, m5_length=amp["M5"].length,
                       m5_vds=round(point.nodes["v2"], 3), cascode_gm_id=round(point.devices["M8"]["gm_id"], 2),
-                      m5_master_ratio=master_ratio(cells))
+                      m5_master_ratio=master_ratio(cells), m4_fingers=amp["M4"].fingers, m4_length=amp["M4"].length,
+                      cascode_length=amp["M8"].length,
+                      output_ratio=point.devices["M6"]["gm"] / point.devices["M7"]["gm"], cm=amp["CM"].value)
 
 
 def master_ratio(cells):
@@ -551,21 +553,24 @@ PREDICTED = Path("build/predicted.json")
 
 def predict(design, spec, folder, kit_name):
     """Every figure the sizer relies on, per corner: what gotsa agree and the doc hold against ngspice."""
+    from gotsa import bias_noise, channel_noise
+
     cells = design.cells
     points = solve_all(cells, folder, kit_name)
-    bias_figures = bias.predict(needs_of(cells, folder, kit_name), cells["csa_bias"], folder, kit_name)
+    needs = needs_of(cells, folder, kit_name)
+    bias_figures = bias.predict(needs, cells["csa_bias"], folder, kit_name)
+
+    # The noise of csa_bias's lines, from a .noise of the cell at each corner
+    lines = bias_noise.corners(bias_noise.cell(needs, cells["csa_bias"], folder, kit_name, bias_figures),
+                               FILTER_RUNS.parent / "bias_noise", CORNERS, kit_name, mf=cells["csa_feedback"]["MF"])
     feeds = {name: bias_figures[name]["i_mr"] for name in CORNERS}
     rf_values = {name: rf(cells["csa_feedback"], name, folder, kit_name, feeds[name]) for name in CORNERS}
     results = margins(cells, points, spec, rf_values)
-    m1 = cells["csa_input"]["M1"]
     found = {"specification": {"cdet_f": spec.cdet, "ileak_a": spec.ileak, "tau_s": spec.tau, "cf_f": spec.cf},
              "corners": {}}
     for name, point in points.items():
-        mirror = mirror_model(cells, points["tt"])
         rf_value = rf_values[name]
-        front = replace(spec.front, rf=rf_value, cin_extra=WIRING_IN)
-        noise = enc.evaluate(front, enc.Input(m1.width, m1.length, m1.current), name, mirror,
-                             shaper.amplifier(cells["shaper"], point.corner, folder, kit_name), folder, kit_name)
+        noise = channel_noise.evaluate(cells, name, lines[name], spec, points, bias_figures, folder, kit_name)
         margins_found = {f"{cdet * 1e12:g}p": results[(name, cdet)] for cdet in spec.margin_cdet}
         lag = follower_lag(cells, point, folder, kit_name)
         charge = returned_charge(point, cells, spec, cells["csa_feedback"], name, folder, kit_name, lag=lag,

@@ -544,3 +544,19 @@ def test_lines_without_a_line_or_stage_3_fail():
         replace(lines({}), voltage=voltage)
     with pytest.raises(enc.EncError, match="vbp"):
         enc.evaluate(DEFAULT, PLAN_M1, "tt", enc.Mirror(cascode_gm_id=14.0), STACKED, lines=lines({}))
+
+
+def test_command_prints_every_term_of_the_sized_channel(tmp_path):
+    done = gotsa("--sized", "--corner", "tt", "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    found = {name: value for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    terms = {name: float(found[f"enc_{name}_e"]) for name in enc.TERMS}
+    assert all(terms[name] > 0 for name in ("bias_vbn", "bias_vbc", "bias_vbs", "gate", "amplifier"))
+    assert float(found["enc_total_e"]) == pytest.approx(math.sqrt(sum(v**2 for v in terms.values())), rel=1e-3)
+    assert (tmp_path / "tt" / "spectrum_vbn.raw").is_file()
+
+
+def test_command_refuses_sizes_beside_the_sized_channel():
+    done = gotsa("--sized", "--w", "200u")
+    assert done.returncode == 2
+    assert "--sized takes M1 and Rf from the sizes; drop --w" in done.stderr

@@ -312,7 +312,9 @@ The shaper amplifier's output keeps well clear of vss at 200 fC, at least 0.91 V
 Noise of the shaper
 ~~~~~~~~~~~~~~~~~~~
 
-enc.py carries the shaper in two terms. The resistors' term integrates R2's current noise through the whole CR-RC and R3's voltage noise through the RC. The RC part alone is kT/(C3 + load), which a test holds within 1%. The amplifier's term takes the white and flicker input noise of MSP and MSN from the tables at their bias. It adds the DC path of MSN's gate as r²·4kT·R below the corner 1/(2π·R·Cc·(1 + r)), with r = gm(MSN)/gm(MSP). Both reach ``shout`` through (1 + sτ(1 + C1/C2))/(1 + sτ) and then the RC. The signal carries the amplifier's finite gain, which lowers C1/C2 by about 8% in the model.
+enc.py carries the shaper in two terms. The resistors' term integrates R2's current noise through the whole CR-RC and R3's voltage noise through the RC. The RC part alone is kT/(C3 + load), which a test holds within 1%. The amplifier's term takes the white and flicker noise of MSP and MSN from the tables at the current that MSN copies from the feed csa_bias gives at the corner, each with its own flicker slope. It adds the DC path of MSN's gate as r²·4kT·R below the corner 1/(2π·R·Cc·(1 + r)), with r = gm(MSN)/gm(MSP). Everything reaches ``shout`` through (1 + sτ(1 + C1/C2))/(1 + sτ) and then the RC, with τ the R2·C2 that the trim centres on (0.83 µs), and passes DC at unity gain, so the band below a few hundred hertz counts.
+
+Two paths that a first form of the term left out carry most of its low-frequency part. Below 1/(2π·R·Cc) Cc no longer carries the input to MSN's gate, so a drain current of MSP or MSN meets gm(MSP) alone, (1 + r) times less than gm of both. And R ties MSN's gate to the foot of the MQ over MSB stack, whose voltage R carries there as it does its own noise: MSB's channel and flicker noise and the feed's current noise over MSB's conductance. At the noise bench's operating point MSB's flicker noise alone gives 24 e- at tt and 33 e- at ss_hot, and the core's noise that the feed carries from csa_bias another 11 and 13 e- (the term bias_vbs, see "ENC model"). With both paths, the feed's current at the corner and Cf at the corner's MIM, the term reads 58.2, 72.2 and 44.2 e- at tt, ss_hot and ff_cold against the bench's 58.6, 74.8 and 43.7 e-. It still leaves out the induced gate noise of MSP and MSN, which the bench gives as 14 and 19 e- at tt and ss_hot in quadrature.
 
 The shaper cell by itself, with its bias fed from an ideal source, against the model (tests/test_shaper.py, which holds each within 30%):
 
@@ -387,8 +389,8 @@ ngspice writes the integrated noise of every source to noise_totals.txt, and the
      - M1
      - thermal and flicker
    * - mirror
-     - M2, M3, M5 and M5's master stack (MBN, MBN2 in csa_bias)
-     - mirror, which carries the master
+     - M2, M3 and M5
+     - mirror
    * - mf
      - Mf
      - rf
@@ -401,8 +403,14 @@ ngspice writes the integrated noise of every source to noise_totals.txt, and the
    * - shaper_amplifier
      - the shaper's transistors and its feed (MPS, MQS in csa_bias)
      - amplifier
+   * - gate
+     - the line to Mf's gate: both followers, their control loop, MPR in csa_bias, and Mr
+     - gate
+   * - bias
+     - the rest of csa_bias
+     - bias_vbn, bias_vbc, bias_vbp, bias_vcasc and bias_vbs
    * - rest
-     - every other device of the amplifier and csa_bias, Mr, and the MIMs' series resistance
+     - every other device of the amplifier (M4, M6 to M8, Rm) and the MIMs' series resistance
      - none
 
 ENC of each group in electrons, bench against model, from the ``signoff run`` recorded below and build/predicted.json of the same sizes:
@@ -552,7 +560,7 @@ The fault draws Mf alone 0.5 µm long instead of 10 µm, while Mr keeps 10 µm, 
 Model against bench
 ~~~~~~~~~~~~~~~~~~~
 
-``gotsa agree``, which ``make check`` runs after the sign-off, holds the sizer's predictions in build/predicted.json against the figures of the last ``signoff run``: gm1, ENC and the phase margin at 0.2 pF and 2 pF at the three corners and in the 30 samples at tt, each sample against the nominal prediction, and the noise groups at the three corners. A ratio outside 1/1.3 to 1.3 fails unless a ``gotsa:agree`` row of signoff/pending lists it, and a row that lists no miss fails too. The spread of measured over predicted in the ``signoff run`` recorded below:
+``gotsa agree``, which ``make check`` runs after the sign-off, holds the sizer's predictions in build/predicted.json against the figures of the last ``signoff run``: gm1, ENC and the phase margin at 0.2 pF and 2 pF at the three corners and in the 30 samples at tt, each sample against the nominal prediction, and the noise groups at the three corners. ENC must lie within 10% of the model, each noise group that the model carries within 15%, and gm1 and the margins within 30%, either way. A ratio outside its bound fails unless a ``gotsa:agree`` row of signoff/pending lists it, and a row that lists no miss fails too. The group ``rest`` has no term and is neither read nor judged; ``bias`` is held against the root sum of the five bias terms. The spread of measured over predicted in the ``signoff run`` recorded below:
 
 .. list-table::
    :header-rows: 1
@@ -902,13 +910,34 @@ The feedback network is Rf in parallel with Cf, so the step at ``out`` decays wi
    * - ``enc_shaper_e``
      - R2 and R3 of the shaper
      - 4kT·R2 through both poles and 4kT·R3 through the RC, at ``shout``
+   * - ``enc_amplifier_e``
+     - the shaper's amplifier, its gate's DC path and its stack (see "Noise of the shaper")
+     - at the amplifier's input, through the CR and the RC
+   * - ``enc_bias_vbn_e``
+     - csa_bias on vbn
+     - S·(gm5/(g·gm1))² at the gate, as M5's own noise
+   * - ``enc_bias_vcasc_e``
+     - csa_bias on vcasc
+     - S·(gm4·gds3/(gm4 + gds3)/(g·gm1))² at the gate
+   * - ``enc_bias_vbc_e``
+     - csa_bias on vbc
+     - S·((gds1/gm1 + Cgd1/Ctot)/n8)² at the gate
+   * - ``enc_bias_vbp_e``
+     - csa_bias on vbp
+     - S·(gm6·|gds5 + jωCm|/(gm7·g·gm1))² at the gate
+   * - ``enc_bias_vbs_e``
+     - csa_bias's feed of the shaper's stack, less the feed's own devices
+     - through the foot of the stack to MSN's gate, as the amplifier's term
+   * - ``enc_gate_e``
+     - csa_bias on the line to Mf's gate, against ``in``
+     - S·(gm_f² + (ω·Cin)²) into ``in``
    * - ``enc_total_e``
      - all of them
      - the root of the sum of squares
 
 M1 is drawn from 10 µm fingers. gm, gds, Cgg and both noise densities come from the 10 µm tables at its own bias, and its Cgg is the per-finger part times its width plus the part that the kit's model adds once per device. Its VDS is vdd − VSG2, where VSG2 is the diode voltage of M2 at its current density, found by looking M2 up again at the VDS it gives until the two agree. The tables' sid leaves out the noise of the PSP gate and bulk resistances, so the model adds a resistance of 70 Ω in series with the gate. The tests measure it with ``.noise`` at 2 MHz and find 74 Ω for the plan's M1 (200/1 µm in 20 fingers) and 62 Ω for 180/0.45 µm in 18 fingers, about 4% of M1's white noise. With 30 fingers the resistance is lower, which leaves the model 1 to 2% high there (see "Accuracy of the model"). The flicker slope of each device is the model's EF, read from the kit (1.0 for sg13_hv_nmos, 1.152 for sg13_hv_pmos).
 
-M2 is the diode load of M1, so its noise current adds to M1's directly. M3 copies the current at M1's drain into ``v2``, and M5 adds its own noise at ``v2``, so both are referred back to M1's drain through the mirror's gain. That gain is g = gm3/(gm2 + gds2 + gds1), because the output conductance of M1 loads the diode as well. For a short M1 gds1 is a fair share of gm2 (22% for the optimiser's M1 below), so g falls from about k = 0.2 to 0.16 and the share of M3 and M5 grows by half. A first form of the model left gds1 out, and it read 6 to 9% below ``.noise`` of the same input stage. M3 sits at a lower VDS than M2, so its current and gm come from its own point in the tables at M2's VSG. M2, M3 and M5 come from the sizer (see "Amplifier"), drawn from 2 µm fingers. With the cascode M8 over M1, M1's drain sits at its own VGS, the output conductance of M1 no longer loads the diode, and Cgd1 sees the gain gm1/gm8 (about 1.5) rather than that of the diode. The noise of M5's master in csa_bias reaches M5's gate unfiltered, so M5's term is taken once more for each finger of M5 per finger of its master. The noise of the PMOS copies that feed the master is left out.
+M2 is the diode load of M1, so its noise current adds to M1's directly. M3 copies the current at M1's drain into ``v2``, and M5 adds its own noise at ``v2``, so both are referred back to M1's drain through the mirror's gain. That gain is g = gm3/(gm2 + gds2 + gds1), because the output conductance of M1 loads the diode as well. For a short M1 gds1 is a fair share of gm2 (22% for the optimiser's M1 below), so g falls from about k = 0.2 to 0.16 and the share of M3 and M5 grows by half. A first form of the model left gds1 out, and it read 6 to 9% below ``.noise`` of the same input stage. M3 sits at a lower VDS than M2, so its current and gm come from its own point in the tables at M2's VSG. M2, M3 and M5 come from the sizer (see "Amplifier"), drawn from 2 µm fingers. With the cascode M8 over M1, M1's drain sits at its own VGS, the output conductance of M1 no longer loads the diode, and Cgd1 sees the gain gm1/gm8 (about 1.5) rather than that of the diode. M5's master in csa_bias sits behind the vbn filter, so its noise and that of the copies that feed it belong to the term bias_vbn below, not to the mirror.
 
 Mf runs in weak inversion and carries the leakage, so its channel noise is 2q·(IF + IR). With Rf = UT/IR, the small-signal resistance at that point, this is 4kT/Rf plus the shot noise of the leakage once more. The shaper term takes the amplifier as ideal, with R2 = τ/C2 and R3 = τ/(C3 + the load at ``shout``), which leaves kT/C3 + kT/(2·C2) at ``shout`` when τf is far above τ. Its own amplifier and bias network are the seventh term, which comes with the shaper.
 
@@ -916,8 +945,14 @@ These sources are left out, each for the reason given:
 
 * M4, because M3's output resistance degenerates a cascode's noise.
 * M6 and M7, because they sit behind the gain of the first two stages.
-* The bias of M5's gate. It adds M5's term again unless csa_bias filters it, and the bias cell must do so.
-* Mf's gate, driven from Mr at 50 nA. Its noise reaches ``in`` through Mf's gm of Ileak/(n·UT), which gives 2q·Ileak²/I_Mr, 0.2% of the leakage's shot noise.
+
+The lines of csa_bias into the signal path carry the terms ``bias_*`` and ``gate`` when their noise is given, as ``gotsa size`` and ``gotsa enc --sized`` give it; without it they are zero. gotsa/bias_noise.py runs one ``.noise`` per line of the cell on its slaves (bias.bench) at a corner, from 1 Hz to 100 MHz at 20 points a decade, and keeps the density of the cell's own sources and Mr, named and grouped as the noise bench names them. The feed of the shaper is read at the foot of the stand-in stack and turned into a current by its diode's conductance. The model integrates each tabulated density on a grid of 400 points a decade, straight in log-log between the table's points. Each line's density S is referred as the table above gives, with g the mirror's gain:
+
+* vbn moves M5's current by gm5, which the mirror refers back as M5's own noise. A test holds the term from the vbn filter's stack alone against that stack's share of the noise bench at tt, within 5%.
+* vcasc reaches ``v2`` through the cascode M4, whose bulk sits on its source, as gm4·gds3/(gm4 + gds3), about gds3.
+* vbc: M8 follows its gate onto M1's drain by 1/n8, n8 from the tables in weak inversion at M8's length. The drain moves M1's current by gds1 and puts a charge Cgd1 on ``in``, and the two add; gds1 alone would read the bench's share of the vbc filter's stack about twice too low.
+* vbp: M6's current at ``out`` meets the forward transconductance gm1·g·gm7/(gds5 + jωCm); it gives 0.3 e-.
+* The gate line drives ``in`` through Mf's gm at the leakage, Ileak/(n·UT), and through Cin, the whole gate of the follower MFP, whose source and well are the gate line, and Mf's Cgs, 71 fF at tt from the cell's .op. The gm gives 2 e- at tt, the capacitance 45 e-.
 
 For the default channel with Rf = 35 MΩ the model gives the terms below. Each column is one run of ``gotsa enc --rf 35meg --corner CORNER``, which lets the optimiser pick M1 (170/0.55 µm in 17 fingers at 16 µA).
 

@@ -1,4 +1,4 @@
-"""The model's predictions held against the figures of the last sign-off run, within 30%."""
+"""The model's predictions held against the figures of the last sign-off run, each kind of figure within its bound."""
 
 import csv
 import io
@@ -13,7 +13,11 @@ from pathlib import Path
 
 from gotsa.enc import CORNERS, TERMS
 
+# Measured over predicted may lie within 1/bound to bound: ENC within 10%, the noise groups within 15% and
+# gm1 and the phase margins within 30%
 BOUND = 1.3
+ENC_BOUND = 1.1
+GROUP_BOUND = 1.15
 
 # Samples are held against the prediction of the first corner
 NOMINAL = CORNERS[0]
@@ -22,7 +26,9 @@ NOMINAL = CORNERS[0]
 SPEC_FIGURES = ("enc", "pm_0.2p", "pm_2p")
 FIGURES = ("gm1",) + SPEC_FIGURES
 
-# Noise groups of post.log at the corners, each with the model's terms it is held against
+# Noise groups of post.log at the corners, each with the model's terms whose root sum it is held against.
+# rest holds what no term models (M4, M6 to M8, Rm and the like), so it is printed by the post script and
+# neither read nor judged here.
 GROUPS = {
     "enc_m1": ("thermal", "flicker"),
     "enc_mirror": ("mirror",),
@@ -30,8 +36,10 @@ GROUPS = {
     "enc_detector": ("shot",),
     "enc_shaper_resistors": ("shaper",),
     "enc_shaper_amplifier": ("amplifier",),
-    "enc_rest": (),
+    "enc_gate": ("gate",),
+    "enc_bias": ("bias_vbn", "bias_vbc", "bias_vbp", "bias_vcasc", "bias_vbs"),
 }
+UNJUDGED = ("enc_rest",)
 
 # values.csv
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -68,8 +76,12 @@ class Figure:
         return max(self.ratio, 1 / self.ratio) if self.ratio > 0 else math.inf
 
     @property
+    def bound(self):
+        return ENC_BOUND if self.name == "enc" else GROUP_BOUND if self.name in GROUPS else BOUND
+
+    @property
     def within(self):
-        return 1 / BOUND <= self.ratio <= BOUND
+        return 1 / self.bound <= self.ratio <= self.bound
 
     @property
     def label(self):
@@ -77,7 +89,8 @@ class Figure:
 
     def __str__(self):
         form = ".3e" if self.name == "gm1" else ".2f" if self.name.startswith("pm_") else ".1f"
-        verdict = "within 30%" if self.within else f"known miss ({self.known})" if self.known else "miss"
+        verdict = (f"within {self.bound - 1:.0%}" if self.within else f"known miss ({self.known})" if self.known
+                   else "miss")
         return (f"{self.label}: predicted {self.predicted:{form}}, measured {self.measured:{form}}, "
                 f"ratio {self.ratio:.3f}, {verdict}")
 

@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -13,16 +14,15 @@ GM1_S = 400e-6
 ENC_E = 240.0
 MARGINS = {"0.2p": 60.0, "2p": 75.0}
 TERMS = {"thermal": 30.0, "flicker": 40.0, "mirror": 100.0, "shot": 30.0, "rf": 120.0, "shaper": 140.0,
-         "amplifier": 50.0}
+         "amplifier": 50.0, "bias_vbn": 12.0, "bias_vbc": 4.0, "bias_vbp": 0.0, "bias_vcasc": 0.0, "bias_vbs": 3.0,
+         "gate": 45.0}
 GROUPS = {"m1": 50.0, "mirror": 100.0, "mf": 120.0, "detector": 30.0, "shaper_resistors": 140.0,
-          "shaper_amplifier": 50.0}
+          "shaper_amplifier": 50.0, "gate": 45.0, "bias": 13.0}
 REST_E = 200.0
 
-# rest has no model term, so every run needs its row; a comment and another configuration's row stand beside it
+# A comment and another configuration's row stand in the list; no gotsa:agree row
 PENDING = """# Known misses
 csa:spec:enc  no noise bench yet (step 4)
-
-gotsa:agree:enc_rest:*  the model has no term for the bias cell's noise
 """
 
 
@@ -45,7 +45,7 @@ def where(corner, cdet, sample):
 
 def channel(folder, ratios=(), pending="", reverse=False, netlist="schematic"):
     """predicted.json, the limits, the pending list and a signoff run in folder. Each figure reads the model times
-    its ratio, 1 unless ratios ((point, figure) -> ratio) gives one; rest reads REST_E."""
+    its ratio, 1 unless ratios ((point, figure) -> ratio) gives one; rest, which no term models, reads REST_E."""
     ratios = dict(ratios)
     corners = {name: model(scale) for name, scale in CORNERS.items()}
     (folder / "predicted.json").write_text(json.dumps({"corners": corners}))
@@ -92,36 +92,51 @@ def test_every_point_and_figure_is_printed(tmp_path, capsys):
     channel(tmp_path)
     code, lines, messages = agree(tmp_path, capsys)
     assert code == 0 and messages == ""
-    assert len(lines) == 3 * 11 + SAMPLES * 4 + 1
-    assert line_of(lines, "ss_hot enc") == "agree ss_hot enc: predicted 264.0, measured 264.0, ratio 1.000, within 30%"
+    assert len(lines) == 3 * 12 + SAMPLES * 4 + 1
+    assert line_of(lines, "ss_hot enc") == "agree ss_hot enc: predicted 264.0, measured 264.0, ratio 1.000, within 10%"
     assert line_of(lines, "sample_2 pm_0.2p").endswith("ratio 1.000, within 30%")
-    assert line_of(lines, "tt enc_rest") == ("agree tt enc_rest: predicted 0.0, measured 200.0, ratio inf, "
-                                             "known miss (gotsa:agree:enc_rest:*)")
-    assert lines[-1].startswith("agree: figures 41, misses 0, known misses 3, worst ratio 1.000 at ")
-    assert lines[-1].endswith(", leaving out enc_rest with no model term")
+    assert line_of(lines, "tt enc_bias") == "agree tt enc_bias: predicted 13.0, measured 13.0, ratio 1.000, within 15%"
+    assert not [line for line in lines if "enc_rest" in line]
+    assert lines[-1].startswith("agree: figures 44, misses 0, known misses 0, worst ratio 1.000 at ")
+
+
+BOUNDS = {"enc": 1.1, "gm1": 1.3, "pm_0.2p": 1.3, "pm_2p": 1.3, "enc_m1": 1.15, "enc_gate": 1.15, "enc_bias": 1.15}
 
 
 @pytest.mark.parametrize("point, figure", [("tt", "enc"), ("sample_2", "enc"), ("ss_hot", "gm1"),
-                                           ("sample_1", "gm1"), ("ff_cold", "pm_0.2p"), ("sample_2", "pm_2p")])
-@pytest.mark.parametrize("ratio, code", [(1.299, 0), (1 / 1.299, 0), (1.301, 1), (1 / 1.301, 1)])
-def test_a_figure_agrees_within_30_percent_either_way(point, figure, ratio, code, tmp_path, capsys):
+                                           ("sample_1", "gm1"), ("ff_cold", "pm_0.2p"), ("sample_2", "pm_2p"),
+                                           ("tt", "enc_m1"), ("ss_hot", "enc_gate"), ("ff_cold", "enc_bias")])
+@pytest.mark.parametrize("past, code", [(-0.001, 0), (0.001, 1)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_a_figure_agrees_within_its_bound_either_way(point, figure, past, code, side, tmp_path, capsys):
+    bound = BOUNDS[figure]
+    ratio = (bound + past) ** side
     channel(tmp_path, {(point, figure): ratio})
     returned, lines, messages = agree(tmp_path, capsys)
     assert returned == code
-    assert line_of(lines, f"{point} {figure}").endswith(f"ratio {ratio:.3f}, " + ("miss" if code else "within 30%"))
+    within = f"within {round((bound - 1) * 100)}%"
+    assert line_of(lines, f"{point} {figure}").endswith(f"ratio {ratio:.3f}, " + ("miss" if code else within))
     assert (f"{point} {figure} is {ratio:.3f} times the model" in messages) == bool(code)
+
+
+def test_bias_is_held_against_the_root_sum_of_the_bias_terms(tmp_path, capsys):
+    # 12, 4 and 3 e- on vbn, vbc and vbs make 13 e-; the bias group reading 12 e- is within 15% of 13 only
+    channel(tmp_path, {("tt", "enc_bias"): 12 / 13})
+    code, lines, _ = agree(tmp_path, capsys)
+    assert code == 0
+    assert line_of(lines, "tt enc_bias").startswith("agree tt enc_bias: predicted 13.0, measured 12.0")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 @pytest.mark.parametrize("ratios, worst", [
-    ({("ss_hot", "enc"): 1.28, ("sample_2", "pm_2p"): 1 / 1.25, ("tt", "enc_mf"): 1.1}, "1.280 at ss_hot enc"),
-    ({("ss_hot", "enc"): 1.25, ("sample_2", "pm_2p"): 1 / 1.28, ("tt", "enc_mf"): 1.1}, "0.781 at sample_2 pm_2p"),
+    ({("ss_hot", "enc"): 1.08, ("sample_2", "pm_2p"): 1 / 1.06, ("tt", "enc_mf"): 1.05}, "1.080 at ss_hot enc"),
+    ({("ss_hot", "enc"): 1.06, ("sample_2", "pm_2p"): 1 / 1.08, ("tt", "enc_mf"): 1.05}, "0.926 at sample_2 pm_2p"),
 ])
 def test_the_worst_ratio_is_named_whichever_order_the_points_come_in(ratios, worst, reverse, tmp_path, capsys):
     channel(tmp_path, ratios, reverse=reverse)
     code, lines, _ = agree(tmp_path, capsys)
     assert code == 0
-    assert f"worst ratio {worst}," in lines[-1]
+    assert lines[-1].endswith(f"worst ratio {worst}")
 
 
 def dropped(part):
@@ -170,6 +185,9 @@ BROKEN = {
     "no run.log": (RUN + "run.log", None, "run.log is missing"),
     "no gm1": (RUN + "run.log", dropped("gm1_s"), "prints gm1_s 0 times"),
     "no group": (RUN + "post.log", dropped("enc_mf_e"), "prints enc_mf_e 0 times"),
+    "no gate": (RUN + "post.log", dropped("enc_gate_e"), "prints enc_gate_e 0 times"),
+    "garbled bias": (RUN + "post.log", lambda text: re.sub(r"enc_bias_e = \S+", "enc_bias_e = x", text),
+                     "enc_bias_e is 'x'"),
     "no predicted enc": (*predicted_without("corners", "ss_hot", "enc_e"), "has no corners.ss_hot.enc_e"),
     "no predicted corner": (*predicted_without("corners", "ff_cold"), "has no corners.ff_cold"),
     "no predictions": (*predicted_without("corners"), "has no corners"),
@@ -197,7 +215,7 @@ def test_a_listed_miss_is_a_known_miss(tmp_path, capsys):
     code, lines, messages = agree(tmp_path, capsys)
     assert code == 0 and messages == ""
     assert line_of(lines, "ss_hot enc").endswith("ratio 1.400, known miss (gotsa:agree:enc:ss_hot)")
-    assert "misses 0, known misses 4, worst ratio 1.400 at ss_hot enc" in lines[-1]
+    assert "misses 0, known misses 1, worst ratio 1.400 at ss_hot enc" in lines[-1]
 
 
 def test_the_same_miss_unlisted_fails(tmp_path, capsys):
@@ -208,20 +226,20 @@ def test_the_same_miss_unlisted_fails(tmp_path, capsys):
     assert "ss_hot enc is 1.400 times the model" in messages
 
 
-def test_rest_fails_without_its_row(tmp_path, capsys):
+@pytest.mark.parametrize("change", [dropped("enc_rest_e"), swapped("enc_rest_e = 200.0", "enc_rest_e = abc")])
+def test_rest_is_neither_read_nor_judged(change, tmp_path, capsys):
     channel(tmp_path)
-    pending = tmp_path / "pending"
-    pending.write_text(dropped("gotsa:agree:enc_rest")(pending.read_text()))
+    post = tmp_path / RUN / "post.log"
+    post.write_text(change(post.read_text()))
     code, lines, messages = agree(tmp_path, capsys)
-    assert code == 1
-    assert line_of(lines, "ff_cold enc_rest").endswith("ratio inf, miss")
+    assert code == 0 and messages == ""
 
 
 def test_a_row_that_matches_no_miss_fails(tmp_path, capsys):
-    channel(tmp_path, {("ss_hot", "enc"): 1.2}, LISTED)
+    channel(tmp_path, {("ss_hot", "enc"): 1.05}, LISTED)
     code, lines, messages = agree(tmp_path, capsys)
     assert code == 1
-    assert line_of(lines, "ss_hot enc").endswith("within 30%")
+    assert line_of(lines, "ss_hot enc").endswith("within 10%")
     assert "gotsa:agree:enc:ss_hot in" in messages and "must be removed" in messages
 
 
@@ -238,11 +256,12 @@ def test_a_netlist_other_than_the_schematic_is_named(tmp_path, capsys):
     channel(tmp_path, netlist="layout")
     code, lines, _ = agree(tmp_path, capsys)
     assert code == 0
-    assert line_of(lines, "tt enc (layout)").endswith("within 30%")
+    assert line_of(lines, "tt enc (layout)").endswith("within 10%")
     assert line_of(lines, "sample_1 gm1 (layout)").endswith("within 30%")
 
 
 def test_agree_holds_every_group_that_the_post_script_prints():
     from gotsa import agree as check, noise_groups
 
-    assert set(check.GROUPS) == {f"enc_{group}" for group, _ in noise_groups.GROUPS}
+    assert set(check.GROUPS) | set(check.UNJUDGED) == {f"enc_{group}" for group, _ in noise_groups.GROUPS}
+    assert not set(check.GROUPS) & set(check.UNJUDGED)

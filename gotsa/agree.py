@@ -41,6 +41,10 @@ GROUPS = {
 }
 UNJUDGED = ("enc_rest",)
 
+# Corners of csa.toml that the model does not predict, since the tables hold each process at its locked
+# corner's temperature only
+UNMODELLED = {"ss_bcs": "ss at 27 C with the passives at bcs"}
+
 # values.csv
 HEADER = ["row", "where", "value", "unit", "netlist"]
 ROWS = {"enc": "enc", "enc_mismatch": "enc", "phase_margin": "pm", "phase_margin_mismatch": "pm"}
@@ -162,11 +166,13 @@ def points(count):
 # The sign-off run
 
 def place(row, where, count):
-    """The point and figure of a row of values.csv."""
+    """The point and figure of a row of values.csv, or None at a corner the model leaves out."""
     found = WHERE.fullmatch(where)
     if found is None:
         raise AgreeError(f"{row} at {where!r}: can't read the point")
     corner, conditions, sample = found.groups()
+    if corner in UNMODELLED and sample is None:
+        return None
     if corner not in CORNERS:
         raise AgreeError(f"{row} at {where}: the model has no corner {corner}")
 
@@ -200,10 +206,13 @@ def spec_values(folder, count, problems):
             continue
         row, where, text, _, netlist = fields
         try:
-            point, figure = place(row, where, count)
+            placed = place(row, where, count)
         except AgreeError as error:
             problems.append(str(error))
             continue
+        if placed is None:
+            continue
+        point, figure = placed
         value = finite(text)
         if value is None:
             problems.append(f"{row} at {where} is {text!r}, not a finite number")

@@ -173,6 +173,10 @@ RUN = "csa/spec/noise/ff_cold_cdet_1p_ileak_100p/"
 
 BROKEN = {
     "no corner": (VALUES, dropped("enc,ss_hot"), "has no enc at ss_hot"),
+    "unknown corner": (VALUES, lambda text: text + "enc,ss_wcs cdet=1p ileak=100p,216.0,e-,schematic\n",
+                       "the model has no corner ss_wcs"),
+    "unmodelled corner in a sample": (VALUES, lambda text: text + "enc_mismatch,ss_bcs cdet=1p ileak=100p sample 1,"
+                                      "216.0,e-,schematic\n", "the model has no corner ss_bcs"),
     "no sample": (VALUES, dropped("tt cdet=2p ileak=100p sample 2,"), "has no pm_2p at sample_2"),
     "abc": (VALUES, swapped("enc,tt cdet=1p ileak=100p,240.0", "enc,tt cdet=1p ileak=100p,abc"),
             "enc at tt cdet=1p ileak=100p is 'abc', not a finite number"),
@@ -205,6 +209,16 @@ def test_what_is_missing_or_garbled_fails_and_is_named(case, tmp_path, capsys):
     code, lines, messages = agree(tmp_path, capsys)
     assert code == 2 and lines == []
     assert message in messages
+
+
+def test_a_corner_the_model_leaves_out_is_passed_over(tmp_path, capsys):
+    channel(tmp_path)
+    values = tmp_path / VALUES
+    values.write_text(values.read_text() + "enc,ss_bcs cdet=1p ileak=100p,999.0,e-,schematic\n"
+                      "phase_margin,ss_bcs cdet=0.2p ileak=100p,1.0,deg,schematic\n")
+    code, lines, messages = agree(tmp_path, capsys)
+    assert code == 0 and messages == ""
+    assert not [line for line in lines if "ss_bcs" in line]
 
 
 LISTED = "gotsa:agree:enc:ss_hot  the model leaves out the bias lines' noise; 370 against 263 e-\n"

@@ -1,47 +1,47 @@
 # Written by tests/cases/enc_bench/make.py from benches/noise.sp on the netlists of cells/
-netlists = "56f35ed976b2fe08075fcb72264295f9c1942f814516178969f3d94f81e0dabc"
+netlists = "e27934f01f84cecaa301e690a47a8a714e97b30912b4d333067e8a165eabe959"
 
 [tt]
 trim_code = 1
-signal_v_e = 4.708797e-07
-enc_e = 221.6362
-vbn_stack_e = 12.5466
-m1 = 62.2662
-mirror = 79.8549
-mf = 121.5949
-detector = 29.9230
-shaper_resistors = 130.6374
-shaper_amplifier = 58.5508
-gate = 48.1734
-bias = 17.4749
-rest = 8.2169
+signal_v_e = 4.712001e-07
+enc_e = 229.7219
+vbn_stack_e = 13.6938
+m1 = 68.2561
+mirror = 94.7559
+mf = 121.5600
+detector = 29.9210
+shaper_resistors = 130.5482
+shaper_amplifier = 58.5152
+gate = 50.5079
+bias = 18.3776
+rest = 10.3161
 
 [ss_hot]
 trim_code = 0
 signal_v_e = 4.106379e-07
-enc_e = 255.0008
-vbn_stack_e = 13.4881
-m1 = 73.1699
-mirror = 97.5211
-mf = 134.1849
-detector = 31.5535
-shaper_resistors = 150.2803
-shaper_amplifier = 74.8351
-gate = 49.1667
-bias = 21.0722
-rest = 10.6700
+enc_e = 265.3068
+vbn_stack_e = 14.8323
+m1 = 80.2655
+mirror = 115.6276
+mf = 134.4674
+detector = 31.5565
+shaper_resistors = 150.2801
+shaper_amplifier = 74.8389
+gate = 51.4721
+bias = 22.0151
+rest = 13.3979
 
 [ff_cold]
 trim_code = 3
-signal_v_e = 5.293592e-07
-enc_e = 187.4206
-vbn_stack_e = 11.1949
-m1 = 49.6271
-mirror = 59.5422
-mf = 110.3979
-detector = 29.6451
-shaper_resistors = 108.4701
-shaper_amplifier = 43.6782
-gate = 46.1615
-bias = 14.5173
-rest = 6.0549
+signal_v_e = 5.298398e-07
+enc_e = 192.9111
+vbn_stack_e = 12.0661
+m1 = 54.2395
+mirror = 70.5068
+mf = 110.1340
+detector = 29.6589
+shaper_resistors = 108.3717
+shaper_amplifier = 43.6411
+gate = 48.5227
+bias = 15.2804
+rest = 7.4645

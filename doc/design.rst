@@ -1,7 +1,7 @@
 Design
 ======
 
-The channel is the three-stage charge-sensitive amplifier and CR-RC shaper of the plan ("GOTSA architecture", sections "The channel" and "Feedback resistor"). ``gotsa size`` sizes every device of the amplifier, its bias and its feedback network from the specification of record and writes the sizes into cells/sizes.toml, the one place that both the netlist writer (gotsa/netlist.py) and the layout generators read. The input device and the feedback network are drawn so far. The amplifier, the bias cell and the top cell exist as netlists, and the shaper is not built. The layout generators, ``gotsa rules`` and the tests take every GDS layer and datatype from the kit's KLayout layer properties, by the kit's own layer names.
+The channel is the three-stage charge-sensitive amplifier and CR-RC shaper of the plan ("GOTSA architecture", sections "The channel" and "Feedback resistor"). ``gotsa size`` sizes every device of the amplifier, its bias and its feedback network from the specification of record and writes the sizes into cells/sizes.toml, the one place that both the netlist writer (gotsa/netlist.py) and the layout generators read. The input device and the feedback network are drawn so far. The amplifier, the bias cell, the shaper and the top cell exist as netlists. The layout generators, ``gotsa rules`` and the tests take every GDS layer and datatype from the kit's KLayout layer properties, by the kit's own layer names.
 
 csa_input
 ---------
@@ -79,62 +79,62 @@ The sizer takes M1 from the optimiser, and sizes M2 to M8 from the tables for th
      - VDS − Vdsat at ss_hot (mV)
    * - M1
      - nmos
-     - 160
+     - 140
      - 0.45
-     - 16
-     - 16.0
-     - 454
+     - 14
+     - 12.0
+     - 447
    * - M8
      - nmos
-     - 30
+     - 20
      - 1
-     - 3
-     - 16.0
-     - 855
+     - 2
+     - 12.0
+     - 966
    * - M2
      - pmos
      - 12
      - 5
      - 6
-     - 16.0
-     - 913
+     - 12.0
+     - 865
    * - M3
      - pmos
      - 2
      - 5
      - 1
-     - 2.67
-     - 670
+     - 2.0
+     - 852
    * - M4
      - pmos
-     - 4
-     - 1
      - 2
-     - 2.67
-     - 944
+     - 1
+     - 1
+     - 2.0
+     - 799
    * - M5
      - nmos
      - 2
      - 10
      - 1
-     - 2.67
-     - 244
+     - 2.0
+     - 293
    * - M7
      - nmos
      - 20
      - 1
      - 2
      - 12.0
-     - 424
+     - 418
    * - M6
      - pmos
      - 24
      - 2
      - 12
      - 12.0
-     - 2188
+     - 2197
 
-Cm is five 5 µm cap_cmim units (192 fF) and Rm two rppd segments of 58.8 µm (60 kΩ). An .op of the schematic at ss_hot gives at least 100 mV above Vdsat for every transistor of the amplifier, the feedback network and the bias (tests/test_channel.py). The exceptions run in triode by design: Mf, the feedback resistor, MS2 and MPO, which hold the start-up node and ``por`` low once the bias runs, and the lower units of the stacked masters in csa_bias.
+Cm is five 5 µm cap_cmim units (192 fF) and Rm two rppd segments of 73.6 µm (75 kΩ). M1 runs at 12 µA, the most that keeps the channel within 145 µW at every power crossing (see "Power"). An .op of the schematic at ss_hot gives at least 100 mV above Vdsat for every transistor of the amplifier, the feedback network and the bias (tests/test_channel.py). The exceptions run in triode by design: Mf, the feedback resistor, MS2 and MPO, which hold the start-up node and ``por`` low once the bias runs, the lower units of the stacked masters in csa_bias, and every unit of the line filters, which sit at VDS = 0.
 
 The phase margin of loop.py (``gotsa loop``) against Tian's probe of the schematic in the ``signoff run`` recorded below:
 
@@ -148,36 +148,36 @@ The phase margin of loop.py (``gotsa loop``) against Tian's probe of the schemat
      - Difference
    * - tt
      - 0.2 pF
-     - 69.4°
-     - 63.6°
-     - +5.8°
+     - 74.7°
+     - 70.9°
+     - +3.7°
    * - tt
      - 2 pF
-     - 77.2°
-     - 76.9°
-     - +0.3°
+     - 80.4°
+     - 81.1°
+     - -0.7°
    * - ss_hot
      - 0.2 pF
-     - 72.7°
-     - 67.4°
-     - +5.3°
+     - 77.6°
+     - 74.6°
+     - +2.9°
    * - ss_hot
      - 2 pF
-     - 77.5°
-     - 77.4°
-     - +0.1°
+     - 80.5°
+     - 81.2°
+     - -0.8°
    * - ff_cold
      - 0.2 pF
-     - 64.7°
-     - 58.3°
-     - +6.4°
+     - 70.3°
+     - 65.7°
+     - +4.6°
    * - ff_cold
      - 2 pF
-     - 76.5°
-     - 76.0°
-     - +0.5°
+     - 79.8°
+     - 80.6°
+     - -0.8°
 
-loop.py holds every bias net at AC ground and the tables hold no drain-side transcapacitance of the mirror. On the scratch amplifier of tests/cases/loop with ideal bias, where only the second applies, the model lies within 1° of the probe. The bias nets' own impedance (``vbc`` alone is worth about 2° at ff_cold) and the simple model of the shaper's virtual ground make up the rest, so the model reads 5 to 6.5° high at 0.2 pF, and the sizer's 62° is about 58° on the schematic at ff_cold. signoff/pending lists this as gotsa:known:loop_model_bias_nets. The 30 mismatch samples at tt keep at least 63.0°.
+loop.py holds every bias net at AC ground and the tables hold no drain-side transcapacitance of the mirror. On the scratch amplifier of tests/cases/loop with ideal bias, where only the second applies, the model lies within 1° of the probe. The bias nets' own impedance and the simple model of the shaper's virtual ground make up the rest. With the filters' 1 pF on every bias line the model now reads 2.9 to 4.6° high at 0.2 pF, against 5 to 6.5° on the first schematic, and it reads 0.7 to 0.8° low at 2 pF. signoff/pending lists this as gotsa:known:loop_model_bias_nets. The 30 mismatch samples at tt keep at least 70.4°.
 
 Feedback devices
 ----------------
@@ -189,7 +189,57 @@ With Mf's gate held, ``in`` dips by 150 mV during a 200 fC hit at Cdet 1 pF, and
 Bias
 ----
 
-csa_bias holds a PTAT beta multiplier (K = 8) with a start-up device kicked by a MIM capacitor from vdd, a CTAT current of one VGS across an rppd, and their sum I_Z of nearly zero temperature coefficient. I_Z feeds the masters of M5 and M6, the cascode stack and the shaper's feed. The PTAT current feeds Mr. The masters of M5, M6 and the cascode stack are series stacks of single fingers of their slave (2, 3, 4 and 4 units, each stack with its bulk on its own source), so each carries a fraction of its slave's current at the same gate voltage. That and a one-finger replica of M1 bring the cell from 10.0 µA down to 5.56 µA at tt, the shaper's 0.52 µA feed included. The cost is noise. M5's master now carries half of M5's current, so its noise reaches M5 twice as strongly, and the ENC model's mirror term carries that ratio.
+csa_bias holds a PTAT beta multiplier (K = 8) with a start-up device kicked by a MIM capacitor from vdd, a CTAT current of one VGS across an rppd, and their sum I_Z of nearly zero temperature coefficient. I_Z feeds the masters of M5 and M6, the cascode stack and the shaper's feed. The PTAT current feeds Mr. The masters of M5, M6 and the cascode stack are series stacks of single fingers of their slave (2, 3, 4 and 4 units, each stack with its bulk on its own source), so each carries a fraction of its slave's current at the same gate voltage. With a one-finger replica of M1 the cell draws 5.3 µA at tt, the shaper's 0.52 µA feed included.
+
+Each line into the amplifier (``vbn``, ``vbc``, ``vbp`` and ``vcasc``) is filtered below 1 kHz. Without the filters the bias cell gave 213 e- of the channel's 312 e- at tt, mostly the feeds of M5's master, which reach M5 at a current gain of about 2 (review V1). The master now drives its line through a stack of 0.5/10 µm units of the line's own device type at VDS = 0, and the line carries a 1 pF MIM (a 25.8 µm square). The units share a gate one VGS above the master, which a replica of ten 2/10 µm fingers sets. The replica carries one finger of the master's own feed, a PTAT finger for ``vbn``, ``vbc`` and ``vcasc`` and a finger of the I_Z sink for ``vbp``, so each unit conducts as about UT over 1/40 of the replica's current, some 25 MΩ. ``vcasc``'s master is sunk from below, so its replica's finger is an extra one, and its sink takes one more finger of I_Z. The sizer reads each unit's resistance from an .op of the cell at the three corners and at csa_bias's four crossings, and takes as many units as keep every corner at or below 1 kHz with the MIM at its small extreme. A DC step of 10 pA into ``vbn`` moves it by the stack's resistance within 10% (tests/test_bias.py).
+
+Each capacitor sits on the rail from which its line starts at power-up (vss for ``vbn``, ``vbc`` and ``vcasc``, vdd for ``vbp``). From that side the stack's VGS grows with the step, so it charges the line within microseconds. From the other side it passes no more than its saturation current of about 0.1 nA. A first try with ``vcasc``'s capacitor on vdd held ``vcasc`` high for milliseconds after the 10 µs ramp, and the channel drew 130 to 300 µA at 3 ms. The shaper's feed has a filter of its own in the shaper, MRS from ``nb`` into Cc (about 100 MΩ and 3.6 pF at tt, about 0.4 kHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line (units)
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold_wcs
+     - ff_hot_bcs
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - ``vbn`` (8), MΩ / Hz
+     - 231 / 688
+     - 226 / 640
+     - 259 / 684
+     - 300 / 531
+     - 191 / 833
+     - 186 / 952
+     - 318 / 455
+   * - ``vbc`` (8), MΩ / Hz
+     - 217 / 734
+     - 214 / 677
+     - 239 / 739
+     - 265 / 601
+     - 186 / 853
+     - 177 / 999
+     - 291 / 496
+   * - ``vbp`` (9), MΩ / Hz
+     - 286 / 557
+     - 395 / 366
+     - 187 / 944
+     - 220 / 724
+     - 338 / 470
+     - 329 / 537
+     - 220 / 656
+   * - ``vcasc`` (8), MΩ / Hz
+     - 226 / 704
+     - 238 / 608
+     - 230 / 769
+     - 333 / 478
+     - 173 / 919
+     - 201 / 878
+     - 273 / 529
+
+The resistances and corners above come from ``bias.characterise``, the .op of csa_bias with its slaves that tests/test_bias.py runs, on the committed sizes. The filters' noise and the lines' terms in the ENC model are in "Noise".
 
 The cell also makes ``por``, the shaper's power-on pulse. A MIM capacitor of about 0.4 pF lifts ``por`` with vdd, and a two-unit NMOS stack on the core's gate drains it once the core runs. ``por`` therefore stays high through the supply ramp and falls below 0.5 V 180 to 210 µs after it. At rest it sits at vss and draws nothing.
 
@@ -201,9 +251,9 @@ The cell also makes ``por``, the shaper's power-on pulse. A MIM capacitor of abo
      - ss_hot
      - ff_cold
    * - Supply (µA)
-     - 5.56
-     - 5.42
-     - 5.64
+     - 5.29
+     - 5.22
+     - 5.31
    * - Shaper feed (nA)
      - 519
      - 479
@@ -213,11 +263,13 @@ The cell also makes ``por``, the shaper's power-on pulse. A MIM capacitor of abo
      - 183
      - 207
    * - vref − VGS1 (mV)
-     - 0.42
-     - 0.56
-     - 0.47
+     - 0.69
+     - 1.44
+     - 0.21
 
-Taking the start-up device out, by a deliberate-bug patch in a test, leaves the startup bench with no operating point.
+The sizer now takes the fewest replica fingers whose worst vref error in the tables stays within 1.5 mV, three quarters of the 2 mV it allows, because a second finger costs about 0.9 µA of feed. In the .op the error reaches 2.27 mV at the crossing ff_hot_bcs, which no row holds. A miss of 1 mV in Mf's VGS moves Rf by about 3%.
+
+Taking the start-up device out, by a deliberate-bug patch in a test, was meant to leave the startup bench with no operating point. On the 10 µs ramp the core starts without it, and the channel settles within the bench's 3 ms. The test stays in as a known miss (gotsa:known:startup_without_ms1).
 
 Shaper
 ------
@@ -342,7 +394,7 @@ The bench's resistor figure comes from the same cell with MSP and MSN replaced b
 Power
 -----
 
-The supply bench prints the power at 3.3 V and each block's current, the latter from a second copy of the channel built from its blocks, whose sum equals the total. From the ``signoff run`` recorded below:
+The supply bench prints the power at 3.3 V and each block's current, the latter from a second copy of the channel built from its blocks, whose sum equals the total. With two copies of the channel, gmin and source stepping failed at some cold crossings on the rppd's internal nodes, and ngspice's transient op then settled with both amplifiers off (39 µW at ss_bcs_m40). The bench therefore sets ``rshunt`` to 1 TΩ, which draws less than 0.5 nA in all. From the ``signoff run`` recorded below:
 
 .. list-table::
    :header-rows: 1
@@ -354,23 +406,79 @@ The supply bench prints the power at 3.3 V and each block's current, the latter 
      - csa_amp (µA)
      - shaper (µA)
    * - tt
-     - 134.1
-     - 40.62
-     - 5.56
-     - 30.77
+     - 116.9
+     - 35.41
+     - 5.30
+     - 25.82
      - 4.30
    * - ss_hot
-     - 126.1
-     - 38.21
-     - 5.46
-     - 28.77
-     - 3.98
+     - 110.6
+     - 33.53
+     - 5.26
+     - 24.30
+     - 3.97
    * - ff_cold
-     - 141.0
-     - 42.71
-     - 5.59
-     - 32.51
+     - 122.0
+     - 36.96
+     - 5.26
+     - 27.09
      - 4.61
+   * - ss_bcs
+     - 136.9
+     - 41.49
+     - 6.42
+     - 30.04
+     - 5.03
+
+The large branches follow 1/R of the rppd, which moves ±10% between res_bcs and res_wcs, and the locked corners pair ss with res_wcs and ff with res_bcs, so the two spreads cancel there (review V2). The first schematic drew 157.6 µW at ss with res_bcs. csa.toml therefore holds a corner of its own, ss_bcs (ss, 3.3 V, 27 °C, both passives at bcs), where every row is judged. The sizer also runs the supply bench at each process with both passives at bcs or at wcs, at −40, 27 and 85 °C and 3.3 V, and lowers M1's current in 0.5 µA steps from 12.5 µA until the worst crossing draws no more than 145 µW. At 12.5 µA the worst drew 145.3 µW, so M1 runs at 12 µA. ``make crossings`` (``gotsa crossings power``) prints the same 30 runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - bcs, −40 °C
+     - bcs, 27 °C
+     - bcs, 85 °C
+     - wcs, −40 °C
+     - wcs, 27 °C
+     - wcs, 85 °C
+   * - tt
+     - 128.8
+     - 130.5
+     - 130.2
+     - 104.7
+     - 105.8
+     - 105.4
+   * - ss
+     - 135.6
+     - 136.9
+     - 136.6
+     - 110.3
+     - 111.2
+     - 110.6
+   * - ff
+     - 122.0
+     - 123.8
+     - 123.6
+     - 99.1
+     - 100.4
+     - 100.1
+   * - sf
+     - 138.7
+     - 138.5
+     - 137.3
+     - 113.2
+     - 112.7
+     - 111.3
+   * - fs
+     - 123.8
+     - 125.5
+     - 125.4
+     - 100.6
+     - 101.8
+     - 101.5
+
+The worst is sf with the passives at bcs at −40 °C, 138.7 µW, 1.19 times tt. The filters draw nothing, and their replicas take fingers of the feeds they sit on, bar one PTAT finger for ``vcasc`` (44 nA at tt).
 
 Noise
 -----
@@ -413,7 +521,7 @@ ngspice writes the integrated noise of every source to noise_totals.txt, and the
      - every other device of the amplifier (M4, M6 to M8, Rm) and the MIMs' series resistance
      - none
 
-ENC of each group in electrons, bench against model, from the ``signoff run`` recorded below and build/predicted.json of the same sizes:
+ENC of each group in electrons, bench against model, from the ``signoff run`` recorded below and build/predicted.json of the same sizes. The model does not predict ss_bcs, because the tables hold ss at 85 °C only.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +533,7 @@ ENC of each group in electrons, bench against model, from the ``signoff run`` re
      - ss_hot, model
      - ff_cold, bench
      - ff_cold, model
+     - ss_bcs, bench
    * - trim code
      - 1
      -
@@ -432,66 +541,95 @@ ENC of each group in electrons, bench against model, from the ``signoff run`` re
      -
      - 3
      -
+     - 3
    * - m1
-     - 62.3
-     - 66.7
-     - 73.2
-     - 77.1
-     - 49.7
-     - 55.1
+     - 68.3
+     - 72.7
+     - 80.3
+     - 85.1
+     - 54.2
+     - 59.4
+     - 66.2
    * - mirror
-     - 108.9
-     - 108.6
-     - 132.7
-     - 130.9
-     - 80.9
-     - 83.5
+     - 94.8
+     - 91.8
+     - 115.6
+     - 111.8
+     - 70.5
+     - 70.2
+     - 86.0
    * - mf
      - 121.6
      - 133.7
-     - 134.2
-     - 140.2
-     - 110.4
-     - 122.4
+     - 134.5
+     - 140.7
+     - 110.1
+     - 121.8
+     - 128.5
    * - detector
      - 29.9
      - 32.5
      - 31.6
-     - 32.6
-     - 29.6
-     - 32.4
+     - 32.8
+     - 29.7
+     - 32.3
+     - 29.8
    * - shaper_resistors
-     - 130.6
-     - 144.2
+     - 130.5
+     - 143.7
      - 150.3
-     - 149.8
-     - 108.5
-     - 134.2
+     - 163.6
+     - 108.4
+     - 121.2
+     - 124.4
    * - shaper_amplifier
-     - 58.8
-     - 49.8
-     - 75.1
-     - 55.1
-     - 43.9
-     - 42.7
+     - 58.5
+     - 58.2
+     - 74.8
+     - 72.2
+     - 43.6
+     - 44.2
+     - 54.4
+   * - gate
+     - 50.5
+     - 48.0
+     - 51.5
+     - 50.6
+     - 48.5
+     - 45.8
+     - 44.4
+   * - bias
+     - 18.4
+     - 18.6
+     - 22.0
+     - 21.0
+     - 15.3
+     - 15.8
+     - 19.0
    * - rest
-     - 213.1
+     - 10.3
      -
-     - 258.2
+     - 13.4
      -
-     - 164.3
+     - 7.5
      -
+     - 8.9
    * - total
-     - 312.0
-     - 241.8
-     - 370.0
-     - 263.2
-     - 250.5
-     - 214.1
+     - 229.7
+     - 243.6
+     - 265.3
+     - 274.9
+     - 192.9
+     - 208.1
+     - 223.6
 
-The channel misses the 300 e- row at tt and ss_hot, and in all 30 samples (306 to 319 e-). Every group that the model carries lies within 30% of it, the mirror of review R1b within 4%, except the shaper amplifier at ss_hot, which reads 1.36 times the model's term. ``rest`` alone is 213 e- at tt. These are the bias lines into the amplifier, chiefly the feeds of M5's master and the masters behind them, which reach the signal path unfiltered. This is review V1, and the repair (filters on the bias lines and their terms in the ENC model) is issue 22.
+The channel meets the 300 e- row at every corner with 11.6% to spare at the worst, ss_hot, and in all 30 samples (224 to 237 e-). Before the filters it read 312, 370 and 251 e- at tt, ss_hot and ff_cold, when csa_bias alone gave 213 e- at tt (review V1). The bias group is now 15 to 22 e-, and the gate group, the line to Mf's gate that stays unfiltered because it must follow ``in`` during a hit, 44 to 52 e-. The model's total lies 3.5 to 7.3% above the bench, and each group it carries within 11%.
 
-The noise bench also ran once at each crossing of ``gotsa crossing`` (``gotsa crossing noise CASE``), which prints the groups as well. The hot crossings miss as the locked corners do, and the ``rest`` group again carries most of the noise.
+The model takes each line's noise density from a ``.noise`` of csa_bias alone (gotsa/bias_noise.py) and carries it through that line's transconductance into the channel, one term per line. At tt the terms are ``vbn`` 14.7, ``vbs`` (the shaper's feed, through ``nb`` and MRS onto MSN's gate) 10.9, ``vbc`` 3.6, ``vbp`` 0.3 and ``vcasc`` below 0.1 e-. The ``vbn`` term, computed from the density of the vbn filter's own sources alone, lies within 5% of those sources' share of the noise bench (tests/test_enc_bench.py). The gate term is mostly capacitive: the gate line reaches ``in`` through the whole gate of the follower MFP and Mf's Cgs, about 71 fF, while Mf's gm at the leakage adds only about 2 e-. The shaper amplifier's term now takes the gm of MSP alone below its gate's corner, the flicker noise of MSB and of the feed onto MSN's gate through MRS, and the gm values at the feed csa_bias gives. It leaves out the induced gate noise of MSP and MSN (about 14 e- at tt in the bench).
+
+Leaving the bias and gate terms out moves the model's total from 243.6 to about 237 e- at tt, closer to the bench's 229.7 e-, because these two groups carry only 5% of the noise power. The total's 10% bound therefore can't show them missing. ``gotsa agree`` holds each against its own group instead, so that a model without them fails there (tests/test_enc_bench.py, tests/test_agree.py).
+
+``gotsa crossing noise CASE`` at the crossings of ``gotsa crossing`` prints the groups as well:
 
 .. list-table::
    :header-rows: 1
@@ -499,27 +637,33 @@ The noise bench also ran once at each crossing of ``gotsa crossing`` (``gotsa cr
    * - Crossing
      - Trim code
      - ENC (e-)
-     - rest (e-)
+     - gate (e-)
+     - bias (e-)
    * - ss_cold_wcs (ss, 3.0 V, −40 °C, rppd wcs)
      - 1
-     - 248.8
-     - 160.9
+     - 190.7
+     - 34.7
+     - 13.9
    * - ff_cold_wcs (ff, 3.6 V, −40 °C, passives wcs)
      - 0
-     - 264.1
-     - 175.0
+     - 200.8
+     - 48.4
+     - 14.2
    * - ss_hot_bcs (ss, 3.0 V, 85 °C, passives bcs)
      - 3
-     - 348.4
-     - 240.9
+     - 253.3
+     - 52.4
+     - 22.7
    * - ss_low_bcs (ss, 3.0 V, 85 °C, MIM bcs)
      - 2
-     - 353.6
-     - 247.6
+     - 253.7
+     - 52.8
+     - 22.6
    * - ff_hot_bcs (ff, 3.6 V, 85 °C, rppd bcs)
      - 2
-     - 370.0
-     - 259.5
+     - 267.8
+     - 67.6
+     - 23.5
 
 We held the bench's own arithmetic against a hand figure (tests/test_noise_bench.py). On the ideal stand-in of tests/cases/trim, with only Rf noisy, the bench gives 78.33 e- for Rf = 100 MΩ and Cf = 200 fF at τ = 1.06 µs, where 4kT/Rf·τ times the parallel index of τf = 20 µs (0.896, against e²/8 = 0.924 for an infinite τf) gives 78.33 e-. Rf = 1 GΩ gives 25.23 e- against 25.11 e-, and the peak per electron equals 1.8·q/Cf times the CR-RC's peak within 0.02%. ngspice leaves the stand-in's ideal switches open in ``.noise`` whatever their control voltage, so the test closes the trim segments with noiseless behavioural conductances. Without that the stand-in's noise sees τ = 1.18 µs while its transient sees 1.06 µs, and the bench reads 5% high.
 
@@ -538,24 +682,28 @@ The slope bench (benches/slope.sp) runs the noise bench's search and ENC at Cdet
      - ENC at 2 pF (e-)
      - Slope (e-/pF)
    * - tt (1)
-     - 222.3
-     - 458.9
-     - 131.4
+     - 203.6
+     - 280.9
+     - 42.9
    * - ss_hot (0)
-     - 257.0
-     - 550.5
-     - 163.0
+     - 232.5
+     - 328.0
+     - 53.1
    * - ff_cold (3)
-     - 187.6
-     - 358.3
-     - 94.9
+     - 174.9
+     - 229.5
+     - 30.3
+   * - ss_bcs (3)
+     - 200.3
+     - 270.7
+     - 39.1
 
-The slope is a stretch row (60 e-/pF), and the channel is far from it, because the series noise of M1 and the mirror grows with the capacitance at ``in``.
+The slope is a stretch row (60 e-/pF), and the filters bring the channel within it at every corner. Before them it read 95 to 163 e-/pF, because the bias lines' noise reached the signal path as series noise of the amplifier, which grows with the capacitance at ``in``.
 
 Planted fault rf_length_cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fault draws Mf alone 0.5 µm long instead of 10 µm, while Mr keeps 10 µm, and regenerates the netlists and layouts (the layout now draws Mr at its own length). At the noise bench's operating point this cuts Rf from 33.1 to 3.13 MΩ at tt, tenfold. The same cut gives 4.8 times at ss_hot and 34 times at ff_cold. ``signoff sim`` of the noise bench on the faulted copy gave 490, 473 and 568 e- at tt, ss_hot and ff_cold. signoff does not count it as caught, because the ENC row already fails on the clean channel, so it stays on the pending list until issue 22 brings the row within 300 e-.
+The fault draws Mf alone 0.5 µm long instead of 10 µm, while Mr keeps 10 µm, and regenerates the netlists and layouts (the layout now draws Mr at its own length). At the noise bench's operating point this cut Rf from 33.1 to 3.13 MΩ at tt on the first schematic, tenfold, 4.8 times at ss_hot and 34 times at ff_cold, and ``signoff sim`` gave 490, 473 and 568 e-. With the channel now within the ENC row, the ``signoff run`` recorded below reports the fault caught.
 
 Model against bench
 ~~~~~~~~~~~~~~~~~~~
@@ -570,26 +718,26 @@ Model against bench
      - 30 samples
    * - gm1
      - 0.997 to 1.001
-     - 0.975 to 1.025
+     - 0.972 to 1.027
    * - ENC
-     - 1.170 to 1.406
-     - 1.268 to 1.319
+     - 0.927 to 0.965
+     - 0.918 to 0.974
    * - phase margin at 0.2 pF
-     - 0.901 to 0.928
-     - 0.908 to 0.923
+     - 0.934 to 0.962
+     - 0.942 to 0.957
    * - phase margin at 2 pF
-     - 0.994 to 0.999
-     - 0.988 to 1.004
+     - 1.009 to 1.010
+     - 1.003 to 1.016
    * - noise groups with a model term
-     - 0.808 to 1.362
+     - 0.895 to 1.058
      -
 
-Our own aim is 10%. gm1 and the margin at 2 pF meet it. The margin at 0.2 pF reads 7 to 10% below the model (listed as gotsa:known:loop_model_bias_nets), and ENC misses it for the reason above. The ENC at ss_hot, six samples, ``rest`` and the shaper amplifier at ss_hot are listed as known misses.
+Every figure lies within its bound, and no ``gotsa:agree`` row is listed. gm1 and the margin at 2 pF lie within 3%. The margin at 0.2 pF reads 4 to 7% below the model (listed as gotsa:known:loop_model_bias_nets). ss_bcs, the corner of csa.toml outside the specification's three, is passed over, since the model does not predict it.
 
 Sign-off run
 ------------
 
-The tables of this document that name "the ``signoff run`` recorded below" come from one ``signoff run signoff/csa.toml`` on the committed sizes, with the netlists of cells/ on the schematic, because csa has no layout yet. It ended SIGNOFF OPEN, with every failing row on the pending list. Its rows, as signoff's spec/table.md gives them:
+The tables of this document that name "the ``signoff run`` recorded below" come from one ``signoff run signoff/csa.toml`` on the committed sizes, with the netlists of cells/ on the schematic, because csa has no layout yet, at the specification's three corners and at ss_bcs. It ended SIGNOFF OPEN, with every failing row on the pending list. Its rows, as signoff's spec/table.md gives them:
 
 .. list-table::
    :header-rows: 1
@@ -601,37 +749,37 @@ The tables of this document that name "the ``signoff run`` recorded below" come 
      - Worst at
    * - enc (e-)
      - at most 300
-     - 250.5
-     - 370.0
-     - ss_hot, missed at tt and ss_hot
+     - 192.9
+     - 265.3
+     - ss_hot
    * - enc_mismatch, 30 samples (e-)
      - at most 300
-     - 306.5
-     - 318.9
-     - tt, sample 12, missed in all 30
+     - 223.5
+     - 237.2
+     - tt, sample 2
    * - enc_stretch (e-)
      - at most 150
-     - 250.5
-     - 370.0
-     - ss_hot
+     - 192.9
+     - 265.3
+     - ss_hot, missed at every corner
    * - noise_slope, stretch (e-/pF)
      - at most 60
-     - 94.9
-     - 163.0
+     - 30.3
+     - 53.1
      - ss_hot
    * - diode_current, the goal's figure (pA)
      - 95 to 105
-     - 100.55
-     - 100.57
-     - ss_hot
+     - 100.54
+     - 100.63
+     - ss_bcs
    * - gain (mV/fC)
      - 4 to 6
-     - 4.79
-     - 5.82
-     - ff_cold
+     - 4.80
+     - 5.83
+     - ss_bcs
    * - gain_mismatch, 30 samples (mV/fC)
      - 4 to 6
-     - 5.24
+     - 5.25
      - 5.27
      - tt, sample 28
    * - gain_sigma, stretch
@@ -641,42 +789,41 @@ The tables of this document that name "the ``signoff run`` recorded below" come 
      - tt
    * - peaking_time (µs)
      - 0.85 to 1.15
-     - 0.872
-     - 1.097
+     - 0.878
+     - 1.103
      - ff_cold
    * - power at 3.3 V (µW)
      - at most 150
-     - 126.1
-     - 141.0
-     - ff_cold
+     - 110.6
+     - 136.9
+     - ss_bcs
    * - phase_margin (°)
      - at least 55
-     - 58.3
-     - 77.4
+     - 65.7
+     - 81.2
      - ff_cold, 0.2 pF
    * - phase_margin_mismatch, 30 samples (°)
      - at least 55
-     - 63.0
-     - 77.6
+     - 70.4
+     - 81.6
      - tt, 0.2 pF, sample 4
    * - startup (ms)
      - at most 2
-     - 0.72
-     - 0.87
+     - 0.54
+     - 0.62
      - ff_cold
    * - startup_mismatch, 30 samples at ff_cold (ms)
      - at most 2
-     - 0.69
-     - 1.11
-     - sample 19
+     - 0.43
+     - 0.82
+     - sample 18
    * - shaper_swing, the goal's figure (V)
      - at least 0.3
-     - 0.91
-     - 0.96
-     - ss_hot
+     - 0.69
+     - 1.00
+     - ss_bcs
 
-The rise of ``out`` at 200 fC was 178, 187 and 169 ns at tt, ss_hot and ff_cold. ``gotsa bench-times``, which ``make check`` runs after the sign-off, gave the charge bench 841 s of ngspice over its 33 runs, the noise bench 794 s over 33, the slope bench 128 s over 3, the loop bench 149 s over 66, the startup bench 317 s over 33 and the supply bench 7 s over 3, on 8 cores. The fault copies are not in these figures. The rf_length_cut fault is listed as not caught (see "Noise").
-
+The rise of ``out`` at 200 fC was 171, 177, 163 and 148 ns at tt, ss_hot, ff_cold and ss_bcs. ``gotsa bench-times`` gave the charge bench 1467 s of ngspice over its 34 runs, the noise bench 1373 s over 34, the slope bench 264 s over 4, the loop bench 301 s over 68, the startup bench 578 s over 34 and the supply bench 14 s over 4, on 8 cores shared with the test suite, which ran at the same time. The fault copies are not in these figures. signoff reports all three planted faults caught.
 
 Extraction of the MIM units
 ---------------------------

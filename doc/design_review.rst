@@ -3,7 +3,7 @@ Design review
 
 This table carries on the review of the plan in "Design review of the architecture". Each row is a case that broke the first plan or a later reading of it, with what we changed and the test or run that shows the change holds. Where that test belongs to a step that is not built yet, the row names the step, and signoff/pending holds a ``gotsa:review`` row for it until the test exists.
 
-Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. We redid the arithmetic of all three, and for S1 we also ran the planned first shaper section with ideal elements. T1 to T4 and U1 to U3 are the third and fourth readings in "Design review of the architecture", section "Later readings", and the plan already carries their fixes. We have not redone their arithmetic or the scratch runs behind them. Each row names the test or run that covers it, and a row whose test or run belongs to a later step stays on the pending list until then.
+Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out of checking the fix of R1. S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. We redid the arithmetic of all three, and for S1 we also ran the planned first shaper section with ideal elements. T1 to T4 and U1 to U3 are the third and fourth readings in "Design review of the architecture", section "Later readings", and the plan already carries their fixes. We have not redone their arithmetic or the scratch runs behind them. Each row names the test or run that covers it, and a row whose test or run belongs to a later step stays on the pending list until then. V1 to V6 and W1 to W3 come from "Review of the first whole schematic" in the same record, which ran the built schematic where the benches did not look. V1, V2 and W3 are repaired here. V3 to V6, W1 and W2 are not, and each stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Noise of M2 and M3. Both sit in the signal path and add about 22% to the thermal term.
      - medium
      - M2 runs at a large overdrive with k ≈ 0.2, and the ENC model carries their term together with that of M5, the load at ``v2``. The mirror's gain includes the load of M1's gds on the diode, which for the optimiser's short M1 takes g from 0.2 to 0.16. With the placeholder sizes the three give 77 e- at tt against 49 e- from M1 (Design, "ENC model"), so the first stage is over its budget until the sizer takes this on.
-     - The model's input stage against ``.noise`` of the same devices within 0.3%, and a model without M1's load on the diode missing by more than 5% (tests/test_enc.py). The noise bench's mirror group (M2, M3, M5 and M5's master) against the model's mirror term, held within 30% by ``gotsa agree`` at every corner in every CI run. It agreed within 4% (Design, "Noise").
+     - The model's input stage against ``.noise`` of the same devices within 0.3%, and a model without M1's load on the diode missing by more than 5% (tests/test_enc.py). The noise bench's mirror group (M2, M3 and M5) against the model's mirror term, held within 15% by ``gotsa agree`` at every corner in every CI run (Design, "Noise").
    * - R1c
      - cm_quarter could not be caught. With the first currents the loop kept 85° with Cm at a quarter.
      - medium
@@ -93,7 +93,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Noise of the shaper's reference and amplifier. The amplifier's input noise reaches ``shout`` with a gain of 1 at low frequency and 2.8 in band, so a ``vbase`` from a 600 kΩ rppd adds about 200 e- at tt, and the ENC model had no such term.
      - high
      - A self-biased amplifier whose PMOS input sets the resting level, so no reference adds noise, and the ENC model's seventh term for the amplifier's white and flicker noise with this transfer.
-     - tests/test_shaper.py holds ``.noise`` of the shaper cell alone against the model's resistor and amplifier terms within 30% at tt and ss_hot. The noise bench at every corner in every signoff run, whose shaper_amplifier group ``gotsa agree`` holds against the model's term. It reads 1.36 times the model at ss_hot, a listed known miss.
+     - tests/test_shaper.py holds ``.noise`` of the shaper cell alone against the model's resistor and amplifier terms within 30% at tt and ss_hot. The noise bench at every corner in every signoff run, whose shaper_amplifier group ``gotsa agree`` holds within 15% of the model's term. It reads 0.99 to 1.04 times the model (Design, "Noise").
    * - T2
      - Edge of ``out`` with C1 = 3.6 pF. M6 at 8 µA rises in 0.55 to 0.85 µs for 200 fC, which moves the peak at full scale to 1.3 to 1.5 µs.
      - high
@@ -113,7 +113,7 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - Power and edge at the crossings. Every stage mirrors a PTAT current set by an rppd, so the channel draws 164 µW at 85 °C with res_bcs, and at −40 °C with res_wcs M6 falls to 8.6 µA and the edge passes 250 ns.
      - high
      - The large branches take a bias current of nearly zero temperature coefficient, and only Mr keeps the PTAT current. The sizer checks power, edge and Mf's charge at the crossings, and holds the supply under 45 µA at every crossing.
-     - The supply and charge benches at the crossings, in ``make crossings`` outside CI. The sizer, csa_bias, the benches and ``make crossings``, not built.
+     - The supply and charge benches at the crossings, in ``make crossings`` outside CI. ``make crossings`` runs the supply bench at the 30 power crossings, and the sizer holds them within 145 µW (row V2). The charge bench at the crossings is not built.
    * - U2
      - Noise of the class-AB shaper amplifier's bias. Its NMOS gate takes its DC through a resistance behind a coupling capacitor, which at Cc = 0.5 pF adds 133 to 178 e- at ss_hot, and a pseudo-resistor leaves the stage far off bias long after power-up.
      - high
@@ -124,6 +124,21 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - high
      - A DC-coupled PMOS source follower from ``in`` drives Mf's gate, with a matched follower from ``vref`` in Mr's path. The tables now reach the source-bulk voltage of such a follower (up to 2.4 V).
      - The linearity bench at Cdet 0.2 pF in the drift variant, the startup rows, and v(in) − v(vref) and Rf printed at every corner and sample. The sizer, csa_bias, the benches and the drift variant, not built.
+   * - V1
+     - ENC at Cdet 1 pF and 100 pA at the charge bench's trim code. The noise bench gave 312, 370 and 251 e- at tt, ss_hot and ff_cold, against the model's 242, 263 and 214 e-. The bias cell alone gave 213 e- at tt, mostly the feeds of M5's master, which reach M5 at a current gain of about 2. The model left them out.
+     - high
+     - ``vbn``, ``vbc``, ``vbp`` and ``vcasc`` are each filtered below 1 kHz by a stack of long sg13_hv units at VDS = 0 and a 1 pF MIM, sized by the sizer from an .op of csa_bias (Design, "Bias"). The shaper's feed reaches the amplifier through MRS into Cc, a filter of about 0.4 kHz already. The ENC model carries each line's noise from a ``.noise`` of csa_bias alone as a term of its own, and Mf's gate line as a term too.
+     - The noise bench at the four corners and in 30 samples in every signoff run (Design, "Noise"). ``gotsa agree`` holds ENC within 10% and each noise group within 15% of the model, the bias and gate groups against their terms. The vbn term against the noise bench's share of the vbn filter's own sources within 5%, and the filters' corners and a DC step through the vbn stack (tests/test_enc_bench.py, tests/test_bias.py).
+   * - V2
+     - Power at 3.3 V with the passives against the transistors. ss with res_bcs at 27 °C drew 157.6 µW and tt with res_bcs 149.9 µW, because the large branches follow 1/R of the rppd and the locked corners pair the spreads so that they cancel. The project's crossing at ss with res_bcs ran at 3.0 V and read 142 µW.
+     - high
+     - The sizer runs the supply bench at every process with both passives at bcs or at wcs, at −40, 27 and 85 °C and 3.3 V, and lowers M1's current in 0.5 µA steps until the worst of them is within 145 µW. csa.toml holds ss with the passives at bcs, 27 °C, as a corner of its own, so every row, the power row included, is judged there too.
+     - The power row at the corner ss_bcs in every signoff run. ``make crossings`` (``gotsa crossings power``) at the 30 power crossings, outside CI (Design, "Power"). The sizer's step against hand arithmetic (tests/test_sizer.py).
+   * - W3
+     - Budgets. The ENC rows added to 210 and 240 e-, below the 217 and 251 e- that an ideal 1 µF on ``vbn`` gave, and the worst crossing drew 1.175 times tt, so 38 µA at tt reaches 147 µW there before the power-on circuit and the filters.
+     - medium
+     - ENC 220 and 255 e- at tt and the worst corner, the first stage 90 and 110 e-, 37 µA at tt with the filters included, and filter capacitors as large as the area allows. The channel reads 230 and 265 e- and its first stage (the m1 and mirror groups) 117 and 141 e-, over the budget, and 35.4 µA at tt. The 300 e- row holds with 11.6% to spare at ss_hot. Both misses of the budget stand on the pending list.
+     - The noise bench's groups and the supply row at ss_bcs in every signoff run (Design, "Noise" and "Power").
 
 The model with Rf cut tenfold
 -----------------------------

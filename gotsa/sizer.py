@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gotsa import bias, corners, enc, kit, loop, netlist, ngspice, operating, power, shaper, sizes, tables
+from gotsa import bias, bias_noise, corners, enc, kit, loop, netlist, ngspice, operating, power, shaper, sizes, tables
 from gotsa.operating import Currents, OperatingError
 from gotsa.sizes import Capacitor, Mos
 from gotsa.table_format import FOLDER
@@ -420,12 +420,13 @@ def placeholder_mirror():
                       m5_fingers=1, m5_vds=0.7, cascode_gm_id=M8[1])
 
 
-def design_currents(cells, folder=str(FOLDER), kit_name=kit.KIT):
-    """The stage currents at tt, and at each corner what csa_bias gives once it is sized."""
+def design_currents(cells, folder=str(FOLDER), kit_name=kit.KIT, figures=None):
+    """The stage currents at tt, and at each corner what csa_bias gives once it is sized, from its figures of
+    bias.predict where given."""
     amp = cells["csa_amp"]
     if "csa_bias" not in cells:
         return Currents(amp["M5"].current, amp["M6"].current)
-    found = bias.predict(needs_of(cells, folder, kit_name), cells["csa_bias"], folder, kit_name)
+    found = figures or bias.predict(needs_of(cells, folder, kit_name), cells["csa_bias"], folder, kit_name)
     return Currents(amp["M5"].current, amp["M6"].current,
                     tuple((name, (each["i_m5"], each["i_m6"], each["vcasc"])) for name, each in found.items()))
 
@@ -438,8 +439,8 @@ def corner_network(corner_name, cdet, folder=str(FOLDER), kit_name=kit.KIT, path
     return network(point, cells, Specification(), cdet, rf(cells["csa_feedback"], corner_name, folder, kit_name, feed))
 
 
-def solve_all(cells, folder, kit_name):
-    currents = design_currents(cells, folder, kit_name)
+def solve_all(cells, folder, kit_name, figures=None):
+    currents = design_currents(cells, folder, kit_name, figures)
     return {name: operating.solve(cells, currents, name, folder, kit_name) for name in CORNERS}
 
 
@@ -551,14 +552,31 @@ def edge_current(cells, points, spec):
 PREDICTED = Path("build/predicted.json")
 
 
+def sized_enc(cells, corner_name, lines=None, spec=None, points=None, figures=None, folder=str(FOLDER),
+             kit_name=kit.KIT):
+    """enc.evaluate of the cells at a corner: M1 at its design current under the mirror as sized at tt, Rf and
+    the shaper's feed at what csa_bias gives at the corner, Cf at the corner's MIM, and the noise of csa_bias's
+    lines (enc.Lines) where given. points (solve_all) and figures (bias.predict) are computed unless given."""
+    spec = spec or Specification()
+    if figures is None:
+        figures = bias.predict(needs_of(cells, folder, kit_name), cells["csa_bias"], folder, kit_name)
+    points = points or solve_all(cells, folder, kit_name, figures)
+    corner = points[corner_name].corner
+    given = figures[corner_name]
+    rf_value = rf(cells["csa_feedback"], corner_name, folder, kit_name, given["i_mr"])
+    front = replace(spec.front, rf=rf_value, cin_extra=WIRING_IN, cf=spec.cf * sizes.MIM_SCALE[corner.cap])
+    amplifier = shaper.amplifier(cells["shaper"], corner, folder, kit_name, feed=given["i_vbs"])
+    m1 = cells["csa_input"]["M1"]
+    return enc.evaluate(front, enc.Input(m1.width, m1.length, m1.current), corner_name,
+                        mirror_model(cells, points["tt"]), amplifier, folder, kit_name, lines)
+
+
 def predict(design, spec, folder, kit_name):
     """Every figure the sizer relies on, per corner: what gotsa agree and the doc hold against ngspice."""
-    from gotsa import bias_noise, channel_noise
-
     cells = design.cells
-    points = solve_all(cells, folder, kit_name)
     needs = needs_of(cells, folder, kit_name)
     bias_figures = bias.predict(needs, cells["csa_bias"], folder, kit_name)
+    points = solve_all(cells, folder, kit_name, bias_figures)
 
     # The noise of csa_bias's lines, from a .noise of the cell at each corner
     lines = bias_noise.corners(bias_noise.cell(needs, cells["csa_bias"], folder, kit_name, bias_figures),
@@ -570,7 +588,7 @@ def predict(design, spec, folder, kit_name):
              "corners": {}}
     for name, point in points.items():
         rf_value = rf_values[name]
-        noise = channel_noise.evaluate(cells, name, lines[name], spec, points, bias_figures, folder, kit_name)
+        noise = sized_enc(cells, name, lines[name], spec, points, bias_figures, folder, kit_name)
         margins_found = {f"{cdet * 1e12:g}p": results[(name, cdet)] for cdet in spec.margin_cdet}
         lag = follower_lag(cells, point, folder, kit_name)
         charge = returned_charge(point, cells, spec, cells["csa_feedback"], name, folder, kit_name, lag=lag,

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gotsa import bias, bias_noise, channel_noise, enc, sizer, sizes
+from gotsa import bias, bias_noise, enc, sizer, sizes
 
 CASE = Path(__file__).resolve().parent / "cases" / "enc_bench"
 FIGURES = tomllib.loads((CASE / "figures.toml").read_text())
@@ -47,7 +47,7 @@ def lines(channel, figures, folder):
 
 
 def model(channel, figures, corner, lines=None):
-    return channel_noise.evaluate(channel, corner, lines, figures=figures)
+    return sizer.sized_enc(channel, corner, lines, figures=figures)
 
 
 def within(ratio, bound):
@@ -85,12 +85,12 @@ def test_the_amplifier_term_holds_the_bench_s_shaper_amplifier(channel, figures,
 
 
 def test_without_the_stack_s_foot_the_amplifier_term_misses_at_ss_hot(channel, figures, lines, monkeypatch):
-    plain = channel_noise.shaper.amplifier
+    plain = sizer.shaper.amplifier
 
     def footless(*args, **kwargs):
         return replace(plain(*args, **kwargs), stack_white=0.0, stack_flicker=0.0)
 
-    monkeypatch.setattr(channel_noise.shaper, "amplifier", footless)
+    monkeypatch.setattr(sizer.shaper, "amplifier", footless)
     quiet = replace(lines["ss_hot"], feed_own=lines["ss_hot"].feed_own.scaled(0.0))
     terms = model(channel, figures, "ss_hot", quiet).terms
     assert not within(FIGURES["ss_hot"]["shaper_amplifier"] / terms["amplifier"], GROUP_BOUND)

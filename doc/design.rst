@@ -382,14 +382,14 @@ The shaper cell by itself, with its bias fed from an ideal source, against the m
      - 118
      - 125
      - 61
-     - 45
+     - 50
    * - ss_hot (0)
      - 136
-     - 144
+     - 143
      - 77
-     - 55
+     - 63
 
-The bench's resistor figure comes from the same cell with MSP and MSN replaced by an ideal amplifier, and its amplifier figure is the rest in quadrature. The model reads the amplifier low by about a quarter, so its total for the channel is optimistic by a few electrons. The noise bench holds the whole channel (see "Noise").
+The bench's resistor figure comes from the same cell with MSP and MSN replaced by an ideal amplifier, and its amplifier figure is the rest in quadrature. We ran the test's decks once more for this table, on the committed sizes. With the feed from an ideal source the model reads the amplifier about 18% low. In the channel, with csa_bias's feed, its term lies within 4% of the noise bench's group (see "Noise").
 
 Power
 -----

@@ -11,6 +11,7 @@ import numpy as np
 from scipy import integrate, optimize
 
 from gotsa import kit, ngspice, tables
+from gotsa.corners import LOCKED
 from gotsa.table_format import FOLDER, vgs_top
 
 BOLTZMANN = 1.380649e-23
@@ -37,7 +38,7 @@ LINE_TERMS = {"vbn": "bias_vbn", "vbc": "bias_vbc", "vbp": "bias_vbp", "vcasc": 
 # Tabulated densities are integrated on this grid over the band, in log f
 GRID_PER_DECADE = 400
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = LOCKED
 
 # Where the optimiser may put M1: whole 10 um fingers, and the tables' lengths
 FINGER_UM = 10.0

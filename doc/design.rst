@@ -191,9 +191,9 @@ Bias
 
 csa_bias holds a PTAT beta multiplier (K = 8) with a start-up device kicked by a MIM capacitor from vdd, a CTAT current of one VGS across an rppd, and their sum I_Z of nearly zero temperature coefficient. I_Z feeds the masters of M5 and M6, the cascode stack and the shaper's feed. The PTAT current feeds Mr. The masters of M5, M6 and the cascode stack are series stacks of single fingers of their slave (2, 3, 4 and 4 units, each stack with its bulk on its own source), so each carries a fraction of its slave's current at the same gate voltage. With a one-finger replica of M1 the cell draws 5.3 µA at tt, the shaper's 0.52 µA feed included.
 
-Each line into the amplifier (``vbn``, ``vbc``, ``vbp`` and ``vcasc``) is filtered below 1 kHz. Without the filters the bias cell gave 213 e- of the channel's 312 e- at tt, mostly the feeds of M5's master, which reach M5 at a current gain of about 2 (review V1). The master now drives its line through a stack of 0.5/10 µm units of the line's own device type at VDS = 0, and the line carries a 1 pF MIM (a 25.8 µm square). The units share a gate one VGS above the master, which a replica of ten 2/10 µm fingers sets. The replica carries one finger of the master's own feed, a PTAT finger for ``vbn``, ``vbc`` and ``vcasc`` and a finger of the I_Z sink for ``vbp``, so each unit conducts as about UT over 1/40 of the replica's current, some 25 MΩ. ``vcasc``'s master is sunk from below, so its replica's finger is an extra one, and its sink takes one more finger of I_Z. The sizer reads each unit's resistance from an .op of the cell at the three corners and at csa_bias's four crossings, and takes as many units as keep every corner at or below 1 kHz with the MIM at its small extreme. A DC step of 10 pA into ``vbn`` moves it by the stack's resistance within 10% (tests/test_bias.py).
+Each line into the amplifier (``vbn``, ``vbc``, ``vbp`` and ``vcasc``) is filtered below 1 kHz. Without the filters the bias cell gave 213 e- of the channel's 312 e- at tt, mostly the feeds of M5's master, which reach M5 at a current gain of about 2 (review V1). The master now drives its line through a stack of 0.5/10 µm units at VDS = 0 (PMOS for ``vbp``, NMOS for the others, since ``vcasc`` sits too low for a PMOS gate below it), and the line carries a 1 pF MIM (a 25.8 µm square). The units share a gate one VGS away from the master, which a diode-connected replica of ten 2/10 µm fingers sets. The replica carries one finger of the master's own feed, a PTAT finger for ``vbn``, ``vbc`` and ``vcasc`` and a finger of the I_Z sink for ``vbp``, so each unit conducts as about UT over 1/40 of the replica's current, some 25 MΩ. ``vcasc``'s master is sunk from below, so its replica's finger is an extra one, and its sink takes one more finger of I_Z. The sizer reads each unit's resistance from an .op of the cell at the three corners and at csa_bias's four crossings, and takes as many units as keep every corner at or below 1 kHz with the MIM at its small extreme. A DC step of 10 pA into ``vbn`` moves it by the stack's resistance within 10% (tests/test_bias.py).
 
-Each capacitor sits on the rail from which its line starts at power-up (vss for ``vbn``, ``vbc`` and ``vcasc``, vdd for ``vbp``). From that side the stack's VGS grows with the step, so it charges the line within microseconds. From the other side it passes no more than its saturation current of about 0.1 nA. A first try with ``vcasc``'s capacitor on vdd held ``vcasc`` high for milliseconds after the 10 µs ramp, and the channel drew 130 to 300 µA at 3 ms. The shaper's feed has a filter of its own in the shaper, MRS from ``nb`` into Cc (about 100 MΩ and 3.6 pF at tt, about 0.4 kHz).
+Each capacitor sits on the rail from which its line starts at power-up (vss for ``vbn``, ``vbc`` and ``vcasc``, vdd for ``vbp``). From that side the stack's VGS grows with the step, so it charges the line within microseconds. From the other side it passes no more than its saturation current of about 0.1 nA. In a scratch run with ``vcasc``'s capacitor on vdd, ``vcasc`` stayed high for milliseconds after the 10 µs ramp, and the channel drew 130 to 300 µA at 3 ms. The shaper's feed has a filter of its own in the shaper, MRS from ``nb`` into Cc (about 100 MΩ and 3.6 pF at tt, about 0.4 kHz).
 
 .. list-table::
    :header-rows: 1

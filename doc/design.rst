@@ -1071,7 +1071,7 @@ The feedback network is Rf in parallel with Cf, so the step at ``out`` decays wi
      - S·((gds1/gm1 + Cgd1/Ctot)/n8)² at the gate
    * - ``enc_bias_vbp_e``
      - csa_bias on vbp
-     - S·(gm6·|gds5 + jωCm|/(gm7·g·gm1))² at the gate
+     - S·(gm6·abs(gds5 + jωCm)/(gm7·g·gm1))² at the gate
    * - ``enc_bias_vbs_e``
      - csa_bias's feed of the shaper's stack, less the feed's own devices
      - through the foot of the stack to MSN's gate, as the amplifier's term

@@ -3,9 +3,7 @@
 import functools
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field, replace
-from pathlib import Path
 
 import numpy as np
 from scipy import integrate, optimize
@@ -743,13 +741,9 @@ def evaluate(front, m1, corner_name, mirror=Mirror(), shaper=Shaper(), folder=st
 def enc_limit(limits=kit.LIMITS):
     """The specification's ENC limit in electrons."""
     try:
-        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise EncError(f"can't read the ENC limit from {limits}: {error}") from None
-    for row in rows:
-        if row.get("name") == "enc":
-            return float(row["max"])
-    raise EncError(f"{limits} has no spec row named enc")
+        return kit.spec_max("enc", "e-", limits)
+    except kit.KitError as error:
+        raise EncError(str(error)) from None
 
 
 def rf_max(ileak, cold="ff_cold"):

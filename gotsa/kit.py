@@ -2,6 +2,7 @@
 
 import functools
 import hashlib
+import math
 import os
 import re
 import sys
@@ -135,6 +136,29 @@ def corner(name, limits=LIMITS):
         if each.name == name:
             return each
     raise KitError(f"corner {name} is not one of {', '.join(c.name for c in known)}")
+
+
+def spec_max(name, unit, limits=LIMITS):
+    """The max of the specification's one [[spec]] row of that name, a positive number in unit."""
+    path = Path(limits)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"can't read the {name} limit from {path}: {error}") from None
+
+    specs = table.get("spec", [])
+    if not isinstance(specs, list):
+        raise KitError(f"{path}: spec is not a list of [[spec]] rows")
+    rows = [row for row in specs if isinstance(row, dict) and row.get("name") == name]
+    if len(rows) != 1:
+        raise KitError(f"{path} has {len(rows)} [[spec]] rows named {name}, not one")
+    row = rows[0]
+    value = row.get("max")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise KitError(f"{path}: the {name} row's max is {value!r}, not a positive number")
+    if row.get("unit") != unit:
+        raise KitError(f"{path}: the {name} row's unit is {row.get('unit')!r}, not {unit}")
+    return float(value)
 
 
 def ngspice_folder(kit=KIT):

@@ -1,7 +1,6 @@
 """Supply power of the schematic at every power crossing, against the specification's limit."""
 
 import math
-import tomllib
 from pathlib import Path
 
 from gotsa import bench, corners, kit, ngspice
@@ -15,25 +14,10 @@ class PowerError(RuntimeError):
 
 def limit(path=kit.LIMITS):
     """The most power the specification allows, in uW: max of its [[spec]] row named power."""
-    path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise PowerError(f"can't read the power limit from {path}: {error}") from None
-
-    specs = table.get("spec", [])
-    if not isinstance(specs, list):
-        raise PowerError(f"{path}: spec is not a list of [[spec]] rows")
-    rows = [row for row in specs if isinstance(row, dict) and row.get("name") == "power"]
-    if len(rows) != 1:
-        raise PowerError(f"{path} has {len(rows)} [[spec]] rows named power, not one")
-    row = rows[0]
-    value = row.get("max")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise PowerError(f"{path}: the power row's max is {value!r}, not a positive number")
-    if row.get("unit") != "uW":
-        raise PowerError(f"{path}: the power row's unit is {row.get('unit')!r}, not uW")
-    return float(value)
+        return kit.spec_max("power", "uW", path)
+    except kit.KitError as error:
+        raise PowerError(str(error)) from None
 
 
 def figures(corner, folder):

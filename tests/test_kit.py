@@ -137,3 +137,26 @@ def test_every_drawn_layer_is_in_the_kit_file():
         }
         assert (8, 0) in drawn
         assert drawn <= known, f"{drawing.top.name} draws layers the kit doesn't name: {drawn - known}"
+
+
+# Limits of the specification's rows
+
+LIMIT_ROW = '[[spec]]\nname = "power"\nmax = {max}\nunit = "{unit}"\n'
+
+
+def test_spec_max_reads_the_row(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMIT_ROW.format(max=150, unit="uW"))
+    assert kit.spec_max("power", "uW", path) == 150.0
+    assert kit.spec_max("enc", "e-") == 300.0
+
+
+@pytest.mark.parametrize("text", [None, "[[spec]\n", LIMIT_ROW.format(max='"150"', unit="uW"),
+                                  LIMIT_ROW.format(max=0, unit="uW"), LIMIT_ROW.format(max=150, unit="mW"),
+                                  LIMIT_ROW.format(max=150, unit="uW") * 2, "spec = 3\n"])
+def test_spec_max_fails_on_a_missing_or_garbled_row(text, tmp_path):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(kit.KitError):
+        kit.spec_max("power", "uW", path)

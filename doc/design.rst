@@ -241,7 +241,7 @@ Each capacitor sits on the rail from which its line starts at power-up (vss for 
 
 The resistances and corners above come from ``bias.characterise``, the .op of csa_bias with its slaves that tests/test_bias.py runs, on the committed sizes. The filters' noise and the lines' terms in the ENC model are in "Noise".
 
-The cell also makes ``por``, the shaper's power-on pulse. A MIM capacitor of about 0.4 pF lifts ``por`` with vdd, and a two-unit NMOS stack on the core's gate drains it once the core runs. ``por`` therefore stays high through the supply ramp and falls below 0.5 V 180 to 210 µs after it. At rest it sits at vss and draws nothing.
+The cell also makes ``por``, the shaper's power-on pulse. A MIM capacitor of about 0.4 pF lifts ``por`` with vdd, and a two-unit NMOS stack on the core's gate drains it once the core runs. On the startup bench's 10 µs supply ramp ``por`` stays high through the ramp and falls below 0.5 V 180 to 210 µs after it at tt, ss_hot and ff_cold. On ramps of 1 ms or more, and after a dip of vdd to 1.5 V, it does not rise far enough to hold the shaper (see "Shaper"). At rest it sits at vss and draws nothing.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +258,7 @@ The cell also makes ``por``, the shaper's power-on pulse. A MIM capacitor of abo
      - 519
      - 479
      - 558
-   * - ``por`` below 0.5 V after the ramp (µs)
+   * - ``por`` below 0.5 V after the 10 µs ramp (µs)
      - 192
      - 183
      - 207
@@ -276,7 +276,7 @@ Shaper
 
 The shaper takes ``out`` through C1 into the virtual ground ``vg`` of an amplifier with R2 ∥ C2 in feedback, and then through R3 onto C3 at ``shout``. The first section is the CR with a gain of C1/C2 = 1.8, the second the RC. The amplifier is self-biased. Its input MSP is a PMOS common-source stage with its gate at ``vg``, so R2 holds its output ``so`` at vdd − VSG of MSP and no reference adds noise. Its pull-down MSN is an eight-finger copy of MSB, the lower diode of a stack fed with 0.5 µA from csa_bias, so the amplifier idles at 4 µA. Cc couples ``vg`` onto the gate of MSN. During an edge both devices therefore turn together, and the stage sinks C1·dV/dt (about 10 µA) only while ``out`` rises.
 
-The gate of MSN takes its DC through MRS, an NMOS in weak-inversion triode whose gate sits on MQ, the upper diode of the stack. MRS copies MQ at the ratio of their W/L, so its resistance is UT over about 250 pA, near 100 MΩ. We first tried the plan's pseudo-resistor of two diode-connected PMOS. Its conductance near zero volts is so small that ngspice's operating point did not pin the gate. At ff_cold the transient's own operating point left it at 1.9 V with the stage drawing 450 µA, while a plain ``.op`` put it at the bias. MRS keeps the operating point unique. The price is that the kT/Cc noise of this path lies in the band and not below 1 Hz. We hold it down with Cc = 3.6 pF and an MSN of modest gm, and the ENC model carries it (see below). At power-up MSW ties the gate to its bias while ``por`` is high, so the stage starts at its idle current instead of the 150 µA that Cc's kick would give it.
+The gate of MSN takes its DC through MRS, an NMOS in weak-inversion triode whose gate sits on MQ, the upper diode of the stack. MRS copies MQ at the ratio of their W/L, so its resistance is UT over about 250 pA, near 100 MΩ. We first tried the plan's pseudo-resistor of two diode-connected PMOS. Its conductance near zero volts is so small that ngspice's operating point did not pin the gate. At ff_cold the transient's own operating point left it at 1.9 V with the stage drawing 450 µA, while a plain ``.op`` put it at the bias. MRS keeps the operating point unique. The price is that the kT/Cc noise of this path lies in the band and not below 1 Hz. We hold it down with Cc = 3.6 pF and an MSN of modest gm, and the ENC model carries it (see below). At power-up MSW ties the gate to its bias while ``por`` is high, so on a 10 µs ramp the stage starts at its idle current instead of the 150 µA that Cc's kick would give it. On supply ramps of 1 ms or more, and after a 1 ms dip to 1.5 V, ``por`` does not hold the gate. The gate then rides up with vdd, the channel draws up to several times its idle current, and ``shout`` stays off its level for milliseconds after the ramp (gotsa:review:V3).
 
 R2 and R3 are rppd segments. Two segments of each are shorted by sg13_hv_pmos switches from tp0 and tp1, at R2's virtual-ground end and at R3's ``shout`` end, where the signal moves least. A high input opens its switch, so code = tp0 + 2·tp1 runs from the shortest to the longest time constant. The four codes give 0.80, 0.93, 1.06 and 1.19 of the nominal τ. That is a little wider than the plan's 0.82 to 1.18, because the RC product moves 1.52 times from ff_cold to ss_hot. The nominal τ is 0.83 µs rather than 1 µs, because the amplifier's finite gain (about 30 against R2 and R3) and the edge of ``out`` lengthen the peak.
 
@@ -823,7 +823,7 @@ The tables of this document that name "the ``signoff run`` recorded below" come 
      - 1.00
      - ss_bcs
 
-The rise of ``out`` at 200 fC was 171, 177, 163 and 148 ns at tt, ss_hot, ff_cold and ss_bcs. ``gotsa bench-times`` gave the charge bench 1467 s of ngspice over its 34 runs, the noise bench 1373 s over 34, the slope bench 264 s over 4, the loop bench 301 s over 68, the startup bench 578 s over 34 and the supply bench 14 s over 4, on 8 cores shared with the test suite, which ran at the same time. The fault copies are not in these figures. In ``.ci/run`` on a fresh clone on 2 cores, the same sign-off took 1999 s and the whole run 3034 s, of the 60 minutes that CI allows. signoff reports all three planted faults caught.
+The rise of ``out`` at 200 fC was 171, 177, 163 and 148 ns at tt, ss_hot, ff_cold and ss_bcs. ``gotsa bench-times`` gave the charge bench 1467 s of ngspice over its 34 runs, the noise bench 1373 s over 34, the slope bench 264 s over 4, the loop bench 301 s over 68, the startup bench 578 s over 34 and the supply bench 14 s over 4, on 8 cores shared with the test suite, which ran at the same time. The fault copies are not in these figures. In ``.ci/run`` on a fresh clone on 2 cores, the same sign-off took 1999 s and the whole run 3034 s, of the 60 minutes that CI allows. signoff reports all three planted faults caught. The startup rows come from the bench's 10 µs ramp; on ramps of 1 ms or more power-on fails (see "Shaper").
 
 Extraction of the MIM units
 ---------------------------

@@ -134,6 +134,11 @@ Rows R1 to R8 and R6b are the findings of the first review. R1a to R1c came out 
      - high
      - The sizer runs the supply bench at every process with both passives at bcs or at wcs, at −40, 27 and 85 °C and 3.3 V, and lowers M1's current in 0.5 µA steps until the worst of them is within 145 µW. csa.toml holds ss with the passives at bcs, 27 °C, as a corner of its own, so every row, the power row included, is judged there too.
      - The power row at the corner ss_bcs in every signoff run. ``make crossings`` (``gotsa crossings power``) at the 30 power crossings, outside CI (Design, "Power"). The sizer's step against hand arithmetic (tests/test_sizer.py).
+   * - V3
+     - Power-on fails on 1 ms and 10 ms supply ramps and after a 1 ms dip to 1.5 V: ``por`` does not hold the shaper's gate.
+     - high
+     - Not built (W1).
+     - None; the startup bench ramps in 10 µs only.
    * - W3
      - Budgets. The ENC rows added to 210 and 240 e-, below the 217 and 251 e- that an ideal 1 µF on ``vbn`` gave, and the worst crossing drew 1.175 times tt, so 38 µA at tt reaches 147 µW there before the power-on circuit and the filters.
      - medium

@@ -823,7 +823,7 @@ The tables of this document that name "the ``signoff run`` recorded below" come 
      - 1.00
      - ss_bcs
 
-The rise of ``out`` at 200 fC was 171, 177, 163 and 148 ns at tt, ss_hot, ff_cold and ss_bcs. ``gotsa bench-times`` gave the charge bench 1467 s of ngspice over its 34 runs, the noise bench 1373 s over 34, the slope bench 264 s over 4, the loop bench 301 s over 68, the startup bench 578 s over 34 and the supply bench 14 s over 4, on 8 cores shared with the test suite, which ran at the same time. The fault copies are not in these figures. In ``.ci/run`` on a fresh clone on 2 cores, the same sign-off took 1999 s and the whole run 3034 s, of the 60 minutes that CI allows. signoff reports all three planted faults caught. The startup rows come from the bench's 10 µs ramp; on ramps of 1 ms or more power-on fails (see "Shaper").
+The rise of ``out`` at 200 fC was 171, 177, 163 and 148 ns at tt, ss_hot, ff_cold and ss_bcs. ``gotsa bench-times`` gave the charge bench 1467 s of ngspice over its 34 runs, the noise bench 1373 s over 34, the slope bench 264 s over 4, the loop bench 301 s over 68, the startup bench 578 s over 34 and the supply bench 14 s over 4, on 8 cores shared with the test suite, which ran at the same time. The fault copies are not in these figures. In ``.ci/run`` on a fresh clone on 2 cores, the same sign-off took 1999 s and the whole run 3034 s, of the 60 minutes that CI allows. signoff reports all three planted faults caught. The startup rows come from the bench's 10 µs ramp; "Shaper" gives slower ramps.
 
 Extraction of the MIM units
 ---------------------------
